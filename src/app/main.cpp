@@ -1,0 +1,71 @@
+// wc: the weft-carry generator. Writes placer models, draws placed cells and
+// the tap, and checks a placement apart from the model.
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "cdl/cdl.hpp"
+#include "geom/cell_template.hpp"
+#include "geom/tap.hpp"
+#include "place/check/check.hpp"
+#include "place/layout.hpp"
+#include "place/model.hpp"
+#include "place/solution.hpp"
+
+namespace {
+
+int usage() {
+  std::cerr << "usage:\n"
+               "  wc model CELL.cdl SMT2 LP      write the placer model in both formats\n"
+               "  wc layout CELL.cdl SOLUTION MAG draw the placed cell\n"
+               "  wc check CELL.cdl SOLUTION      prove the placement apart from the model\n"
+               "  wc tap CELL.cdl MAG             draw the tap cell\n"
+               "  wc audit                        hold the template against the kit's rules\n";
+  return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  const std::vector<std::string> args(argv + 1, argv + argc);
+  if (args.empty()) return usage();
+  const std::string& command = args[0];
+  try {
+    if (command == "model" && args.size() == 4) {
+      const wc::cdl::Cell cell = wc::cdl::read(args[1]);
+      const wc::place::LinearModel model = wc::place::build(cell);
+      wc::geom::write_file(args[2], model.smt2());
+      wc::geom::write_file(args[3], model.lp());
+      std::cout << cell.name << ": " << model.size() << " variables, " << model.constraints().size() << " constraints\n";
+      return 0;
+    }
+    if (command == "layout" && args.size() == 4) {
+      const wc::cdl::Cell cell = wc::cdl::read(args[1]);
+      const wc::place::Placement placement = wc::place::decode(cell, wc::place::read_solution(args[2]));
+      wc::geom::write_file(args[3], wc::place::draw(cell, placement).text());
+      return 0;
+    }
+    if (command == "check" && args.size() == 3) {
+      const wc::cdl::Cell cell = wc::cdl::read(args[1]);
+      const wc::check::Report report = wc::check::check_file(cell, args[2], wc::geom::Rules::kit());
+      for (const std::string& line : report.faults) std::cout << cell.name << ": " << line << '\n';
+      std::cout << cell.name << ": " << (report.faults.empty() ? "placement proved" : "placement refused") << '\n';
+      return report.faults.empty() ? 0 : 1;
+    }
+    if (command == "tap" && args.size() == 3) {
+      const wc::cdl::Cell cell = wc::cdl::read(args[1]);
+      wc::geom::write_file(args[2], wc::geom::draw_tap(cell).text());
+      return 0;
+    }
+    if (command == "audit" && args.size() == 1) {
+      const auto problems = wc::geom::cell_template::audit(wc::geom::Rules::kit());
+      for (const std::string& line : problems) std::cout << "template: " << line << '\n';
+      std::cout << "template: " << (problems.empty() ? "every distance meets its rule" : "rule broken") << '\n';
+      return problems.empty() ? 0 : 1;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "wc " << command << ": " << e.what() << '\n';
+    return 1;
+  }
+  return usage();
+}

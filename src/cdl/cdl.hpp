@@ -1,0 +1,45 @@
+// Reader for the hand-written CDL of one cell: ports, MOS devices, kit models.
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "geom/geom.hpp"
+
+namespace wc::cdl {
+
+enum class Kind { nfet, pfet };
+
+struct Device {
+  std::string name;
+  std::string drain, gate, source, bulk;
+  std::string model;
+  Kind kind = Kind::nfet;
+  geom::Coord width = 0;   // database units
+  geom::Coord length = 0;  // database units
+  int line = 0;
+};
+
+struct Cell {
+  std::string name;
+  std::string file;
+  std::vector<std::string> ports;
+  std::vector<Device> devices;
+  bool is_port(const std::string& net) const;
+};
+
+// Error that names the file and line of the fault.
+class Error : public std::runtime_error {
+ public:
+  Error(const std::string& file, int line, const std::string& what);
+};
+
+// Supply ports every row cell ends with, in the kit's order.
+const std::vector<std::string>& supply_ports();
+bool is_supply(const std::string& net);
+
+Cell read(const std::string& path);
+Cell parse(const std::string& text, const std::string& file);
+
+}  // namespace wc::cdl

@@ -1,0 +1,41 @@
+// The placer model of one cell: tier, column and flip of each device, shared
+// diffusion, poly contacts in the channel and one met1 track a net.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cdl/cdl.hpp"
+#include "place/linear.hpp"
+
+namespace wc::place {
+
+// Sizes and the nets of one cell as the model sees them.
+struct Shape {
+  int columns = 0;    // device columns 1 .. columns
+  int max_sites = 0;  // widest cell the model allows
+  int positions = 0;  // half-site positions 0 .. positions
+  std::vector<std::string> diffusion_nets;  // drain and source nets
+  std::vector<std::string> gate_nets;
+  std::vector<std::string> signal_nets;     // nets that may need a track
+};
+
+Shape shape_of(const cdl::Cell& cell);
+
+// Tiers a device may take: 0 and 1 for nfets, 2 and 3 for pfets.
+std::vector<int> tiers_of(const cdl::Device& device);
+
+// Nets at the left and right contact columns of a device for a flip.
+std::string left_net(const cdl::Device& device, int flip);
+std::string right_net(const cdl::Device& device, int flip);
+
+// Variable names shared with the solution reader and the checker.
+std::string device_variable(const std::string& device, int tier, int column, int flip);
+std::string pad_variable(const std::string& net, int position);
+std::string track_variable(const std::string& net, int track);
+inline const char* kWidthVariable = "width";
+
+LinearModel build(const cdl::Cell& cell);
+
+}  // namespace wc::place

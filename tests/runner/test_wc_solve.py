@@ -1,0 +1,356 @@
+"""Tests for runner/wc_solve.py: exit codes, solution file and answer reading."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+RUNNER = ROOT / "runner" / "wc_solve.py"
+CASES = ROOT / "tests" / "cases" / "runner"
+
+EXPECTED_PLACEMENT3 = {
+    "column_t1": 0, "column_t2": 1, "column_t3": 2,
+    "slot_t1_0": 1, "slot_t1_1": 0, "slot_t1_2": 0,
+    "slot_t2_0": 0, "slot_t2_1": 1, "slot_t2_2": 0,
+    "slot_t3_0": 0, "slot_t3_1": 0, "slot_t3_2": 1,
+    "span_net1": 1, "span_net2": 1,
+}  # fmt: skip
+
+
+def load_runner():
+    spec = importlib.util.spec_from_file_location("wc_solve", RUNNER)
+    module = importlib.util.module_from_spec(spec)
+    # Dataclasses look up their module in sys.modules while the module loads.
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+wc_solve = load_runner()
+
+
+def run(*arguments, env_extra=None):
+    environment = dict(os.environ)
+    environment.pop("WC_Z3", None)
+    environment.update(env_extra or {})
+    return subprocess.run(
+        [sys.executable, str(RUNNER), *map(str, arguments)],
+        capture_output=True, text=True, env=environment, check=False,
+    )  # fmt: skip
+
+
+def read_solution(path: Path) -> tuple[str, list[str]]:
+    lines = path.read_text().splitlines()
+    return lines[0], lines[1:]
+
+
+def fake_z3(folder: Path, stdout: str, exit_code: int = 0, stderr: str = "") -> Path:
+    """Write an executable that prints canned z3 output, for use through WC_Z3."""
+    script = folder / "fake_z3"
+    script.write_text(
+        f"#!{sys.executable}\n"
+        "import sys\n"
+        f"sys.stdout.write({stdout!r})\n"
+        f"sys.stderr.write({stderr!r})\n"
+        f"sys.exit({exit_code})\n"
+    )
+    script.chmod(0o755)
+    return script
+
+
+STATISTICS = "(:max-memory 36.50\n :rlimit-count 6348\n :time 0.01)\n"
+OBJECTIVE = "(objectives\n ((+ (* 3 span_net1) (* 2 span_net2) (* 1 column_t1)) 5)\n)\n"
+
+
+def z3_values(values: dict[str, str]) -> str:
+    return "(" + "\n ".join(f"({name} {value})" for name, value in values.items()) + ")\n"
+
+
+PLACEMENT3_VALUES = {name: str(value) for name, value in EXPECTED_PLACEMENT3.items()}
+
+
+# Optimal answers
+
+
+@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
+def test_placement3_optimal(tmp_path, solver, suffix):
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", solver, "--model", CASES / f"placement3.{suffix}", "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert f"solver {solver}" in result.stdout and "status optimal, objective 5" in result.stdout
+    header, body = read_solution(out)
+    limit = wc_solve.DEFAULT_LIMITS[solver]
+    assert header == f"# wc_solve solution: solver {solver}, seed 1, limit {limit}"
+    assert body[:2] == ["status optimal", "objective 5"]
+    assert body[2:] == [f"var {name} {value}" for name, value in sorted(EXPECTED_PLACEMENT3.items())]
+
+
+def test_both_solvers_write_the_same_body(tmp_path):
+    bodies = []
+    for solver, suffix in (("z3", "smt2"), ("ortools", "lp")):
+        out = tmp_path / f"{solver}.sol"
+        result = run("--solver", solver, "--model", CASES / f"placement3.{suffix}", "--out", out, "--seed", 7)
+        assert result.returncode == 0, result.stderr
+        bodies.append(read_solution(out)[1])
+    assert bodies[0] == bodies[1]
+
+
+# Infeasible models
+
+
+@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
+def test_infeasible_model_exits_2(tmp_path, solver, suffix):
+    out = tmp_path / "placement3.sol"
+    out.write_text("stale solution\n")
+    model = CASES / f"placement3_infeasible.{suffix}"
+    result = run("--solver", solver, "--model", model, "--out", out)
+    assert result.returncode == 2, result.stderr
+    assert "infeasible" in result.stderr and str(model) in result.stderr
+    assert not out.exists()
+
+
+# Limits reached
+
+
+def test_z3_limit_of_one_exits_3(tmp_path):
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, "--limit", 1)
+    assert result.returncode == 3, result.stderr
+    assert "resource limit" in result.stderr
+    assert not out.exists()
+
+
+def test_cpsat_limit_of_one_exits_3(tmp_path):
+    out = tmp_path / "placement6.sol"
+    result = run("--solver", "ortools", "--model", CASES / "placement6.lp", "--out", out, "--limit", 1)
+    assert result.returncode == 3, result.stderr
+    assert "status unknown" in result.stdout
+    assert not out.exists()
+
+
+def test_cpsat_placement6_optimal_within_default_limit(tmp_path):
+    out = tmp_path / "placement6.sol"
+    result = run("--solver", "ortools", "--model", CASES / "placement6.lp", "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert read_solution(out)[1][1] == "objective 67"
+
+
+# Fake z3 answers
+
+
+@pytest.mark.parametrize(
+    "stdout, exit_code, stderr, reason",
+    [
+        pytest.param("unknown\n" + STATISTICS, 0, "", "answered unknown", id="unknown"),
+        pytest.param(
+            "unknown\n(objectives\n ((+ (* 3 span_net1) (* 2 span_net2) (* 1 column_t1))"
+            "  (interval (* (- 1) oo) 7))\n)\n" + z3_values(PLACEMENT3_VALUES) + STATISTICS,
+            0, "", "answered unknown", id="interrupted-optimisation",
+        ),
+        pytest.param(
+            "sat\n(objectives\n ((+ (* 3 span_net1) (* 2 span_net2) (* 1 column_t1))"
+            " (interval 5 7))\n)\n" + z3_values(PLACEMENT3_VALUES) + STATISTICS,
+            0, "", "objective is a bound", id="sat-with-interval",
+        ),
+        pytest.param(
+            '(error "line 44 column 10: max. resource limit exceeded")\n' + OBJECTIVE.replace(" 5)", " 0)")
+            + '(error "line 46 column 121: model is not available")\n' + STATISTICS,
+            1, "", "resource limit exceeded", id="error-then-plain-objective",
+        ),
+        pytest.param("sat\n" + OBJECTIVE + "garbage (((\n", 0, "", "unbalanced", id="junk"),
+        pytest.param("sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES) + "WARNING: odd\n" + STATISTICS,
+                     0, "", "replies before its statistics", id="extra-line"),
+        pytest.param(
+            "sat\n" + OBJECTIVE + z3_values({**PLACEMENT3_VALUES, "column_t2": "(/ 1 2)"}) + STATISTICS,
+            0, "", "column_t2 is not an integer", id="non-integer-value",
+        ),
+        pytest.param(
+            "sat\n" + OBJECTIVE
+            + z3_values({k: v for k, v in PLACEMENT3_VALUES.items() if k != "span_net2"}) + STATISTICS,
+            0, "", "missing ['span_net2']", id="missing-value",
+        ),
+        pytest.param("sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES), 0, "", "statistics block", id="no-statistics"),
+        pytest.param(
+            "sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES) + STATISTICS, 134, "", "exit code 134", id="crash-exit"
+        ),
+        pytest.param(
+            "sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES) + STATISTICS, 0, "segfault", "segfault", id="stderr"
+        ),
+        pytest.param("", 0, "", "printed nothing", id="no-output"),
+    ],
+)  # fmt: skip
+def test_fake_z3_answer_exits_3(tmp_path, stdout, exit_code, stderr, reason):
+    out = tmp_path / "placement3.sol"
+    out.write_text("stale solution\n")
+    fake = fake_z3(tmp_path, stdout, exit_code, stderr)
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, env_extra={"WC_Z3": str(fake)})
+    assert result.returncode == 3, (result.stdout, result.stderr)
+    assert reason in result.stderr
+    assert not out.exists()
+
+
+def test_fake_z3_full_answer_exits_0(tmp_path):
+    # Control for the cases above: the same fake with a complete answer passes.
+    out = tmp_path / "placement3.sol"
+    fake = fake_z3(tmp_path, "sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES) + STATISTICS)
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, env_extra={"WC_Z3": str(fake)})
+    assert result.returncode == 0, result.stderr
+    assert read_solution(out)[1][2:] == [f"var {k} {v}" for k, v in sorted(EXPECTED_PLACEMENT3.items())]
+
+
+def test_z3_negative_values_are_read():
+    answer = "sat\n(objectives\n (x (- 4))\n)\n((x (- 4))\n (y 0))\n" + STATISTICS
+    outcome = wc_solve.read_z3_answer(answer, ["x", "y"], 100)
+    assert (outcome.status, outcome.objective, outcome.values) == ("optimal", -4, {"x": -4, "y": 0})
+
+
+# CP-SAT answer checks
+
+
+def test_cpsat_half_value_is_unreadable():
+    with pytest.raises(wc_solve.Unreadable, match="not an integer"):
+        wc_solve.outcome_from_cpsat("OPTIMAL", 5.0, {"x": 0.5, "y": 1.0}, ["x", "y"], "")
+
+
+def test_cpsat_missing_value_is_unreadable():
+    with pytest.raises(wc_solve.Unreadable, match="no value for y"):
+        wc_solve.outcome_from_cpsat("OPTIMAL", 5.0, {"x": 1.0}, ["x", "y"], "")
+
+
+def test_cpsat_near_integer_values_are_rounded():
+    outcome = wc_solve.outcome_from_cpsat("OPTIMAL", 4.9999999999, {"x": 2.0000000001, "y": -0.0}, ["x", "y"], "")
+    assert (outcome.status, outcome.objective, outcome.values) == ("optimal", 5, {"x": 2, "y": 0})
+
+
+@pytest.mark.parametrize("status", ["FEASIBLE", "UNKNOWN", "MODEL_INVALID"])
+def test_cpsat_unproven_status_is_unknown(status):
+    assert wc_solve.outcome_from_cpsat(status, 5.0, {"x": 1.0}, ["x"], "").status == "unknown"
+
+
+# LP reading
+
+
+def test_lp_reader_handles_bounds_and_continued_rows():
+    text = textwrap.dedent(
+        """\
+        \\ bounds of each form
+        Minimize
+         cost: 2 a - b
+           + 3 c
+        Subject To
+         row: a + b
+           + c >= -2
+         a - c = 0
+        Bounds
+         -3 <= a <= 3
+         b <= 4
+         c >= -1
+         c <= 1
+        General
+         a b c
+        End
+        """
+    )
+    model = wc_solve.read_lp_model(text)
+    assert model.objective == {"a": 2, "b": -1, "c": 3}
+    assert model.constraints == [("row", {"a": 1, "b": 1, "c": 1}, ">=", -2), ("row2", {"a": 1, "c": -1}, "=", 0)]
+    assert wc_solve.integer_domains(model) == {"a": (-3, 3), "b": (0, 4), "c": (-1, 1)}
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("Minimize\n x\nSubject To\n x >= 1\nGeneral\n x\n", "no End"),
+        ("Maximize\n x\nEnd\n", "minimisation"),
+        ("Minimize\n x + 3\nEnd\n", "variable name"),
+        ("Minimize\n 0.5 x\nBounds\n x <= 1\nGeneral\n x\nEnd\n", "not an integer"),
+        ("Minimize\n x\nBounds\n x <= 1\nEnd\n", "continuous"),
+        ("Minimize\n x\nGeneral\n x\nEnd\n", "finite bounds"),
+        ("Minimize\n x\nSubject To\n x >= y\nEnd\n", "right-hand side"),
+        ("Minimize\n x # y\nEnd\n", "cannot read"),
+    ],
+)
+def test_lp_reader_rejects(text, message):
+    with pytest.raises(wc_solve.Unreadable, match=message):
+        wc_solve.integer_domains(wc_solve.read_lp_model(text))
+
+
+# Missing or broken inputs and tools
+
+
+def test_missing_z3_exits_4(tmp_path):
+    out = tmp_path / "placement3.sol"
+    out.write_text("stale solution\n")
+    missing = tmp_path / "no_such_z3"
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, env_extra={"WC_Z3": str(missing)})
+    assert result.returncode == 4, result.stderr
+    assert "no_such_z3" in result.stderr
+    assert not out.exists()
+
+
+def test_ortools_not_importable_exits_4(tmp_path):
+    # A package named ortools that fails on import stands in for a missing install.
+    shadow = tmp_path / "shadow" / "ortools"
+    shadow.mkdir(parents=True)
+    (shadow / "__init__.py").write_text("raise ImportError('ortools withheld for this test')\n")
+    out = tmp_path / "placement3.sol"
+    result = run(
+        "--solver", "ortools", "--model", CASES / "placement3.lp", "--out", out,
+        env_extra={"PYTHONPATH": str(shadow.parent)},
+    )  # fmt: skip
+    assert result.returncode == 4, result.stderr
+    assert "ortools" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
+def test_missing_model_fails(tmp_path, solver, suffix):
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", solver, "--model", tmp_path / f"absent.{suffix}", "--out", out)
+    assert result.returncode == 4
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
+def test_truncated_model_fails(tmp_path, solver, suffix):
+    text = (CASES / f"placement3.{suffix}").read_text()
+    model = tmp_path / f"truncated.{suffix}"
+    model.write_text(text[: len(text) // 2])
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", solver, "--model", model, "--out", out)
+    assert result.returncode == 3, result.stderr
+    assert not out.exists()
+
+
+def test_smt_model_without_every_variable_in_get_value_fails(tmp_path):
+    text = (CASES / "placement3.smt2").read_text().replace(" span_net2))", "))")
+    model = tmp_path / "partial.smt2"
+    model.write_text(text)
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", "z3", "--model", model, "--out", out)
+    assert result.returncode == 3, result.stderr
+    assert "span_net2" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ["--solver", "nokit"],
+        ["--limit", "0"],
+        ["--seed", "-1"],
+        ["--limit", "many"],
+    ],
+)
+def test_usage_error_exits_4(tmp_path, arguments):
+    out = tmp_path / "placement3.sol"
+    base = {"--solver": "z3", "--model": str(CASES / "placement3.smt2"), "--out": str(out)}
+    base.update(dict(zip(arguments[::2], arguments[1::2])))
+    result = run(*[item for pair in base.items() for item in pair])
+    assert result.returncode == 4, result.stderr
+    assert not out.exists()
