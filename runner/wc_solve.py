@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
 """Solve one weft-carry placement model and write its solution file.
 
-The same integer model comes as SMT-LIB2 for z3 or as CPLEX LP for OR-Tools CP-SAT.
-Each run uses a fixed seed, one thread and a count limit, never a time limit, and the
-solution file is written only for a proven optimum.
+    python3 runner/wc_solve.py --solver z3|ortools --model FILE --out FILE [--seed 1] [--limit N]
+
+The same integer model comes as SMT-LIB2 for z3, with its (minimize ...) levels in
+priority order and a closing (get-value (...)) naming every variable, or, for OR-Tools
+CP-SAT, as an LP file in the lp_solve form that the OR-Tools LP reader takes, whose one
+objective weighs the same levels. The solution file gives z3's level values in order,
+or CP-SAT's single value. Each run uses a fixed seed, one thread
+and a count limit, never a time limit, and the solution file is written only for a
+proven optimum.
 
 Exit codes: 0 proven optimal; 2 infeasible; 3 unknown, limit reached, optimum not
 proven, or a model or answer the runner cannot read; 4 solver cannot be run, model
-file missing, or usage error.
+file missing, or usage error. Any other code is a fault in the runner itself.
 """
 
 from __future__ import annotations
@@ -21,7 +27,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from fractions import Fraction
 from pathlib import Path
 
 EXIT_OPTIMAL = 0
@@ -51,12 +56,12 @@ class Unreadable(Exception):
 class Outcome:
     status: str  # optimal, infeasible, unknown or unreadable
     reason: str = ""
-    objective: int | None = None
+    objective: tuple[int, ...] | None = None  # one value, or z3's values in priority order
     values: dict[str, int] = dataclasses.field(default_factory=dict)
     work: str = ""
 
 
-# ---------------------------------------------------------------- z3 ----
+# z3 path
 
 
 class SmtString(str):
@@ -187,16 +192,19 @@ def read_z3_answer(output: str, variables: list[str], limit: int) -> Outcome:
     if len(items) != 3:
         raise Unreadable(f"z3 printed {len(items)} replies before its statistics, expected sat, objectives, values")
 
-    # Objective must be one exact value
+    # Each objective must be an exact value
     objectives = items[1]
-    if not (isinstance(objectives, list) and len(objectives) == 2 and objectives[0] == "objectives"):
+    if not (isinstance(objectives, list) and len(objectives) >= 2 and objectives[0] == "objectives"):
         raise Unreadable(f"z3 objectives reply has an unexpected form: {objectives!r}"[:300])
-    entry = objectives[1]
-    if not (isinstance(entry, list) and len(entry) == 2):
-        raise Unreadable(f"z3 objectives entry has an unexpected form: {entry!r}"[:300])
-    objective = smt_integer(entry[1])
-    if objective is None:
-        return Outcome("unknown", f"z3 objective is a bound, not a value: {entry[1]!r}"[:300], work=work)
+    levels = []
+    for entry in objectives[1:]:
+        if not (isinstance(entry, list) and len(entry) == 2):
+            raise Unreadable(f"z3 objectives entry has an unexpected form: {entry!r}"[:300])
+        level = smt_integer(entry[1])
+        if level is None:
+            return Outcome("unknown", f"z3 objective is a bound, not a value: {entry[1]!r}"[:300], work=work)
+        levels.append(level)
+    objective = tuple(levels)
 
     # Model values
     values: dict[str, int] = {}
@@ -211,7 +219,8 @@ def read_z3_answer(output: str, variables: list[str], limit: int) -> Outcome:
         values[pair[0]] = value
     if set(values) != set(variables):
         missing = sorted(set(variables) - set(values))
-        raise Unreadable(f"z3 values do not match the model variables (missing {missing[:5]})")
+        unexpected = sorted(set(values) - set(variables))
+        raise Unreadable(f"z3 values do not match the model (missing {missing[:5]}, unexpected {unexpected[:5]})")
     return Outcome("optimal", "", objective, values, work)
 
 
@@ -248,7 +257,7 @@ def solve_with_z3(model: Path, seed: int, limit: int) -> Outcome:
         raise Unreadable(f"SMT-LIB model: {error}") from error
     command = z3_command(find_z3(), model, seed, limit)
     try:
-        completed = subprocess.run(command, capture_output=True, text=True, check=False)
+        completed = subprocess.run(command, capture_output=True, encoding="utf-8", errors="replace", check=False)
     except OSError as error:
         raise CannotRun(f"cannot start z3: {error}") from error
     if completed.returncode < 0:
@@ -258,284 +267,98 @@ def solve_with_z3(model: Path, seed: int, limit: int) -> Outcome:
     try:
         outcome = read_z3_answer(completed.stdout, variables, limit)
     except Unreadable as error:
-        raise Unreadable(f"z3 answer: {error}") from error
+        count = re.search(r":rlimit-count\s+(\d+)", completed.stdout)
+        work = f"rlimit-count {count.group(1) if count else 'missing'} of {limit}"
+        return Outcome("unreadable", f"z3 answer: {error}", work=work)
     # z3 exits 1 after unsat because the final get-value has no model to show.
     accepted = {"optimal": (0,), "infeasible": (0, 1)}.get(outcome.status)
     if accepted is not None and completed.returncode not in accepted:
-        return Outcome("unknown", f"z3 exit code {completed.returncode} after {outcome.status} answer", work=outcome.work)
+        reason = f"z3 exit code {completed.returncode} after {outcome.status} answer"
+        return Outcome("unknown", reason, work=outcome.work)
     return outcome
 
 
-# ---------------------------------------------------------- OR-Tools ----
+# OR-Tools CP-SAT path
 
 
 @dataclasses.dataclass
 class LinearModel:
-    """An integer linear model read from a CPLEX LP file, minimised."""
+    """An integer linear model to minimise, with every number checked to be whole."""
 
-    objective: dict[str, int]
-    constraints: list[tuple[str, dict[str, int], str, int]]
-    lower: dict[str, int | None]
-    upper: dict[str, int | None]
-    integers: set[str]
-    binaries: set[str]
-    names: list[str]  # every variable, in order of first appearance
+    names: list[str]
+    domains: list[tuple[int, int]]
+    constraints: list[tuple[str, dict[int, int], int | None, int | None]]  # name, terms, lower, upper
+    objective: dict[int, int]
+    offset: int
 
 
-LP_SECTIONS = {
-    "minimize": "objective", "minimise": "objective", "minimum": "objective", "min": "objective",
-    "subject to": "constraints", "such that": "constraints", "st": "constraints", "s.t.": "constraints",
-    "bounds": "bounds", "bound": "bounds",
-    "general": "general", "generals": "general", "gen": "general",
-    "binary": "binary", "binaries": "binary", "bin": "binary",
-    "end": "end",
-}
-LP_TOKEN = re.compile(
-    r"\s+|(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)|(?P<name>[A-Za-z_][A-Za-z0-9_.]*)"
-    r"|(?P<operator><=|>=|=<|=>|<|>|=|\+|-|:)"
-)
-SENSES = {"<=": "<=", "=<": "<=", "<": "<=", ">=": ">=", "=>": ">=", ">": ">=", "=": "="}
-INFINITY_WORDS = {"inf", "infinity"}
-
-
-def lp_tokens(line: str, line_number: int) -> list[tuple[str, str, int]]:
-    tokens = []
-    position = 0
-    while position < len(line):
-        match = LP_TOKEN.match(line, position)
-        if match is None:
-            raise Unreadable(f"LP line {line_number}: cannot read {line[position:position + 20]!r}")
-        position = match.end()
-        if match.lastgroup:
-            tokens.append((match.lastgroup, match.group(), line_number))
-    return tokens
-
-
-def lp_integer(text: str, line_number: int) -> int:
-    value = Fraction(text)
-    if value.denominator != 1:
-        raise Unreadable(f"LP line {line_number}: {text} is not an integer; the runner reads integer data only")
-    return int(value)
-
-
-class LpTokenStream:
-    def __init__(self, tokens: list[tuple[str, str, int]]):
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self, offset: int = 0) -> tuple[str, str, int] | None:
-        index = self.index + offset
-        return self.tokens[index] if index < len(self.tokens) else None
-
-    def take(self) -> tuple[str, str, int]:
-        token = self.peek()
-        if token is None:
-            last = self.tokens[-1][2] if self.tokens else 0
-            raise Unreadable(f"LP section ends early after line {last}")
-        self.index += 1
-        return token
-
-    def label(self) -> str:
-        first, second = self.peek(), self.peek(1)
-        if first and second and first[0] == "name" and second[1] == ":":
-            self.index += 2
-            return first[1]
-        return ""
-
-    def expression(self) -> dict[str, int]:
-        """Read terms such as '3 x - y + 2 z' up to a sense operator or the end."""
-        terms: dict[str, int] = {}
-        while True:
-            token = self.peek()
-            if token is None or token[1] in SENSES:
-                break
-            sign = 1
-            if token[1] in ("+", "-"):
-                sign = -1 if token[1] == "-" else 1
-                self.take()
-            elif terms:
-                raise Unreadable(f"LP line {token[2]}: expected + or - before {token[1]!r}")
-            kind, text, line_number = self.take()
-            coefficient = 1
-            if kind == "number":
-                coefficient = lp_integer(text, line_number)
-                following = self.peek()
-                if following is None or following[0] != "name":
-                    raise Unreadable(f"LP line {line_number}: expected a variable name after {text}")
-                kind, text, line_number = self.take()
-            if kind != "name":
-                raise Unreadable(f"LP line {line_number}: expected a variable name, found {text!r}")
-            terms[text] = terms.get(text, 0) + sign * coefficient
-        if not terms:
-            token = self.peek()
-            raise Unreadable(f"LP line {token[2] if token else '?'}: empty expression")
-        return terms
-
-
-def read_lp_model(text: str) -> LinearModel:
-    """Read the CPLEX LP subset that the generator writes, rejecting anything else."""
-    sections: dict[str, list[tuple[str, str, int]]] = {}
-    order: list[str] = []
-    current = None
-    ended = False
-    for line_number, raw_line in enumerate(text.splitlines(), start=1):
-        line = raw_line.split("\\", 1)[0].strip()
-        if not line:
-            continue
-        if ended:
-            raise Unreadable(f"LP line {line_number}: text after End")
-        keyword = " ".join(line.lower().split())
-        if keyword in ("maximize", "maximise", "maximum", "max"):
-            raise Unreadable(f"LP line {line_number}: the runner solves minimisation models only")
-        if keyword in LP_SECTIONS:
-            current = LP_SECTIONS[keyword]
-            if current == "end":
-                ended = True
-                continue
-            if current in sections:
-                raise Unreadable(f"LP line {line_number}: section {raw_line.strip()!r} appears twice")
-            sections[current] = []
-            order.append(current)
-            continue
-        if current is None:
-            raise Unreadable(f"LP line {line_number}: text before the Minimize section")
-        sections[current].append((line_number, line))
-    if not ended:
-        raise Unreadable("LP file has no End line")
-    if not order or order[0] != "objective":
-        raise Unreadable("LP file must start with a Minimize section")
-
-    names: dict[str, None] = {}
-
-    def note(terms):
-        for name in terms:
-            names.setdefault(name, None)
-        return terms
-
-    def stream(section: str) -> LpTokenStream:
-        tokens = []
-        for line_number, line in sections.get(section, []):
-            tokens.extend(lp_tokens(line, line_number))
-        return LpTokenStream(tokens)
-
-    # Objective
-    objective_stream = stream("objective")
-    objective_stream.label()
-    objective = note(objective_stream.expression())
-    if objective_stream.peek() is not None:
-        raise Unreadable(f"LP line {objective_stream.peek()[2]}: unexpected {objective_stream.peek()[1]!r} in objective")
-
-    # Constraints
-    constraints = []
-    constraint_stream = stream("constraints")
-    while constraint_stream.peek() is not None:
-        label = constraint_stream.label()
-        terms = note(constraint_stream.expression())
-        kind, sense, line_number = constraint_stream.take()
-        if sense not in SENSES or kind != "operator":
-            raise Unreadable(f"LP line {line_number}: expected a comparison, found {sense!r}")
-        sign = 1
-        if constraint_stream.peek() and constraint_stream.peek()[1] in ("+", "-"):
-            sign = -1 if constraint_stream.take()[1] == "-" else 1
-        kind, text, line_number = constraint_stream.take()
-        if kind != "number":
-            raise Unreadable(f"LP line {line_number}: right-hand side must be a number, found {text!r}")
-        constraints.append((label or f"row{len(constraints) + 1}", terms, SENSES[sense], sign * lp_integer(text, line_number)))
-
-    # Bounds
-    lower: dict[str, int | None] = {}
-    upper: dict[str, int | None] = {}
-    for line_number, line in sections.get("bounds", []):
-        bounded = apply_bound_line(lp_tokens(line, line_number), line_number, lower, upper)
-        if bounded:
-            names.setdefault(bounded, None)
-
-    # Integer declarations
-    declared = {}
-    for section in ("general", "binary"):
-        declared[section] = set()
-        for kind, text, line_number in stream(section).tokens:
-            if kind != "name":
-                raise Unreadable(f"LP line {line_number}: expected a variable name, found {text!r}")
-            declared[section].add(text)
-            names.setdefault(text, None)
-    return LinearModel(
-        objective, constraints, lower, upper, declared["general"] | declared["binary"], declared["binary"], list(names)
-    )
-
-
-def lp_bound_value(token: tuple[str, str, int], sign: int) -> int | None:
-    kind, text, line_number = token
-    if kind == "name" and text.lower() in INFINITY_WORDS:
+def whole_bound(value: float, what: str) -> int | None:
+    """Return a finite bound as an integer, or None for an infinite one."""
+    if math.isinf(value):
         return None
-    if kind != "number":
-        raise Unreadable(f"LP line {line_number}: expected a bound value, found {text!r}")
-    return sign * lp_integer(text, line_number)
+    return whole_number(value, what)
 
 
-def apply_bound_line(tokens, line_number: int, lower: dict, upper: dict) -> str | None:
-    """Apply one bound line such as 'l <= x <= u', 'x <= u', 'x = v' or 'x free'; return the name."""
-    stream = LpTokenStream(tokens)
-
-    def signed_value():
-        sign = 1
-        if stream.peek() and stream.peek()[1] in ("+", "-"):
-            sign = -1 if stream.take()[1] == "-" else 1
-        return lp_bound_value(stream.take(), sign)
-
-    def store(name, sense, value, value_on_left):
-        if value_on_left:
-            sense = {"<=": ">=", ">=": "<=", "=": "="}[sense]
-        if sense in ("<=", "="):
-            upper[name] = value
-        if sense in (">=", "="):
-            lower[name] = value
-
-    first = stream.peek()
-    if first is None:
-        return None
-    if first[0] == "name" and first[1].lower() not in INFINITY_WORDS:
-        name = stream.take()[1]
-        if stream.peek() and stream.peek()[1].lower() == "free":
-            stream.take()
-            lower[name], upper[name] = None, None
-        else:
-            sense = SENSES.get(stream.take()[1])
-            if sense is None:
-                raise Unreadable(f"LP line {line_number}: cannot read bound")
-            store(name, sense, signed_value(), False)
-    else:
-        value = signed_value()
-        sense = SENSES.get(stream.take()[1])
-        kind, name, _ = stream.take()
-        if sense is None or kind != "name":
-            raise Unreadable(f"LP line {line_number}: cannot read bound")
-        store(name, sense, value, True)
-        if stream.peek() is not None:
-            second_sense = SENSES.get(stream.take()[1])
-            if second_sense is None or second_sense != sense:
-                raise Unreadable(f"LP line {line_number}: cannot read bound")
-            store(name, sense, signed_value(), False)
-    if stream.peek() is not None:
-        raise Unreadable(f"LP line {line_number}: unexpected {stream.peek()[1]!r} in bound")
-    return name
-
-
-def integer_domains(model: LinearModel) -> dict[str, tuple[int, int]]:
-    """Return finite (low, high) for each variable; CP-SAT needs integer, bounded variables."""
-    domains = {}
-    for name in model.names:
-        if name not in model.integers:
-            raise Unreadable(f"LP variable {name} is continuous; the runner solves integer models only")
-        low = model.lower.get(name, 0)
-        high = model.upper.get(name)
-        if name in model.binaries:
-            low = 0 if low is None else max(low, 0)
-            high = 1 if high is None else min(high, 1)
+def linear_model_from_proto(proto) -> LinearModel:
+    """Check an MPModelProto from the OR-Tools LP reader and turn it into a LinearModel."""
+    if proto.maximize:
+        raise Unreadable("LP model maximises; the runner solves minimisation models only")
+    if len(proto.general_constraint) or proto.HasField("quadratic_objective"):
+        raise Unreadable("LP model has general constraints or a quadratic objective")
+    if not proto.variable:
+        raise Unreadable("LP model has no variables")
+    names, domains, objective = [], [], {}
+    for index, variable in enumerate(proto.variable):
+        name = variable.name
+        if not variable.is_integer:
+            raise Unreadable(f"LP variable {name or index} is not declared int")
+        low = whole_bound(variable.lower_bound, f"the lower bound of {name}")
+        high = whole_bound(variable.upper_bound, f"the upper bound of {name}")
         if low is None or high is None:
             raise Unreadable(f"LP variable {name} has no finite bounds; the runner needs both")
-        domains[name] = (low, high)
-    return domains
+        names.append(name)
+        domains.append((low, high))
+        coefficient = whole_number(variable.objective_coefficient, f"the objective coefficient of {name}")
+        if coefficient:
+            objective[index] = coefficient
+    if len(set(names)) != len(names):
+        raise Unreadable("LP model names a variable twice")
+    constraints = []
+    for number, constraint in enumerate(proto.constraint, start=1):
+        name = constraint.name or f"row{number}"
+        terms: dict[int, int] = {}
+        for index, coefficient in zip(constraint.var_index, constraint.coefficient):
+            terms[index] = terms.get(index, 0) + whole_number(coefficient, f"a coefficient in {name}")
+        lower = whole_bound(constraint.lower_bound, f"the lower side of {name}")
+        upper = whole_bound(constraint.upper_bound, f"the upper side of {name}")
+        constraints.append((name, terms, lower, upper))
+    offset = whole_number(proto.objective_offset, "the objective offset")
+    return LinearModel(names, domains, constraints, objective, offset)
+
+
+def read_lp_file(path: Path):
+    """Read an LP file with OR-Tools' reader and return its MPModelProto."""
+    from ortools.linear_solver.python import model_builder
+
+    builder = model_builder.Model()
+    # The reader logs a failure, and the whole file with it, to file descriptor 2.
+    # Catch that output so a reject gives one short message.
+    with tempfile.TemporaryFile() as log:
+        saved = os.dup(2)
+        sys.stderr.flush()
+        os.dup2(log.fileno(), 2)
+        try:
+            read = builder.import_from_lp_file(str(path))
+        finally:
+            os.dup2(saved, 2)
+            os.close(saved)
+        log.seek(0)
+        message = log.read(400).decode("utf-8", "replace")
+    # A rejected file leaves an empty model that CP-SAT would call optimal.
+    if not read:
+        reason = next((line.split("] ", 1)[1] for line in message.splitlines() if "] " in line), "no message")
+        raise Unreadable(f"OR-Tools cannot read {path} as an lp_solve LP file ({reason[:120]})")
+    return builder.export_to_proto()
 
 
 def outcome_from_cpsat(
@@ -555,7 +378,7 @@ def outcome_from_cpsat(
         raise Unreadable(f"CP-SAT gave values for unknown variables {sorted(set(values) - set(variables))[:5]}")
     if objective is None:
         raise Unreadable("CP-SAT gave no objective value")
-    return Outcome("optimal", "", whole_number(objective, "the objective"), checked, work)
+    return Outcome("optimal", "", (whole_number(objective, "the objective"),), checked, work)
 
 
 def whole_number(value: float, what: str) -> int:
@@ -568,25 +391,29 @@ def whole_number(value: float, what: str) -> int:
 
 
 def solve_with_cpsat(model_path: Path, seed: int, limit: int) -> Outcome:
-    model = read_lp_model(read_model_text(model_path))
-    domains = integer_domains(model)
     try:
         from ortools.sat.python import cp_model
     except ImportError as error:
         raise CannotRun(f"ortools is not importable ({error}); install ortools==9.15.6755") from error
+    model = linear_model_from_proto(read_lp_file(model_path))
 
     # Build the CP-SAT model
     cp = cp_model.CpModel()
-    variables = {name: cp.new_int_var(low, high, name) for name, (low, high) in domains.items()}
-    for label, terms, sense, right_side in model.constraints:
-        expression = sum(coefficient * variables[name] for name, coefficient in terms.items())
-        if sense == "<=":
-            cp.add(expression <= right_side).with_name(label)
-        elif sense == ">=":
-            cp.add(expression >= right_side).with_name(label)
-        else:
-            cp.add(expression == right_side).with_name(label)
-    cp.minimize(sum(coefficient * variables[name] for name, coefficient in model.objective.items()))
+    variables = [cp.new_int_var(low, high, name) for name, (low, high) in zip(model.names, model.domains)]
+
+    def linear(terms: dict[int, int]):
+        return cp_model.LinearExpr.weighted_sum([variables[index] for index in terms], list(terms.values()))
+
+    for name, terms, lower, upper in model.constraints:
+        expression = linear(terms)
+        if lower is not None and lower == upper:
+            cp.add(expression == lower).with_name(name)
+            continue
+        if lower is not None:
+            cp.add(expression >= lower).with_name(name)
+        if upper is not None:
+            cp.add(expression <= upper).with_name(name)
+    cp.minimize(linear(model.objective) + model.offset)
     problem = cp.validate()
     if problem:
         raise Unreadable(f"CP-SAT rejects the model: {problem}")
@@ -603,11 +430,18 @@ def solve_with_cpsat(model_path: Path, seed: int, limit: int) -> Outcome:
     values: dict[str, float] = {}
     if status_name == "OPTIMAL":
         objective = solver.objective_value
-        values = {name: solver.value(variable) for name, variable in variables.items()}
-    return outcome_from_cpsat(status_name, objective, values, model.names, work)
+        values = {name: solver.value(variable) for name, variable in zip(model.names, variables)}
+    outcome = outcome_from_cpsat(status_name, objective, values, model.names, work)
+
+    # Objective from the values, exact where the float one may round
+    if outcome.status == "optimal":
+        exact = model.offset + sum(c * outcome.values[model.names[i]] for i, c in model.objective.items())
+        if (exact,) != outcome.objective:
+            raise Unreadable(f"CP-SAT objective {objective!r} differs from {exact} summed from its values")
+    return outcome
 
 
-# ------------------------------------------------------------ common ----
+# Shared steps
 
 
 def read_model_text(model: Path) -> str:
@@ -623,7 +457,7 @@ def solution_text(solver: str, seed: int, limit: int, outcome: Outcome) -> str:
     lines = [
         f"# wc_solve solution: solver {solver}, seed {seed}, limit {limit}",
         "status optimal",
-        f"objective {outcome.objective}",
+        "objective " + " ".join(map(str, outcome.objective)),
     ]
     lines += [f"var {name} {outcome.values[name]}" for name in sorted(outcome.values)]
     return "\n".join(lines) + "\n"
@@ -703,7 +537,7 @@ def main(argv: list[str] | None = None) -> int:
         outcome = Outcome("unreadable", str(error))
 
     # Report
-    objective = "none" if outcome.objective is None else outcome.objective
+    objective = "none" if outcome.objective is None else " ".join(map(str, outcome.objective))
     print(
         f"wc_solve: solver {arguments.solver}, model {model}, status {outcome.status}, "
         f"objective {objective}, {outcome.work or 'work unknown'}"

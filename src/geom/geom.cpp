@@ -9,6 +9,7 @@
 namespace wc::geom {
 
 Coord microns(double value) {
+  if (!std::isfinite(value) || std::fabs(value) > 1e6) throw std::invalid_argument("length out of range");
   const double units = value * kUnitsPerMicron;
   const double rounded = std::round(units);
   if (std::fabs(units - rounded) > 1e-6) {

@@ -33,7 +33,9 @@ Solution parse_solution(const std::string& text, const std::string& file) {
     if (key == "status") {
       if (!(words >> solution.status) || (words >> extra)) fail("garbled status line");
     } else if (key == "objective") {
-      if (!(words >> solution.objective) || (words >> extra)) fail("garbled objective line");
+      long long value = 0;
+      while (words >> value) solution.objective.push_back(value);
+      if (solution.objective.empty() || !words.eof()) fail("garbled objective line");
       have_objective = true;
     } else if (key == "var") {
       long long value = 0;

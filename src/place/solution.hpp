@@ -3,6 +3,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 #include "cdl/cdl.hpp"
 
@@ -10,7 +11,7 @@ namespace wc::place {
 
 struct Solution {
   std::string status;
-  long long objective = 0;
+  std::vector<long long> objective;  // z3's levels in priority order, or one value
   std::map<std::string, long long> values;
 };
 

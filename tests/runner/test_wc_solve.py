@@ -19,7 +19,7 @@ EXPECTED_PLACEMENT3 = {
     "slot_t2_0": 0, "slot_t2_1": 1, "slot_t2_2": 0,
     "slot_t3_0": 0, "slot_t3_1": 0, "slot_t3_2": 1,
     "span_net1": 1, "span_net2": 1,
-}  # fmt: skip
+}
 
 
 def load_runner():
@@ -41,7 +41,7 @@ def run(*arguments, env_extra=None):
     return subprocess.run(
         [sys.executable, str(RUNNER), *map(str, arguments)],
         capture_output=True, text=True, env=environment, check=False,
-    )  # fmt: skip
+    )
 
 
 def read_solution(path: Path) -> tuple[str, list[str]]:
@@ -129,7 +129,7 @@ def test_cpsat_limit_of_one_exits_3(tmp_path):
     out = tmp_path / "placement6.sol"
     result = run("--solver", "ortools", "--model", CASES / "placement6.lp", "--out", out, "--limit", 1)
     assert result.returncode == 3, result.stderr
-    assert "status unknown" in result.stdout
+    assert "status unknown" in result.stdout and "CP-SAT status" in result.stderr
     assert not out.exists()
 
 
@@ -183,7 +183,7 @@ def test_cpsat_placement6_optimal_within_default_limit(tmp_path):
         ),
         pytest.param("", 0, "", "printed nothing", id="no-output"),
     ],
-)  # fmt: skip
+)
 def test_fake_z3_answer_exits_3(tmp_path, stdout, exit_code, stderr, reason):
     out = tmp_path / "placement3.sol"
     out.write_text("stale solution\n")
@@ -203,10 +203,44 @@ def test_fake_z3_full_answer_exits_0(tmp_path):
     assert read_solution(out)[1][2:] == [f"var {k} {v}" for k, v in sorted(EXPECTED_PLACEMENT3.items())]
 
 
+def test_z3_lexicographic_objectives_are_all_written(tmp_path):
+    # The placer's SMT-LIB2 minimises its levels in priority order; each value is kept.
+    text = (CASES / "placement3.smt2").read_text()
+    model = tmp_path / "levels.smt2"
+    model.write_text(text.replace("(check-sat)", "(minimize column_t3)\n(check-sat)"))
+    out = tmp_path / "levels.sol"
+    result = run("--solver", "z3", "--model", model, "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert read_solution(out)[1][1] == "objective 5 2"
+
+
+def test_z3_gets_seed_limit_and_one_thread(tmp_path):
+    recorded = tmp_path / "arguments.txt"
+    script = tmp_path / "recording_z3"
+    script.write_text(
+        f"#!{sys.executable}\n"
+        "import sys\n"
+        f"open({str(recorded)!r}, 'w').write(' '.join(sys.argv[1:]))\n"
+        "print('unknown')\n"
+        "print('(:rlimit-count 1)')\n"
+    )
+    script.chmod(0o755)
+    model = CASES / "placement3.smt2"
+    result = run(
+        "--solver", "z3", "--model", model, "--out", tmp_path / "placement3.sol", "--seed", 5, "--limit", 1234,
+        env_extra={"WC_Z3": str(script)},
+    )
+    assert result.returncode == 3, result.stderr
+    assert recorded.read_text().split() == [
+        "-smt2", "-st", "rlimit=1234", "smt.random_seed=5", "sat.random_seed=5", "smt.threads=1", "sat.threads=1",
+        str(model),
+    ]
+
+
 def test_z3_negative_values_are_read():
     answer = "sat\n(objectives\n (x (- 4))\n)\n((x (- 4))\n (y 0))\n" + STATISTICS
     outcome = wc_solve.read_z3_answer(answer, ["x", "y"], 100)
-    assert (outcome.status, outcome.objective, outcome.values) == ("optimal", -4, {"x": -4, "y": 0})
+    assert (outcome.status, outcome.objective, outcome.values) == ("optimal", (-4,), {"x": -4, "y": 0})
 
 
 # CP-SAT answer checks
@@ -224,7 +258,7 @@ def test_cpsat_missing_value_is_unreadable():
 
 def test_cpsat_near_integer_values_are_rounded():
     outcome = wc_solve.outcome_from_cpsat("OPTIMAL", 4.9999999999, {"x": 2.0000000001, "y": -0.0}, ["x", "y"], "")
-    assert (outcome.status, outcome.objective, outcome.values) == ("optimal", 5, {"x": 2, "y": 0})
+    assert (outcome.status, outcome.objective, outcome.values) == ("optimal", (5,), {"x": 2, "y": 0})
 
 
 @pytest.mark.parametrize("status", ["FEASIBLE", "UNKNOWN", "MODEL_INVALID"])
@@ -235,49 +269,43 @@ def test_cpsat_unproven_status_is_unknown(status):
 # LP reading
 
 
-def test_lp_reader_handles_bounds_and_continued_rows():
-    text = textwrap.dedent(
-        """\
-        \\ bounds of each form
-        Minimize
-         cost: 2 a - b
-           + 3 c
-        Subject To
-         row: a + b
-           + c >= -2
-         a - c = 0
-        Bounds
-         -3 <= a <= 3
-         b <= 4
-         c >= -1
-         c <= 1
-        General
-         a b c
-        End
-        """
-    )
-    model = wc_solve.read_lp_model(text)
-    assert model.objective == {"a": 2, "b": -1, "c": 3}
-    assert model.constraints == [("row", {"a": 1, "b": 1, "c": 1}, ">=", -2), ("row2", {"a": 1, "c": -1}, "=", 0)]
-    assert wc_solve.integer_domains(model) == {"a": (-3, 3), "b": (0, 4), "c": (-1, 1)}
+def test_lp_in_cplex_form_exits_3(tmp_path):
+    model = tmp_path / "cplex.lp"
+    model.write_text("Minimize\n obj: x\nSubject To\n c1: x >= 1\nBounds\n 0 <= x <= 3\nGeneral\n x\nEnd\n")
+    out = tmp_path / "cplex.sol"
+    result = run("--solver", "ortools", "--model", model, "--out", out)
+    assert result.returncode == 3, result.stderr
+    assert "cannot read" in result.stderr
+    assert not out.exists()
+
+
+def test_lp_reader_keeps_exact_integers(tmp_path):
+    model = tmp_path / "weights.lp"
+    model.write_text("min: 6983516160 w - 3 x;\nc1: w + x >= 1;\n-2 <= x <= 2;\n1 <= w <= 4;\nint w, x;\n")
+    linear = wc_solve.linear_model_from_proto(wc_solve.read_lp_file(model))
+    assert linear.names == ["w", "x"]
+    assert linear.domains == [(1, 4), (-2, 2)]
+    assert linear.objective == {0: 6983516160, 1: -3}
+    assert linear.constraints == [("c1", {0: 1, 1: 1}, 1, None)]
 
 
 @pytest.mark.parametrize(
     "text, message",
     [
-        ("Minimize\n x\nSubject To\n x >= 1\nGeneral\n x\n", "no End"),
-        ("Maximize\n x\nEnd\n", "minimisation"),
-        ("Minimize\n x + 3\nEnd\n", "variable name"),
-        ("Minimize\n 0.5 x\nBounds\n x <= 1\nGeneral\n x\nEnd\n", "not an integer"),
-        ("Minimize\n x\nBounds\n x <= 1\nEnd\n", "continuous"),
-        ("Minimize\n x\nGeneral\n x\nEnd\n", "finite bounds"),
-        ("Minimize\n x\nSubject To\n x >= y\nEnd\n", "right-hand side"),
-        ("Minimize\n x # y\nEnd\n", "cannot read"),
+        ("min: x;\nc1: x >= 1;\n0 <= x <= 3;\n", "not declared int"),
+        ("max: x;\nc1: x >= 1;\n0 <= x <= 3;\nint x;\n", "maximises"),
+        ("min: 0.5 x;\nc1: x >= 1;\n0 <= x <= 3;\nint x;\n", "not an integer"),
+        ("min: x;\nc1: x >= 1.5;\n0 <= x <= 3;\nint x;\n", "not an integer"),
+        # The OR-Tools reader leaves the lower bound at minus infinity, not at 0 as lp_solve does.
+        ("min: x;\nc1: x >= 1;\nx <= 3;\nint x;\n", "finite bounds"),
+        ("min: x + 7;\nc1: x >= 1;\n0 <= x <= 3;\nint x;\n", "cannot read"),
     ],
 )
-def test_lp_reader_rejects(text, message):
+def test_lp_reader_rejects(tmp_path, text, message):
+    model = tmp_path / "model.lp"
+    model.write_text(text)
     with pytest.raises(wc_solve.Unreadable, match=message):
-        wc_solve.integer_domains(wc_solve.read_lp_model(text))
+        wc_solve.linear_model_from_proto(wc_solve.read_lp_file(model))
 
 
 # Missing or broken inputs and tools
@@ -287,7 +315,8 @@ def test_missing_z3_exits_4(tmp_path):
     out = tmp_path / "placement3.sol"
     out.write_text("stale solution\n")
     missing = tmp_path / "no_such_z3"
-    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, env_extra={"WC_Z3": str(missing)})
+    model = CASES / "placement3.smt2"
+    result = run("--solver", "z3", "--model", model, "--out", out, env_extra={"WC_Z3": str(missing)})
     assert result.returncode == 4, result.stderr
     assert "no_such_z3" in result.stderr
     assert not out.exists()
@@ -302,7 +331,7 @@ def test_ortools_not_importable_exits_4(tmp_path):
     result = run(
         "--solver", "ortools", "--model", CASES / "placement3.lp", "--out", out,
         env_extra={"PYTHONPATH": str(shadow.parent)},
-    )  # fmt: skip
+    )
     assert result.returncode == 4, result.stderr
     assert "ortools" in result.stderr
     assert not out.exists()

@@ -1,1 +1,147 @@
-int main() { return 0; }
+// CDL reader: the real cells read, and every fault names its file and line.
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cdl/cdl.hpp"
+#include "check.hpp"
+
+using namespace wc;
+
+namespace {
+
+const std::string kInverter = "cells/wc_inv_2.cdl";
+const std::string kCases = "tests/cases/cdl/";
+
+std::string read_text(const std::string& path) {
+  std::ifstream file(path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// The inverter's CDL with one line (counted from 1) replaced.
+std::string inverter_with(int number, const std::string& replacement) {
+  std::istringstream in(read_text(kInverter));
+  std::ostringstream out;
+  std::string line;
+  for (int at = 1; std::getline(in, line); ++at) out << (at == number ? replacement : line) << '\n';
+  return out.str();
+}
+
+// Inverter lines: 4 .subckt, 5 MN0, 6 MN1, 7 MP0, 8 MP1, 9 .ends
+const std::string kNfet = "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8";
+
+void expect_error(const std::string& text, int line, const std::string& message) {
+  EXPECT_THROWS(cdl::parse(text, "case.cdl"), "case.cdl:" + std::to_string(line) + ": " + message);
+}
+
+void inverter_reads() {
+  const cdl::Cell cell = cdl::read(kInverter);
+  CHECK(cell.name == "wc_inv_2");
+  CHECK(cell.file == kInverter);
+  CHECK(cell.ports == (std::vector<std::string>{"A", "Y", "VGND", "VNB", "VPB", "VPWR"}));
+  CHECK(cell.devices.size() == 4);
+  const cdl::Device& mn0 = cell.devices.at(0);
+  CHECK(mn0.name == "MN0");
+  CHECK(mn0.width == 130);
+  CHECK(mn0.length == 30);
+  CHECK(mn0.kind == cdl::Kind::nfet);
+  CHECK(mn0.bulk == "VNB");
+  CHECK(mn0.drain == "Y" && mn0.gate == "A" && mn0.source == "VGND");
+  CHECK(mn0.line == 5);
+  CHECK(cell.devices.at(2).kind == cdl::Kind::pfet);
+  CHECK(cell.devices.at(2).width == 200);
+}
+
+void tap_needs_only_the_rails() {
+  const cdl::Cell tap = cdl::read("cells/wc_tap.cdl");
+  CHECK(tap.devices.empty());
+  CHECK(tap.ports == (std::vector<std::string>{"VGND", "VPWR"}));
+}
+
+void sizes_at_their_limits() {
+  const cdl::Cell narrow = cdl::parse(inverter_with(5, kNfet + " w=0.42 l=0.15"), "case.cdl");
+  CHECK(narrow.devices.at(0).width == 84);
+  expect_error(inverter_with(5, kNfet + " w=0.415 l=0.15"), 5, "W of MN0 is below 0.42 um");
+  expect_error(inverter_with(5, kNfet + " w=0.65 l=0.145"), 5, "L of MN0 is below 0.15 um");
+}
+
+void faults_name_file_and_line() {
+  try {
+    cdl::parse(inverter_with(5, "XU1 A B foo"), "case.cdl");
+    FAIL("a garbled line is refused");
+  } catch (const cdl::Error& error) {
+    CHECK(std::string(error.what()).rfind("case.cdl:5: garbled line", 0) == 0);
+  }
+  expect_error(inverter_with(5, "MN0 Y A VGND VNB nokit_nfet w=0.65 l=0.15"), 5, "unknown model 'nokit_nfet'");
+  // A kit model that the template does not draw
+  expect_error(inverter_with(6, "MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15"), 6, "unknown model");
+  expect_error(inverter_with(4, ".subckt wc_inv_2 A Y VGND VPB VNB VPWR"), 4,
+               "ports must end with VGND VNB VPB VPWR in that order");
+  expect_error(inverter_with(9, ""), 8, "missing .ends");
+  expect_error(inverter_with(1, "+ w=0.65"), 1, "continuation line with nothing to continue");
+  expect_error(inverter_with(5, kNfet + " w=0.65u l=0.15"), 5, "garbled value in 'w=0.65u'");
+  expect_error(inverter_with(7, "MP0 Y A VPWR VPB"), 7, "garbled device line: too few fields");
+}
+
+void missing_ports_fail() {
+  const std::string no_input = kCases + "missing_port_a.cdl";
+  EXPECT_THROWS(cdl::read(no_input), no_input + ":4: gate net A of MN0 is driven by nothing");
+  const std::string no_well = kCases + "missing_port_vpb.cdl";
+  EXPECT_THROWS(cdl::read(no_well), no_well + ":2: missing port VPB");
+  const std::string garbled = kCases + "garbled_line.cdl";
+  EXPECT_THROWS(cdl::read(garbled), garbled + ":6: garbled line");
+}
+
+void missing_file_fails() {
+  const std::string path = kCases + "no_such_cell.cdl";
+  EXPECT_THROWS(cdl::read(path), path);
+}
+
+// Exit status of a shell command, -1 when it did not exit normally.
+int run(const std::string& command) {
+  const int status = std::system(command.c_str());
+  return status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+bool exists(const std::string& path) { return access(path.c_str(), F_OK) == 0; }
+
+void layout_command_refuses_a_garbled_cdl() {
+  const std::string wc = "build/bin/wc";
+  if (access(wc.c_str(), X_OK) != 0) {
+    FAIL("build/bin/wc is missing: run make build/bin/wc in the repository root first");
+    return;
+  }
+  const std::string mag = "/tmp/wc_test_cdl_" + std::to_string(getpid()) + ".mag";
+  std::remove(mag.c_str());
+  const std::string solution = " tests/cases/check/wc_inv_2.sol " + mag + " 2>/dev/null";
+
+  // The real inverter draws, so the refusal below comes from the CDL
+  CHECK(run(wc + " layout " + kInverter + solution) == 0);
+  CHECK(exists(mag));
+  std::remove(mag.c_str());
+
+  CHECK(run(wc + " layout " + kCases + "garbled_line.cdl" + solution) != 0);
+  CHECK(!exists(mag));
+  std::remove(mag.c_str());
+}
+
+}  // namespace
+
+int main() {
+  inverter_reads();
+  tap_needs_only_the_rails();
+  sizes_at_their_limits();
+  faults_name_file_and_line();
+  missing_ports_fail();
+  missing_file_fails();
+  layout_command_refuses_a_garbled_cdl();
+  return unit::finish();
+}

@@ -1,1 +1,79 @@
-int main() { return 0; }
+// Placer model: the variables the checker reads, the constraint families, both
+// writers, drop() and the cells build() refuses.
+#include <string>
+
+#include "cdl/cdl.hpp"
+#include "check.hpp"
+#include "place/model.hpp"
+
+using namespace wc;
+
+namespace {
+
+std::size_t count_named(const place::LinearModel& model, const std::string& prefix) {
+  std::size_t count = 0;
+  for (const place::Constraint& constraint : model.constraints())
+    if (constraint.name.rfind(prefix, 0) == 0) ++count;
+  return count;
+}
+
+bool ends_with(const std::string& text, const std::string& tail) {
+  return text.size() >= tail.size() && text.compare(text.size() - tail.size(), tail.size(), tail) == 0;
+}
+
+void inverter_model() {
+  const place::LinearModel model = place::build(cdl::read("cells/wc_inv_2.cdl"));
+  for (const char* name : {"x_MN0_t0_c1_f0", "x_MN1_t1_c1_f0", "x_MP0_t2_c1_f0", "x_MP1_t3_c1_f1", "width", "pad_A_p2",
+                           "track_Y_k0", "track_A_k0", "track_Y_k14"})
+    CHECK(model.find(name) >= 0);
+  // An nfet has no variable in a pfet tier
+  CHECK(model.find("x_MN0_t2_c1_f0") < 0);
+  for (const char* family : {"one_", "padspace_", "break_", "share_", "ontrack_", "trackone_"})
+    CHECK(count_named(model, family) > 0);
+
+  const std::string smt2 = model.smt2();
+  CHECK(smt2.find("(set-option :opt.priority lex)") != std::string::npos);
+  CHECK(smt2.find("(check-sat)") != std::string::npos);
+  CHECK(smt2.find(":named padspace_") != std::string::npos);
+
+  const std::string lp = model.lp();
+  CHECK(lp.rfind("min: ", 0) == 0);
+  const std::size_t last_line = lp.rfind('\n', lp.size() - 2);
+  CHECK(lp.compare(last_line + 1, 4, "int ") == 0);
+  CHECK(ends_with(lp, ";\n"));
+}
+
+void drop_removes_a_family() {
+  place::LinearModel model = place::build(cdl::read("cells/wc_inv_2.cdl"));
+  const std::size_t before = model.constraints().size();
+  const std::size_t named = count_named(model, "padspace_");
+  const std::size_t dropped = model.drop("padspace_");
+  CHECK(dropped > 0);
+  CHECK(dropped == named);
+  CHECK(model.constraints().size() == before - dropped);
+  CHECK(count_named(model, "padspace_") == 0);
+  CHECK(model.lp().find("padspace_") == std::string::npos);
+  CHECK(model.drop("nosuchfamily_") == 0);
+}
+
+void build_refuses_cells_it_cannot_draw() {
+  EXPECT_THROWS(place::build(cdl::read("cells/wc_tap.cdl")), "cells/wc_tap.cdl:0: no devices to place");
+
+  // Tiers 0 and 1 hold 0.65 um; one grid step more does not fit
+  for (const char* width : {"0.655", "0.70"}) {
+    const std::string text = ".subckt wide A Y VGND VNB VPB VPWR\n"
+                             "MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                             "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=" + std::string(width) + " l=0.15\n"
+                             ".ends\n";
+    EXPECT_THROWS(place::build(cdl::parse(text, "wide.cdl")), "wide.cdl:3: W of MN0 exceeds the tier height");
+  }
+}
+
+}  // namespace
+
+int main() {
+  inverter_model();
+  drop_removes_a_family();
+  build_refuses_cells_it_cannot_draw();
+  return unit::finish();
+}

@@ -90,6 +90,7 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   std::map<std::string, std::vector<int>> pads, tracks;
   int width = -1;
   bool optimal = false, objective = false, any = false;
+  std::set<std::string> seen;
   std::istringstream in(solution);
   std::string line;
   for (int number = 1; std::getline(in, line); ++number) {
@@ -97,12 +98,13 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
     std::smatch match;
     if (line == "status optimal") {
       optimal = true;
-    } else if (std::regex_match(line, std::regex("objective -?[0-9]+"))) {
+    } else if (std::regex_match(line, std::regex("objective( -?[0-9]+)+"))) {
       objective = true;
     } else if (std::regex_match(line, match, var_line)) {
       any = true;
       const std::string name = match[1];
       const long long value = std::stoll(match[2]);
+      if (!seen.insert(name).second) faults.push_back("line " + std::to_string(number) + ": " + name + " given twice");
       std::smatch part;
       if (name == "width") {
         width = static_cast<int>(value);
@@ -387,6 +389,12 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   for (const Shape& via : vias) {
     int lower = -1, upper = -1;
     for (std::size_t i = 0; i < all.size(); ++i) {
+      if (kind[i] == 'p' || !overlap(all[i].box, via.box)) continue;
+      // A via joins whatever it lands on, so one on another net's shape is a short
+      if (all[i].net != via.net) {
+        faults.push_back("short: " + via.what + " at " + where(via.box) + " lands on " + all[i].what);
+        continue;
+      }
       if (kind[i] == 'l' && contains(all[i].box, via.box)) lower = static_cast<int>(i);
       if (kind[i] == 'm' && contains(all[i].box, via.box)) upper = static_cast<int>(i);
     }

@@ -1,0 +1,118 @@
+Design-review findings
+======================
+
+This table carries the findings of the design review held on the first plan, and the cases of a second
+reading of the plan and the specification. Each row gives the failing case in short, how much it costs, the
+fix we adopted, and the test or run that covers it. A row that no test covers yet names the part that will.
+
+First review (R1 to R8)
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - mGDI outputs stop short of the rails (an nfet passes a 1 to about 1.20 V at tt and 1.02 V at ss), so
+       20 to 80 % slews do not exist and the Liberty arcs fail.
+     - blocks the two mGDI cells
+     - Their own Liberty library per corner with thresholds inside the swing, a capped load index, the swing
+       stated in the datasheet, ``levels`` and a swing bench.
+     - Not covered yet. The mGDI cells, their characterisation and the swing bench will cover it; the rows
+       are on signoff/pending.
+   * - R2
+     - One ngspice process a grid point spends 8 s loading models, about 5.4 CPU hours for the block.
+     - breaks CI
+     - One ngspice process a cell, arc and corner looping with alterparam, a 2 x 2 grid for the block, and
+       timed CI stages.
+     - .ci/run prints the time of each stage and each issue records a 2-core total. The characteriser that
+       must loop over its grid is not built yet.
+   * - R3
+     - Mirror placements of wc_inv_2 tie, so two solvers or machines can draw different layouts, and the
+       planted spacing fault can slip through a tie.
+     - breaks CI, lets a fault through
+     - A tie-break in CDL order ends the objective, OR-Tools runs one worker with a count limit, and the
+       dropped constraint must lower the optimum strictly.
+     - tests/place/test_solvers.py (z3 and OR-Tools give one placement, and excluding it makes the optimum
+       worse); tests/faults/test_faults.py (the relaxed optimum is strictly lower).
+   * - R4
+     - A TG block charges carry nodes from its input sources, which a supply sense never sees, so the energy
+       ratio favours us.
+     - wrong result
+     - Identical input drivers on their own supply, the driver-only run subtracted, a second sense in the
+       ground return, one step against C V^2.
+     - Not covered yet. The energy bench will cover it.
+   * - R5
+     - The driver slice above bit 7 stands R0, so its well has no tap, and an inverting driver leaves CO
+       complemented.
+     - blocks wc_carry8
+     - A driver slice with its own wc_tap and a non-inverting driver, and generator checks on inversions
+       and tap distance.
+     - Not covered yet. The slice and block generators and their tests will cover it.
+   * - R6
+     - The locked row carry_delay_against_kit reads a bench named delay that the plan did not have.
+     - blocks SIGNOFF PASS
+     - A delay bench on the extracted block and the kit block at the same load and edge.
+     - Not covered yet. The delay bench will cover it.
+   * - R7
+     - One nfet row and one pfet row need 17 to 19 sites a slice, about twice the kit's area.
+     - costs much time
+     - Two device tiers in each half, with the placer choosing the tier.
+     - The cell template has four tiers, and tests/place/test_tiers.py shows that wc_inv_2 takes 3 sites on
+       two tiers a half against 4 sites when the placer may use only one.
+   * - R8
+     - Each planted fault that names the 512-vector row runs it again, up to 6 runs of 6 to 29 minutes.
+     - breaks CI on 2 cores
+     - Faults name short checks: the cut carry names lvs, the swapped cmux inputs a two-slice bench.
+     - The two faults built so far name drc and lvs (a few seconds each). The two slice faults are not
+       built yet.
+
+Second reading (S1 to S4)
+-------------------------
+
+These cases came from reading the plan and the specification, with nothing simulated. We enter each that
+holds for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A driver charges the load on the far side of a bare TG, but Liberty gives it only the pin
+       capacitance of CI, so about 0.69 x 3 kohm x 50 fF = 100 ps go missing per stage in a routed block.
+     - wrong timing
+     - Row versions of the TG and mGDI cells with a buffer between each pin and any source or drain, which
+       are the ones characterised for row use; the bare cells stay in the slices.
+     - Not built yet. The TG cells and their characterisation will carry it; the case is on signoff/pending.
+   * - S2
+     - With the natural vector loop every internal carry equals CI, so a slice whose cmux data pin is wired to
+       the carry instead of A passes 512 vectors.
+     - lets a fault through
+     - Generate bits chosen so each cmux with P = 0 sees all four pairs of incoming carry and A, and a bench
+       that counts those pairs and fails when one is missing.
+     - Not built yet. The vectors bench will carry it; the case is on signoff/pending.
+   * - S3
+     - Separate leaf cells cannot meet the 166 um2 block area: each active leaf takes at least 3 sites, so a
+       slice needs 13 sites or more.
+     - blocks a release
+     - Each slice placed as one flat cell with diffusion shared across functions, taps shared between slices,
+       and a budget of 7 sites for the widest slice.
+     - wc_inv_2 takes 3 sites on this template (make cells), which bears the case out for the smallest leaf.
+       The block_area row stays on signoff/pending until the slices exist.
+   * - S4
+     - Row gaps leave n-wells floating, because the library has no filler cell and LEF checks do not see
+       wells.
+     - wrong silicon
+     - Filler cells from one site up that carry the rails and the n-well, every gap filled after placement,
+       and Magic DRC and netgen LVS on the routed layout.
+     - Not built yet. The filler cells and the routed block will carry it; the case is on signoff/pending.

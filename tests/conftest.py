@@ -1,0 +1,35 @@
+"""Shared helpers for the pytest suites: the repository root and solution files."""
+
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECISION = re.compile(r"(x_|pad_|track_)\w+|width")
+
+
+def read_solution(path):
+    """Objective tuple and variables of a wc_solve solution file."""
+    objective = None
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        if words[0] == "objective":
+            objective = tuple(int(word) for word in words[1:])
+        elif words[0] == "var":
+            values[words[1]] = int(words[2])
+    assert objective, f"{path} has no objective line"
+    return objective, values
+
+
+def decisions(values):
+    """The variables a layout is drawn from."""
+    return {name: value for name, value in values.items() if DECISION.fullmatch(name)}
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT

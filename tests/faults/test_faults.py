@@ -1,0 +1,62 @@
+"""The planted spacing fault: its relaxed optimum is strictly lower, and the checker refuses it."""
+
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, read_solution
+
+SOURCES = ["Makefile", "src", "cells", "runner", "scripts", "tests/faults"]
+
+
+def copy_tree(target):
+    target.mkdir()
+    for item in SOURCES:
+        source = ROOT / item
+        if source.is_dir():
+            shutil.copytree(source, target / item)
+        else:
+            (target / item).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target / item)
+    return target
+
+
+def solve(tree, cell):
+    subprocess.run(["make", "-s", f"build/place/{cell}.z3.sol"], cwd=tree, check=True, capture_output=True)
+    return read_solution(tree / f"build/place/{cell}.z3.sol")[0]
+
+
+def check(tree, cell):
+    return subprocess.run(["build/bin/wc", "check", f"cells/{cell}.cdl", f"build/place/{cell}.z3.sol"], cwd=tree,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def trees(tmp_path_factory):
+    base = tmp_path_factory.mktemp("faults")
+    clean = copy_tree(base / "clean")
+    planted = copy_tree(base / "planted")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", "tests/faults/drop_pad_spacing.patch"], cwd=planted, check=True)
+    return clean, planted
+
+
+def test_patch_says_it_is_a_test_bug():
+    for patch in (ROOT / "tests/faults").glob("*.patch"):
+        head = "".join(patch.read_text().splitlines(keepends=True)[:3]).lower()
+        assert "deliberate test bug" in head, patch.name
+
+
+def test_relaxed_optimum_is_strictly_lower(trees):
+    clean, planted = trees
+    assert solve(planted, "wc_inv_2") < solve(clean, "wc_inv_2")
+
+
+def test_checker_refuses_the_relaxed_placement(trees):
+    clean, planted = trees
+    solve(clean, "wc_inv_2")
+    solve(planted, "wc_inv_2")
+    assert check(clean, "wc_inv_2").returncode == 0
+    refused = check(planted, "wc_inv_2")
+    assert refused.returncode == 1
+    assert "li.3" in refused.stdout and "placement refused" in refused.stdout

@@ -1,0 +1,68 @@
+# weft-carry
+
+weft-carry is a SKY130 standard-cell library at 1.8 V for the carry path of an 8-bit ripple-carry adder. Its
+pass-transistor (TG) and modified gate-diffusion-input (mGDI) cells are drawn as pitch-matched bit slices, 5.44 um
+tall with 16 horizontal tracks of 0.34 um, that tile by abutment. Each cell comes as a hand-written CDL schematic, a
+Magic layout generated from it and a LEF abstract; Liberty, Verilog and datasheets follow as the library grows.
+
+We generate every layout with our own C++17 generator. It reads the CDL, writes a placement model for z3 (SMT-LIB2)
+and OR-Tools (LP), reads the solver's answer through a thin Python runner, proves the placement with a checker that
+shares no code with the model, and writes the .mag file. Magic writes the LEF.
+
+## Cells built so far
+
+| cell | function | sites | layout | LEF |
+|---|---|---|---|---|
+| wc_inv_2 | Y = !A | 3 | mag/wc_inv_2.mag | lef/wc_inv_2.lef |
+| wc_tap | n-well and substrate ties | 1 | mag/wc_tap.mag | lef/wc_tap.lef |
+
+The site is SITE wc_bit (0.46 by 5.44 um) in lef/wc_site.lef. The committed .mag and LEF files are written by the
+generator and Magic (`make views`), and sign-off holds them equal to a fresh build. Everything the brief asks for that
+is not built yet stands in signoff/pending.
+
+## Set-up
+
+Two commands do the work:
+
+```
+make          # every cell and view, then a whole sign-off run
+make test     # unit tests (ctest and pytest) and the template audit
+```
+
+`make cells` builds the layouts, the placement proofs and the LEF files without signing off.
+
+The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
+originality and the specification's rows. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending.
+
+## Packages
+
+| from | package | version |
+|---|---|---|
+| Debian | z3 | 4.13.3-1 |
+| Debian | g++ | 12.2.0 |
+| Debian | cmake | 3.31.6-2 |
+| Debian | make, patch, rsync | 4.4.1-2, 2.8-2, 3.5.0 |
+| PyPI | ortools | 9.15.6755 |
+| PyPI | pytest | 9.2.0 |
+| machine | Magic, netgen, KLayout, ngspice, signoff | Magic 8.3.629, netgen 1.5.321 |
+| machine | sky130A under PDK_ROOT | |
+
+.ci/run installs the Debian and PyPI packages, builds from source, runs `make test`, builds the cells, runs
+`signoff run signoff/carry.toml` whole, prints signoff/pending and the time of each stage, and fails when sign-off
+fails.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| cells/ | hand-written CDL, one cell a file |
+| src/geom | rectangles, the kit's Magic layers, the rule table, the .mag writer, the cell template and the tap |
+| src/cdl | the CDL reader |
+| src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader and the layout writer |
+| src/place/check | the placement checker |
+| runner/ | wc_solve.py, the solver runner |
+| scripts/ | mag2lef.tcl, Magic's LEF writer |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
+| doc/ | the design and the table of design-review findings |
