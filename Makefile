@@ -20,6 +20,8 @@ HEADERS := $(wildcard src/*/*.hpp src/*/*/*.hpp)
 
 .PHONY: all cells layouts lef test views signoff clean
 .DELETE_ON_ERROR:
+# Keep the models and answers that pattern rules make on the way
+.SECONDARY:
 
 all: cells signoff
 
