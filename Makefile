@@ -54,6 +54,7 @@ layouts: $(addprefix build/mag/,$(addsuffix .mag,$(CELLS)))
 
 # The checker runs after the layout is written, and its verdict fails the target
 build/place/%.proved: cells/%.cdl build/place/%.z3.sol build/mag/%.mag $(WC)
+	@sed -n 's/^# wc_solve solution: /$*: /p' build/place/$*.z3.sol
 	$(WC) check $< build/place/$*.z3.sol
 	@touch $@
 

@@ -404,7 +404,14 @@ def solve_with_cpsat(model_path: Path, seed: int, limit: int) -> Outcome:
     def linear(terms: dict[int, int]):
         return cp_model.LinearExpr.weighted_sum([variables[index] for index in terms], list(terms.values()))
 
+    # Rows level_2, level_3 ... are later objectives, not constraints
+    levels = [model.objective]
     for name, terms, lower, upper in model.constraints:
+        if name.startswith("level_"):
+            if name != f"level_{len(levels) + 1}" or upper is not None:
+                raise Unreadable(f"LP objective row {name} is out of order or bounded above")
+            levels.append(terms)
+            continue
         expression = linear(terms)
         if lower is not None and lower == upper:
             cp.add(expression == lower).with_name(name)
@@ -413,31 +420,46 @@ def solve_with_cpsat(model_path: Path, seed: int, limit: int) -> Outcome:
             cp.add(expression >= lower).with_name(name)
         if upper is not None:
             cp.add(expression <= upper).with_name(name)
-    cp.minimize(linear(model.objective) + model.offset)
-    problem = cp.validate()
-    if problem:
-        raise Unreadable(f"CP-SAT rejects the model: {problem}")
 
-    # Solve with one worker, a fixed seed and a conflict limit
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_number_of_conflicts = limit
-    status = solver.solve(cp)
-    status_name = solver.status_name(status)
-    work = f"conflicts {solver.num_conflicts} of {limit}, branches {solver.num_branches}"
-    objective = None
+    # Minimise each level in turn with one worker, a fixed seed and a conflict
+    # limit, then hold it at its optimum for the next
+    reached: list[int] = []
+    conflicts = branches = 0
     values: dict[str, float] = {}
-    if status_name == "OPTIMAL":
-        objective = solver.objective_value
-        values = {name: solver.value(variable) for name, variable in zip(model.names, variables)}
-    outcome = outcome_from_cpsat(status_name, objective, values, model.names, work)
-
-    # Objective from the values, exact where the float one may round
-    if outcome.status == "optimal":
-        exact = model.offset + sum(c * outcome.values[model.names[i]] for i, c in model.objective.items())
+    outcome = Outcome("unknown", "no level solved")
+    for number, level in enumerate(levels, start=1):
+        offset = model.offset if number == 1 else 0
+        cp.minimize(linear(level) + offset)
+        problem = cp.validate()
+        if problem:
+            raise Unreadable(f"CP-SAT rejects the model: {problem}")
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = seed
+        solver.parameters.max_number_of_conflicts = limit
+        status = solver.solve(cp)
+        status_name = solver.status_name(status)
+        conflicts += solver.num_conflicts
+        branches += solver.num_branches
+        work = f"conflicts {conflicts} of {limit} a level, branches {branches}, {number} of {len(levels)} levels"
+        objective = None
+        values = {}
+        if status_name == "OPTIMAL":
+            objective = solver.objective_value
+            values = {name: solver.value(variable) for name, variable in zip(model.names, variables)}
+        outcome = outcome_from_cpsat(status_name, objective, values, model.names, work)
+        if outcome.status != "optimal":
+            return outcome
+        # Objective from the values, exact where the float one may round
+        exact = offset + sum(c * outcome.values[model.names[i]] for i, c in level.items())
         if (exact,) != outcome.objective:
             raise Unreadable(f"CP-SAT objective {objective!r} differs from {exact} summed from its values")
+        reached.append(exact)
+        cp.add(linear(level) == exact - offset)
+        cp.clear_hints()
+        for variable, name in zip(variables, model.names):
+            cp.add_hint(variable, outcome.values[name])
+    outcome.objective = tuple(reached)
     return outcome
 
 
@@ -455,7 +477,7 @@ def read_model_text(model: Path) -> str:
 
 def solution_text(solver: str, seed: int, limit: int, outcome: Outcome) -> str:
     lines = [
-        f"# wc_solve solution: solver {solver}, seed {seed}, limit {limit}",
+        f"# wc_solve solution: solver {solver}, seed {seed}, limit {limit}, used {outcome.work or 'unknown'}",
         "status optimal",
         "objective " + " ".join(map(str, outcome.objective)),
     ]

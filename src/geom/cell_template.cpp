@@ -71,8 +71,12 @@ std::vector<std::string> audit(const Rules& rules) {
   need(problems, "island break", island_gap(kBreakColumns), rules, "difftap.3");
   minimal(problems, "island break", island_gap(kBreakColumns - 1), rules["difftap.3"]);
   const auto head_gap = [](int half_sites) { return kHalfSite * half_sites - kPolyHead.width(); };
-  need(problems, "poly heads of two gate nets", head_gap(kGateNetSeparation), rules, "poly.2");
-  minimal(problems, "poly heads of two gate nets", head_gap(kGateNetSeparation - 1), rules["poly.2"]);
+  need(problems, "poly heads of two gate nets", head_gap(kPadSeparation), rules, "poly.2");
+  minimal(problems, "poly heads of two gate nets", head_gap(kPadSeparation - 1), rules["poly.2"]);
+  const auto head_line_gap = [](int half_sites) { return kHalfSite * half_sites - kPolyHead.x1 - kGateHalf; };
+  need(problems, "poly head to another net's gate", head_line_gap(kPadToGate), rules, "poly.2");
+  minimal(problems, "poly head to another net's gate", head_line_gap(kPadToGate - 1), rules["poly.2"]);
+  need(problems, "gate lines of two nets", kSite - 2 * kGateHalf, rules, "poly.2");
   const auto pad_gap = [](int half_sites) { return kHalfSite * half_sites - kContactPad.x1 - kContactHalf; };
   need(problems, "pad to another net's column", pad_gap(kPadToColumn), rules, "li.3");
   minimal(problems, "pad to another net's column", pad_gap(kPadToColumn - 1), rules["li.3"]);

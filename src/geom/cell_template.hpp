@@ -81,7 +81,8 @@ constexpr Coord kTrackEnd = 29;
 
 // Distances the placer keeps, in half sites, with the rule that sets each.
 constexpr int kBreakColumns = 3;       // difftap.3 between islands
-constexpr int kGateNetSeparation = 3;  // poly.2 between poly heads of two gate nets
+constexpr int kPadSeparation = 3;      // poly.2 between poly heads of two gate nets
+constexpr int kPadToGate = 2;          // poly.2 between a poly head and another net's gate line
 constexpr int kPadToColumn = 2;        // li.3 between a pad and another net's contact column
 constexpr int kTrackSeparation = 2;    // m1.2 between two wires on one track
 

@@ -137,6 +137,13 @@ geom::MagCell draw(const cdl::Cell& cell, const Placement& placement) {
       y0 = std::min(y0, tpl::kChannelY);
       y1 = std::max(y1, tpl::kChannelY);
     }
+    // A column of tier 1 or 2 reaches into the channel for the channel track
+    auto track = placement.tracks.find(net);
+    const bool inner = column.tiers.count(1) || column.tiers.count(2);
+    if (track != placement.tracks.end() && track->second == tpl::kChannelTrack && inner) {
+      y0 = std::min(y0, tpl::kChannelY - tpl::kContactHalf);
+      y1 = std::max(y1, tpl::kChannelY + tpl::kContactHalf);
+    }
     mag.paint(layer::locali, {x - tpl::kContactHalf, y0, x + tpl::kContactHalf, y1});
   }
 

@@ -1,5 +1,7 @@
 #include "place/linear.hpp"
 
+#include <algorithm>
+#include <cstdlib>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -68,13 +70,16 @@ std::string smt_sum(const LinearModel& model, const std::vector<Term>& terms) {
 
 }  // namespace
 
-std::vector<Term> LinearModel::objective() const {
-  std::vector<Term> sum;
-  for (const auto& [terms, weight] : levels_)
-    for (const Term& term : terms)
-      if (term.coefficient != 0) sum.push_back({term.coefficient * weight, term.variable});
-  return sum;
+namespace {
+
+std::vector<Term> nonzero(const std::vector<Term>& terms) {
+  std::vector<Term> kept;
+  for (const Term& term : terms)
+    if (term.coefficient != 0) kept.push_back(term);
+  return kept;
 }
+
+}  // namespace
 
 std::string LinearModel::smt2() const {
   std::ostringstream out;
@@ -90,11 +95,9 @@ std::string LinearModel::smt2() const {
     out << "(assert (! (" << op << ' ' << smt_sum(*this, c.terms) << ' ' << smt_number(c.bound) << ") :named "
         << c.name << "))\n";
   }
-  for (const auto& [terms, weight] : levels_) {
-    std::vector<Term> nonzero;
-    for (const Term& term : terms)
-      if (term.coefficient != 0) nonzero.push_back(term);
-    if (!nonzero.empty()) out << "(minimize " << smt_sum(*this, nonzero) << ")\n";
+  for (const std::vector<Term>& level : levels_) {
+    const std::vector<Term> terms = nonzero(level);
+    if (!terms.empty()) out << "(minimize " << smt_sum(*this, terms) << ")\n";
   }
   out << "(check-sat)\n(get-objectives)\n(get-value (";
   for (std::size_t i = 0; i < names_.size(); ++i) out << (i ? " " : "") << names_[i];
@@ -123,19 +126,33 @@ void lp_terms(std::ostringstream& out, const LinearModel& model, const std::vect
 }  // namespace
 
 // OR-Tools reads the lp_solve form of LP: statements end in ';', no comments.
+// The first level is the objective. Each later level is a row named level_K
+// whose bound can never bind; the runner minimises these rows in turn.
 std::string LinearModel::lp() const {
   std::ostringstream out;
-  const std::vector<Term> sum = objective();
+  std::vector<std::vector<Term>> levels;
+  for (const std::vector<Term>& level : levels_)
+    if (!nonzero(level).empty()) levels.push_back(nonzero(level));
   out << "min: ";
-  if (sum.empty())
+  if (levels.empty())
     out << "0 " << names_.front();
   else
-    lp_terms(out, *this, sum);
+    lp_terms(out, *this, levels.front());
   out << ";\n";
   for (const Constraint& c : constraints_) {
     out << c.name << ": ";
     lp_terms(out, *this, c.terms);
     out << (c.sense == '<' ? " <= " : c.sense == '>' ? " >= " : " = ") << c.bound << ";\n";
+  }
+  for (std::size_t k = 1; k < levels.size(); ++k) {
+    Value reach = 1;
+    for (const Term& term : levels[k]) {
+      const Value magnitude = std::max(std::llabs(low_[term.variable]), std::llabs(high_[term.variable]));
+      reach += std::llabs(term.coefficient) * magnitude;
+    }
+    out << "level_" << k + 1 << ": ";
+    lp_terms(out, *this, levels[k]);
+    out << " >= " << -reach << ";\n";
   }
   for (std::size_t i = 0; i < names_.size(); ++i) out << low_[i] << " <= " << names_[i] << " <= " << high_[i] << ";\n";
   out << "int ";

@@ -45,13 +45,17 @@ Shape shape_of(const cdl::Cell& cell) {
   int nfets = 0, pfets = 0;
   for (const cdl::Device& device : cell.devices) (device.kind == cdl::Kind::nfet ? nfets : pfets)++;
   // One tier of each kind with a break after every device always fits.
-  shape.columns = std::max(1, tpl::kBreakColumns * std::max(nfets, pfets) - 2);
+  for (const cdl::Device& device : cell.devices)
+    if (!contains(shape.gate_nets, device.gate)) shape.gate_nets.push_back(device.gate);
+  // One tier of each kind with a break after every device, and room for each
+  // further gate net's poly contact
+  const int extra_gates = std::max(0, static_cast<int>(shape.gate_nets.size()) - 1);
+  shape.columns = std::max(1, tpl::kBreakColumns * std::max(nfets, pfets) - 2 + 2 * extra_gates);
   shape.max_sites = shape.columns + 2;
   shape.positions = 2 * shape.max_sites;
   for (const cdl::Device& device : cell.devices) {
     for (const std::string& net : {device.source, device.drain})
       if (!contains(shape.diffusion_nets, net)) shape.diffusion_nets.push_back(net);
-    if (!contains(shape.gate_nets, device.gate)) shape.gate_nets.push_back(device.gate);
   }
   for (const std::string& net : shape.diffusion_nets)
     if (!cdl::is_supply(net)) shape.signal_nets.push_back(net);
@@ -138,7 +142,9 @@ LinearModel build(const cdl::Cell& cell) {
               auto a = x[left.name].find({t, j, fl});
               auto b = x[right.name].find({t, j + 1, fr});
               if (a == x[left.name].end() || b == x[right.name].end()) continue;
-              if (right_net(left, fl) == left_net(right, fr)) continue;
+              // Shared diffusion needs one net and one width: a step in the
+              // diffusion would sit beside the narrower gate's end cap (poly.4)
+              if (right_net(left, fl) == left_net(right, fr) && left.width == right.width) continue;
               model.constrain(join({"share", left.name, right.name, "t" + num(t), "c" + num(j), "f" + num(fl) + num(fr)}),
                               {{1, a->second}, {1, b->second}}, '<', 1);
             }
@@ -282,30 +288,39 @@ LinearModel build(const cdl::Cell& cell) {
       }
     }
   }
-  // Gate nets keep their channel poly apart
+  // Gate nets keep their channel poly apart (poly.2): bars in order, heads and
+  // gate lines of two nets apart by their half-site distances
+  const auto inner_lines = [&](const std::string& gate, int j) {
+    std::vector<Term> terms;
+    for (const cdl::Device& device : cell.devices)
+      if (device.gate == gate)
+        for (const Term& term : at(device, device.kind == cdl::Kind::nfet ? 1 : 2, j)) terms.push_back(term);
+    return terms;
+  };
   for (std::size_t i = 0; i < shape.gate_nets.size(); ++i)
     for (std::size_t k = i + 1; k < shape.gate_nets.size(); ++k) {
       const std::string& g = shape.gate_nets[i];
       const std::string& h = shape.gate_nets[k];
       const int order = model.binary("o_" + g + "_" + h);
-      const int gap = tpl::kGateNetSeparation;
-      // R_g + gap <= L_h + M (1 - order);  R_h + gap <= L_g + M order
-      model.constrain("apart_a_" + g + "_" + h, {{1, interval[g].second}, {-1, interval[h].first}, {M, order}}, '<', M - gap);
-      model.constrain("apart_b_" + g + "_" + h, {{1, interval[h].second}, {-1, interval[g].first}, {-M, order}}, '<', -gap);
+      // R_g < L_h unless order is 0, R_h < L_g unless order is 1
+      model.constrain("apart_a_" + g + "_" + h, {{1, interval[g].second}, {-1, interval[h].first}, {M, order}}, '<', M - 1);
+      model.constrain("apart_b_" + g + "_" + h, {{1, interval[h].second}, {-1, interval[g].first}, {-M, order}}, '<', -1);
+      for (int p = 2; p <= P - 2; ++p) {
+        for (int q = 2; q <= P - 2; ++q)
+          if (std::abs(p - q) < tpl::kPadSeparation)
+            model.constrain(join({"heads", g, h, "p" + num(p), "q" + num(q)}), {{1, pad[{g, p}]}, {1, pad[{h, q}]}}, '<', 1);
+        for (int j = 1; j <= J; ++j) {
+          if (std::abs(p - (2 * j + 1)) >= tpl::kPadToGate) continue;
+          for (const auto& [own, other] : {std::make_pair(g, h), std::make_pair(h, g)})
+            for (const Term& line : inner_lines(other, j))
+              model.constrain(join({"headline", own, model.name(line.variable), "p" + num(p)}), {{1, pad[{own, p}]}, {1, line.variable}}, '<', 1);
+        }
+      }
+      for (int j = 1; j <= J; ++j)
+        for (const Term& a : inner_lines(g, j))
+          for (const Term& b : inner_lines(h, j))
+            model.constrain(join({"lines", model.name(a.variable), model.name(b.variable)}), {{1, a.variable}, {1, b.variable}}, '<', 1);
     }
-  // Pads keep li.3 from contact columns that cross the channel
-  for (const auto& [key, p_var] : pad) {
-    const auto& [gate, p] = key;
-    for (const auto& [ckey, c_var] : cross) {
-      const auto& [net, b] = ckey;
-      const int distance = std::abs(p - 2 * b);
-      if (distance == 0 && net != gate)
-        model.constrain(join({"padshort", gate, net, "p" + num(p), "b" + num(b)}), {{1, p_var}, {1, c_var}}, '<', 1);
-      if (distance > 0 && distance < tpl::kPadToColumn)
-        model.constrain(join({"padspace", gate, net, "p" + num(p), "b" + num(b)}), {{1, p_var}, {1, c_var}}, '<', 1);
-    }
-  }
-
   // Tracks: each signal net with pieces in more than one position gets one
   std::vector<Term> wire_length;
   std::map<std::string, std::pair<int, int>> reach;
@@ -359,9 +374,16 @@ LinearModel build(const cdl::Cell& cell) {
               if (t <= st.tier_low) below.push_back({1, v});
               if (t >= st.tier_high) above.push_back({1, v});
             }
-        if (pad_it != pad.end() && st.track == tpl::kChannelTrack) {
-          below.push_back({1, pad_it->second});
-          above.push_back({1, pad_it->second});
+        if (st.track == tpl::kChannelTrack) {
+          // A column of tier 1 or 2 reaches into the channel, as does a pad
+          below.clear();
+          if (p % 2 == 0) {
+            for (int t : {1, 2})
+              if (int v = z(net, t, p / 2); v >= 0) below.push_back({1, v});
+            if (auto crossing = cross.find({net, p / 2}); crossing != cross.end()) below.push_back({1, crossing->second});
+          }
+          if (pad_it != pad.end()) below.push_back({1, pad_it->second});
+          above = below;
         }
         const int on = track[net][st.track];
         // on + used - 1 <= sum(below) and <= sum(above)
@@ -375,6 +397,37 @@ LinearModel build(const cdl::Cell& cell) {
       }
     }
   }
+  // Contact columns that reach into the channel: those that cross it, and those
+  // of tiers 1 and 2 whose net takes the channel track
+  std::map<std::pair<std::string, int>, int> channel;
+  for (const std::string& net : shape.signal_nets)
+    for (int b = 1; b <= B; ++b) {
+      std::vector<int> sources;
+      for (int t : {1, 2})
+        if (int v = z(net, t, b); v >= 0) sources.push_back(v);
+      const auto crossing = cross.find({net, b});
+      if (sources.empty() && crossing == cross.end()) continue;
+      const int v = model.binary("chan_" + net + "_b" + num(b));
+      channel[{net, b}] = v;
+      if (crossing != cross.end())
+        model.constrain("chan_x_" + net + "_b" + num(b), {{1, v}, {-1, crossing->second}}, '>', 0);
+      for (int source : sources)
+        model.constrain("chan_t_" + net + "_b" + num(b) + "_" + model.name(source),
+                        {{1, v}, {-1, source}, {-1, track[net][tpl::kChannelTrack]}}, '>', -1);
+    }
+  // Pads keep li.3 from other nets' columns in the channel
+  for (const auto& [key, p_var] : pad) {
+    const auto& [gate, p] = key;
+    for (const auto& [ckey, c_var] : channel) {
+      const auto& [net, b] = ckey;
+      const int distance = std::abs(p - 2 * b);
+      if (distance == 0 && net != gate)
+        model.constrain(join({"padshort", gate, net, "p" + num(p), "b" + num(b)}), {{1, p_var}, {1, c_var}}, '<', 1);
+      if (distance > 0 && distance < tpl::kPadToColumn)
+        model.constrain(join({"padspace", gate, net, "p" + num(p), "b" + num(b)}), {{1, p_var}, {1, c_var}}, '<', 1);
+    }
+  }
+
   // Two nets on one track keep m1.2 apart
   for (std::size_t i = 0; i < shape.signal_nets.size(); ++i)
     for (std::size_t k = i + 1; k < shape.signal_nets.size(); ++k) {
@@ -395,50 +448,31 @@ LinearModel build(const cdl::Cell& cell) {
     }
 
   // Objective: width, then islands, then wire, then a tie-break in CDL order
-  std::vector<std::pair<std::vector<Term>, Value>> digits;  // (code terms, range)
+  std::vector<std::vector<Term>> digits;
   for (const cdl::Device& device : cell.devices) {
     std::vector<Term> code;
     for (const auto& [key, v] : x[device.name]) {
       const auto& [t, j, f] = key;
       code.push_back({((t % 2) * J + (j - 1)) * 2 + f, v});
     }
-    digits.push_back({code, 4 * J});
+    digits.push_back(code);
   }
   for (const std::string& gate : shape.gate_nets) {
     std::vector<Term> code;
     for (int p = 2; p <= P - 2; ++p) code.push_back({p - 2, pad[{gate, p}]});
-    digits.push_back({code, P - 3});
+    digits.push_back(code);
   }
   for (const std::string& net : shape.signal_nets) {
     std::vector<Term> code;
     int index = 0;
     for (const auto& [k, v] : track[net]) code.push_back({index++, v});
-    digits.push_back({code, index});
+    digits.push_back(code);
   }
-  // Weights for the LP's single objective, each above all that ranks below it
-  const double limit = 9.0e15;
-  std::vector<Value> weights(digits.size());
-  double scale = 1;
-  for (std::size_t i = digits.size(); i-- > 0;) {
-    weights[i] = static_cast<Value>(scale);
-    scale *= static_cast<double>(digits[i].second);
-  }
-  const Value wire_max = static_cast<Value>(P) * static_cast<Value>(shape.signal_nets.size() + shape.gate_nets.size()) + 1;
-  const Value island_max = static_cast<Value>(cell.devices.size()) + 1;
-  const double total = scale * static_cast<double>(wire_max) * static_cast<double>(island_max) * (shape.max_sites + 1);
-  if (total > limit)
-    throw cdl::Error(cell.file, 0, "cell too large for an exact single LP objective; the tie-break needs a staged solve");
-  const Value wire_weight = static_cast<Value>(scale);
-  const Value island_weight = wire_weight * wire_max;
-  const Value width_weight = island_weight * island_max;
   std::vector<Term> wire = wire_length;
   wire.insert(wire.end(), bar_length.begin(), bar_length.end());
-  std::vector<std::pair<std::vector<Term>, Value>> levels{
-      {{{1, width}}, width_weight}, {islands, island_weight}, {wire, wire_weight}};
-  for (std::size_t i = 0; i < digits.size(); ++i) levels.push_back({digits[i].first, weights[i]});
+  std::vector<std::vector<Term>> levels{{{1, width}}, islands, wire};
+  levels.insert(levels.end(), digits.begin(), digits.end());
   model.minimize(levels);
-  model.comment("objective weights in the LP: width " + std::to_string(width_weight) + ", island " +
-                std::to_string(island_weight) + ", wire " + std::to_string(wire_weight));
   return model;
 }
 

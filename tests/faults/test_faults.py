@@ -47,6 +47,13 @@ def test_patch_says_it_is_a_test_bug():
         assert "deliberate test bug" in head, patch.name
 
 
+def test_patches_apply_to_this_tree(tmp_path):
+    for patch in (ROOT / "tests/faults").glob("*.patch"):
+        run = subprocess.run(["patch", "-p1", "--dry-run", "--quiet", "-i", str(patch)], cwd=ROOT, capture_output=True,
+                             text=True)
+        assert run.returncode == 0, patch.name + ": " + run.stdout + run.stderr
+
+
 def test_relaxed_optimum_is_strictly_lower(trees):
     clean, planted = trees
     assert solve(planted, "wc_inv_2") < solve(clean, "wc_inv_2")

@@ -85,7 +85,7 @@ def test_placement3_optimal(tmp_path, solver, suffix):
     assert f"solver {solver}" in result.stdout and "status optimal, objective 5" in result.stdout
     header, body = read_solution(out)
     limit = wc_solve.DEFAULT_LIMITS[solver]
-    assert header == f"# wc_solve solution: solver {solver}, seed 1, limit {limit}"
+    assert header.startswith(f"# wc_solve solution: solver {solver}, seed 1, limit {limit}, used ")
     assert body[:2] == ["status optimal", "objective 5"]
     assert body[2:] == [f"var {name} {value}" for name, value in sorted(EXPECTED_PLACEMENT3.items())]
 

@@ -251,6 +251,11 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
       y0 = std::min(y0, tpl::kChannelY);
       y1 = std::max(y1, tpl::kChannelY);
     }
+    const bool inner = range.first <= 2 && range.second >= 1;
+    if (track_of.count(net) && track_of[net] == tpl::kChannelTrack && inner) {
+      y0 = std::min(y0, tpl::kChannelY - tpl::kContactHalf);
+      y1 = std::max(y1, tpl::kChannelY + tpl::kContactHalf);
+    }
     li.push_back({{x - tpl::kContactHalf, y0, x + tpl::kContactHalf, y1}, net,
                   "li1 of " + net + " at column edge " + std::to_string(boundary)});
   }
@@ -303,16 +308,38 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
     poly.push_back({{x0, tpl::kPolyHead.y0, x1, tpl::kPolyHead.y1}, net, "channel poly of " + net});
   }
   spacing(poly, rules["poly.2"], "poly.2", faults);
-  // Poly crosses only its own devices' diffusion
-  for (const Shape& s : poly)
+  // Poly off its own gates keeps poly.4 from every diffusion. Diffusion flush
+  // with the end of a gate, in that gate's tier, is the gate's own island.
+  struct Field {
+    Rect box;
+    std::set<int> tiers;  // tiers of the gates this poly crosses
+  };
+  std::vector<Field> field;
+  for (const Shape& s : poly) {
+    std::vector<std::pair<Coord, Coord>> gates;
+    std::set<int> tiers;
+    if (s.what.rfind("gate poly", 0) == 0)
+      for (const Placed& d : devices)
+        if (d.device->gate == s.net && tpl::gate_x(d.column) - tpl::kGateHalf == s.box.x0 && overlap(s.box, d.diffusion)) {
+          gates.push_back({d.diffusion.y0, d.diffusion.y1});
+          tiers.insert(d.tier);
+        }
+    std::sort(gates.begin(), gates.end());
+    Coord y = s.box.y0;
+    for (const auto& [g0, g1] : gates) {
+      if (g0 > y) field.push_back({{s.box.x0, y, s.box.x1, g0}, tiers});
+      y = std::max(y, g1);
+    }
+    if (s.box.y1 > y) field.push_back({{s.box.x0, y, s.box.x1, s.box.y1}, tiers});
+  }
+  for (const Field& piece : field)
     for (const Placed& d : devices) {
-      const bool own = s.what.rfind("gate poly", 0) == 0 && d.device->gate == s.net &&
-                       tpl::gate_x(d.column) - tpl::kGateHalf == s.box.x0;
-      if (overlap(s.box, d.diffusion)) {
-        if (!own) faults.push_back("short: " + s.what + " crosses the diffusion of " + d.device->name);
-      } else if (!own && geom::spacing(s.box, d.diffusion) < rules["poly.4"]) {
-        faults.push_back("poly.4: " + s.what + " is too near the diffusion of " + d.device->name);
-      }
+      const Rect& r = piece.box;
+      const bool flush = (d.diffusion.y1 == r.y0 || d.diffusion.y0 == r.y1) && piece.tiers.count(d.tier);
+      if (overlap(r, d.diffusion))
+        faults.push_back("short: poly at " + where(r) + " crosses the diffusion of " + d.device->name);
+      else if (!flush && geom::spacing(r, d.diffusion) < rules["poly.4"])
+        faults.push_back("poly.4: poly at " + where(r) + " is too near the diffusion of " + d.device->name);
     }
   for (const auto& [net, p] : pad_of) {
     const Rect contact{tpl::kHalfSite * p + tpl::kPolyContact.x0, tpl::kPolyContact.y0,

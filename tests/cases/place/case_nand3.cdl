@@ -1,0 +1,9 @@
+* Test case for the placer: a three-input NAND, six devices and three gate nets.
+.subckt case_nand3 A B C Y VGND VNB VPB VPWR
+MN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN1 n1 B n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN2 n2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+MP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+MP2 Y C VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends

@@ -1,0 +1,40 @@
+"""Placer test cells beyond the library: the pipe places, proves and draws them."""
+
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+CASES = ROOT / "tests/cases/place"
+
+
+def place(cell, folder):
+    subprocess.run(["make", "-s", "build/bin/wc"], cwd=ROOT, check=True)
+    wc = str(ROOT / "build/bin/wc")
+    cdl = str(CASES / f"{cell}.cdl")
+    smt2, lp, solution = (str(folder / f"{cell}.{suffix}") for suffix in ("smt2", "lp", "sol"))
+    subprocess.run([wc, "model", cdl, smt2, lp], check=True, capture_output=True)
+    solve = subprocess.run([sys.executable, str(ROOT / "runner/wc_solve.py"), "--solver", "ortools", "--model", lp,
+                            "--out", solution], capture_output=True, text=True)
+    assert solve.returncode == 0, solve.stdout + solve.stderr
+    mag = folder / f"{cell}.mag"
+    subprocess.run([wc, "layout", cdl, solution, str(mag)], check=True)
+    check = subprocess.run([wc, "check", cdl, solution], capture_output=True, text=True)
+    return check, mag
+
+
+@pytest.mark.parametrize("cell", ["case_nand2", "case_nand3"])
+def test_stack_is_placed_and_proved(cell, tmp_path):
+    check, mag = place(cell, tmp_path)
+    assert check.returncode == 0, check.stdout
+    assert "placement proved" in check.stdout
+    assert "<< metal1 >>" in mag.read_text()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: one channel row of poly contacts cannot take a TG "
+                                       "and the inverter that makes its PB (signoff/pending, brief:place:channel_rows)")
+def test_gate_with_its_inverter_is_placed(tmp_path):
+    check, _ = place("case_tg_inverter", tmp_path)
+    assert check.returncode == 0
