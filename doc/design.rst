@@ -126,8 +126,9 @@ placement, and no other placement reaches the same optimum (tests/place/test_sol
 
 The placer test cells in tests/cases/place check the parts that wc_inv_2 leaves unused: a two-input and a
 three-input NAND, with series stacks, three gate nets and met1 tracks, are placed by CP-SAT and proved by the
-checker in ``make test``. We also ran their layouts once through signoff's drc, lvs, lef and abutment
-checks with wc_tap, by hand and outside this repository, and all four passed; that run is not repeated in CI.
+checker in ``make test``. Their layouts also passed signoff's drc, lvs, lef and abutment checks beside
+wc_tap in a one-off configuration outside this repository, on the commit that adds these cases; CI does not
+repeat that run.
 
 Planted faults
 --------------

@@ -44,7 +44,6 @@ Shape shape_of(const cdl::Cell& cell) {
   Shape shape;
   int nfets = 0, pfets = 0;
   for (const cdl::Device& device : cell.devices) (device.kind == cdl::Kind::nfet ? nfets : pfets)++;
-  // One tier of each kind with a break after every device always fits.
   for (const cdl::Device& device : cell.devices)
     if (!contains(shape.gate_nets, device.gate)) shape.gate_nets.push_back(device.gate);
   // One tier of each kind with a break after every device, and room for each

@@ -17,8 +17,9 @@ def make(*targets):
 @pytest.mark.parametrize("cell", PLACED)
 def test_solvers_agree(cell):
     make(f"build/place/{cell}.z3.sol", f"build/place/{cell}.ortools.sol")
-    _, z3_values = read_solution(ROOT / f"build/place/{cell}.z3.sol")
-    _, ortools_values = read_solution(ROOT / f"build/place/{cell}.ortools.sol")
+    z3_levels, z3_values = read_solution(ROOT / f"build/place/{cell}.z3.sol")
+    ortools_levels, ortools_values = read_solution(ROOT / f"build/place/{cell}.ortools.sol")
+    assert z3_levels == ortools_levels
     assert decisions(z3_values) == decisions(ortools_values)
 
 

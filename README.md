@@ -11,10 +11,12 @@ shares no code with the model, and writes the .mag file. Magic writes the LEF.
 
 ## Cells built so far
 
-| cell | function | sites | layout | LEF |
-|---|---|---|---|---|
-| wc_inv_2 | Y = !A | 3 | mag/wc_inv_2.mag | lef/wc_inv_2.lef |
-| wc_tap | n-well and substrate ties | 1 | mag/wc_tap.mag | lef/wc_tap.lef |
+| cell | function | sites | layout | LEF | Verilog |
+|---|---|---|---|---|---|
+| wc_inv_2 | Y = !A | 3 | mag/wc_inv_2.mag | lef/wc_inv_2.lef | verilog/wc_inv_2.v |
+| wc_tap | n-well and substrate ties | 1 | mag/wc_tap.mag | lef/wc_tap.lef | verilog/wc_tap.v |
+
+The Verilog files are functional models without delays; their specify blocks come with characterisation.
 
 The site is SITE wc_bit (0.46 by 5.44 um) in lef/wc_site.lef. The committed .mag and LEF files are written by the
 generator and Magic (`make views`), and sign-off holds them equal to a fresh build. Everything the brief asks for that
@@ -63,6 +65,7 @@ fails.
 | src/place/check | the placement checker |
 | runner/ | wc_solve.py, the solver runner |
 | scripts/ | mag2lef.tcl, Magic's LEF writer |
+| verilog/ | functional Verilog models |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design and the table of design-review findings |
+| doc/ | the generator's design (design.rst) and the table of design-review findings (design_review.rst) |
