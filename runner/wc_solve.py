@@ -34,7 +34,7 @@ EXIT_INFEASIBLE = 2
 EXIT_UNDECIDED = 3
 EXIT_CANNOT_RUN = 4
 
-# Default limits per solver. z3 counts rlimit units, CP-SAT counts conflicts.
+# Default limits per solver. z3 counts rlimit units, CP-SAT counts conflicts for each level.
 DEFAULT_LIMITS = {"z3": 50_000_000, "ortools": 2_000_000}
 
 # z3 reads rlimit and its seeds as 32-bit unsigned values, CP-SAT its seed as int32.
@@ -520,7 +520,8 @@ def parse_arguments(argv: list[str] | None) -> argparse.Namespace:
     parser.add_argument(
         "--limit",
         type=int,
-        help=f"z3 rlimit (default {DEFAULT_LIMITS['z3']}) or CP-SAT conflicts (default {DEFAULT_LIMITS['ortools']})",
+        help=f"z3 rlimit (default {DEFAULT_LIMITS['z3']}) or CP-SAT conflicts for each objective level "
+        f"(default {DEFAULT_LIMITS['ortools']})",
     )
     arguments = parser.parse_args(argv)
     if arguments.limit is None:

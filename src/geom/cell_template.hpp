@@ -66,7 +66,8 @@ constexpr Coord kContactPitch = 68;    // licon.1 plus licon.2
 
 // Signal tracks for met1 routing: the even tracks between the rails. Each
 // entry names the lowest and highest tier that a contact column must span to
-// reach the track with its li1 (the channel track is also reached by a pad).
+// reach the track with its li1. The channel track is the exception: a column
+// of tier 1 or 2 reaches it by running its li1 into the channel, as does a pad.
 struct SignalTrack {
   int track;
   int tier_low, tier_high;
