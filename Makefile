@@ -1,8 +1,4 @@
-# weft-carry: every cell and view, then sign-off.
-#   make          cells, LEF and a whole sign-off run
-#   make test     unit tests (ctest and pytest) and the fast checks
-#   make cells    layouts, placement proofs and LEF of every cell
-#   make views    copy the built layouts and LEF over the committed ones
+# weft-carry: cells, views, tests and sign-off
 
 PYTHON ?= python3
 MAGIC ?= magic
@@ -14,7 +10,7 @@ PLACED := wc_inv_2
 DRAWN := wc_tap
 CELLS := $(PLACED) $(DRAWN)
 
-WC := build/bin/wc
+WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 HEADERS := $(wildcard src/*/*.hpp src/*/*/*.hpp)
 
@@ -26,14 +22,14 @@ HEADERS := $(wildcard src/*/*.hpp src/*/*/*.hpp)
 all: cells signoff
 
 # Generator, built with plain relative paths so a copied tree rebuilds itself
-$(WC): $(SOURCES) $(HEADERS)
+$(WEFT): $(SOURCES) $(HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) -std=c++17 -O2 -Wall -Wextra -Isrc -o $@ $(SOURCES)
 
 # Placer models in both formats
-build/place/%.smt2 build/place/%.lp: cells/%.cdl $(WC)
+build/place/%.smt2 build/place/%.lp: cells/%.cdl $(WEFT)
 	@mkdir -p build/place
-	$(WC) model $< build/place/$*.smt2 build/place/$*.lp
+	$(WEFT) model $< build/place/$*.smt2 build/place/$*.lp
 
 build/place/%.z3.sol: build/place/%.smt2 runner/wc_solve.py
 	$(SOLVE) --solver z3 --model $< --out $@
@@ -42,20 +38,20 @@ build/place/%.ortools.sol: build/place/%.lp runner/wc_solve.py
 	$(SOLVE) --solver ortools --model $< --out $@
 
 # Layouts: placed cells from z3's answer, the tap from the template
-$(addprefix build/mag/,$(addsuffix .mag,$(PLACED))): build/mag/%.mag: cells/%.cdl build/place/%.z3.sol $(WC)
+$(addprefix build/mag/,$(addsuffix .mag,$(PLACED))): build/mag/%.mag: cells/%.cdl build/place/%.z3.sol $(WEFT)
 	@mkdir -p build/mag
-	$(WC) layout $< build/place/$*.z3.sol $@
+	$(WEFT) layout $< build/place/$*.z3.sol $@
 
-build/mag/wc_tap.mag: cells/wc_tap.cdl $(WC)
+build/mag/wc_tap.mag: cells/wc_tap.cdl $(WEFT)
 	@mkdir -p build/mag
-	$(WC) tap $< $@
+	$(WEFT) tap $< $@
 
 layouts: $(addprefix build/mag/,$(addsuffix .mag,$(CELLS)))
 
 # The checker runs after the layout is written, and its verdict fails the target
-build/place/%.proved: cells/%.cdl build/place/%.z3.sol build/mag/%.mag $(WC)
+build/place/%.proved: cells/%.cdl build/place/%.z3.sol build/mag/%.mag $(WEFT)
 	@sed -n 's/^# wc_solve solution: /$*: /p' build/place/$*.z3.sol
-	$(WC) check $< build/place/$*.z3.sol
+	$(WEFT) check $< build/place/$*.z3.sol
 	@touch $@
 
 build/lef/%.lef: build/mag/%.mag scripts/mag2lef.tcl
@@ -71,15 +67,21 @@ views: cells
 	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) mag/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 
-# Tests: ctest for the C++ modules, pytest for the runner, the solvers and the faults
+# Tests: ctest in a plain and a sanitized build, then pytest for the runner, the solvers and the faults
 build/cmake/CMakeCache.txt: CMakeLists.txt
 	@if [ -f $@ ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $@; then rm -rf build/cmake; fi
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 
-test: build/cmake/CMakeCache.txt $(WC)
+build/sanitize/CMakeCache.txt: CMakeLists.txt
+	@if [ -f $@ ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $@; then rm -rf build/sanitize; fi
+	cmake -S . -B build/sanitize -DCMAKE_BUILD_TYPE=Release -DWEFT_SANITIZE=ON >/dev/null
+
+test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT)
 	cmake --build build/cmake -j2
 	cd build/cmake && ctest --output-on-failure
-	$(WC) audit
+	cmake --build build/sanitize -j2
+	cd build/sanitize && ctest --output-on-failure
+	$(WEFT) audit
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells

@@ -1,26 +1,25 @@
-// wc: the weft-carry generator. Writes placer models, draws placed cells and
-// the tap, and checks a placement apart from the model.
+// weft, the weft-carry cell generator
 #include <iostream>
 #include <string>
 #include <vector>
 
 #include "cdl/cdl.hpp"
+#include "check/check.hpp"
 #include "geom/cell_template.hpp"
-#include "geom/tap.hpp"
-#include "place/check/check.hpp"
 #include "place/layout.hpp"
 #include "place/model.hpp"
 #include "place/solution.hpp"
+#include "place/tap.hpp"
 
 namespace {
 
 int usage() {
   std::cerr << "usage:\n"
-               "  wc model CELL.cdl SMT2 LP      write the placer model in both formats\n"
-               "  wc layout CELL.cdl SOLUTION MAG draw the placed cell\n"
-               "  wc check CELL.cdl SOLUTION      prove the placement apart from the model\n"
-               "  wc tap CELL.cdl MAG             draw the tap cell\n"
-               "  wc audit                        hold the template against the kit's rules\n";
+               "  weft model CELL.cdl SMT2 LP       write the placer model in both formats\n"
+               "  weft layout CELL.cdl SOLUTION MAG draw the placed cell\n"
+               "  weft check CELL.cdl SOLUTION      prove the placement apart from the model\n"
+               "  weft tap CELL.cdl MAG             draw the tap cell\n"
+               "  weft audit                        hold the template against the kit's rules\n";
   return 2;
 }
 
@@ -54,7 +53,7 @@ int main(int argc, char** argv) {
     }
     if (command == "tap" && args.size() == 3) {
       const wc::cdl::Cell cell = wc::cdl::read(args[1]);
-      wc::geom::write_file(args[2], wc::geom::draw_tap(cell).text());
+      wc::geom::write_file(args[2], wc::place::draw_tap(cell).text());
       return 0;
     }
     if (command == "audit" && args.size() == 1) {
@@ -64,7 +63,7 @@ int main(int argc, char** argv) {
       return problems.empty() ? 0 : 1;
     }
   } catch (const std::exception& e) {
-    std::cerr << "wc " << command << ": " << e.what() << '\n';
+    std::cerr << "weft " << command << ": " << e.what() << '\n';
     return 1;
   }
   return usage();

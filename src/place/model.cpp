@@ -72,7 +72,7 @@ LinearModel build(const cdl::Cell& cell) {
   const int P = shape.positions;
   const Value M = 4 * P + 16;
   LinearModel model;
-  model.comment("placer model of " + cell.name + ", written by wc model from " + cell.file);
+  model.comment("placer model of " + cell.name + ", written by weft model from " + cell.file);
 
   for (const cdl::Device& device : cell.devices) {
     if (device.length != 2 * tpl::kGateHalf)

@@ -28,7 +28,7 @@ def solve(tree, cell):
 
 
 def check(tree, cell):
-    return subprocess.run(["build/bin/wc", "check", f"cells/{cell}.cdl", f"build/place/{cell}.z3.sol"], cwd=tree,
+    return subprocess.run(["build/bin/weft", "check", f"cells/{cell}.cdl", f"build/place/{cell}.z3.sol"], cwd=tree,
                           capture_output=True, text=True)
 
 

@@ -11,8 +11,8 @@ CASES = ROOT / "tests/cases/place"
 
 
 def place(cell, folder):
-    subprocess.run(["make", "-s", "build/bin/wc"], cwd=ROOT, check=True)
-    wc = str(ROOT / "build/bin/wc")
+    subprocess.run(["make", "-s", "build/bin/weft"], cwd=ROOT, check=True)
+    wc = str(ROOT / "build/bin/weft")
     cdl = str(CASES / f"{cell}.cdl")
     smt2, lp, solution = (str(folder / f"{cell}.{suffix}") for suffix in ("smt2", "lp", "sol"))
     subprocess.run([wc, "model", cdl, smt2, lp], check=True, capture_output=True)

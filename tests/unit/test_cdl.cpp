@@ -114,9 +114,9 @@ int run(const std::string& command) {
 bool exists(const std::string& path) { return access(path.c_str(), F_OK) == 0; }
 
 void layout_command_refuses_a_garbled_cdl() {
-  const std::string wc = "build/bin/wc";
+  const std::string wc = "build/bin/weft";
   if (access(wc.c_str(), X_OK) != 0) {
-    FAIL("build/bin/wc is missing: run make build/bin/wc in the repository root first");
+    FAIL("build/bin/weft is missing: run make build/bin/weft in the repository root first");
     return;
   }
   const std::string mag = "/tmp/wc_test_cdl_" + std::to_string(getpid()) + ".mag";

@@ -10,7 +10,7 @@
 #include "cdl/cdl.hpp"
 #include "check.hpp"
 #include "geom/cell_template.hpp"
-#include "place/check/check.hpp"
+#include "check/check.hpp"
 
 using namespace wc;
 namespace tpl = geom::cell_template;

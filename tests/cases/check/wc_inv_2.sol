@@ -1,4 +1,4 @@
-# Written from z3's answer to the model of cells/wc_inv_2.cdl (wc model, then z3 -smt2), every variable kept.
+# Written from z3's answer to the model of cells/wc_inv_2.cdl (weft model, then z3 -smt2), every variable kept.
 status optimal
 objective 3
 var L_A 2

@@ -4,8 +4,8 @@
 #include "cdl/cdl.hpp"
 #include "geom/geom.hpp"
 
-namespace wc::geom {
+namespace wc::place {
 
-MagCell draw_tap(const cdl::Cell& cell);
+geom::MagCell draw_tap(const cdl::Cell& cell);
 
-}  // namespace wc::geom
+}  // namespace wc::place

@@ -1,12 +1,15 @@
-#include "geom/tap.hpp"
+#include "place/tap.hpp"
 
 #include <stdexcept>
 
 #include "geom/cell_template.hpp"
 
-namespace wc::geom {
+namespace wc::place {
 
-namespace tpl = cell_template;
+namespace tpl = geom::cell_template;
+using geom::Coord;
+using geom::Rect;
+namespace layer = geom::layer;
 
 namespace {
 
@@ -18,9 +21,9 @@ int port_of(const cdl::Cell& cell, const std::string& net) {
 
 }  // namespace
 
-MagCell draw_tap(const cdl::Cell& cell) {
+geom::MagCell draw_tap(const cdl::Cell& cell) {
   if (!cell.devices.empty()) throw std::runtime_error(cell.file + ": the tap holds no devices");
-  MagCell mag(cell.name);
+  geom::MagCell mag(cell.name);
   const Coord width = tpl::kSite;
   const Coord x = width / 2;
   const Coord half = tpl::kContactHalf;
@@ -73,4 +76,4 @@ MagCell draw_tap(const cdl::Cell& cell) {
   return mag;
 }
 
-}  // namespace wc::geom
+}  // namespace wc::place

@@ -1,4 +1,4 @@
-#include "place/check/check.hpp"
+#include "check/check.hpp"
 
 #include <algorithm>
 #include <fstream>
