@@ -40,7 +40,7 @@ halves, so a narrower device leaves its slack at the outer side.
 Horizontally we work on a grid of half sites. A device in column j has its gate at the centre of site j and
 its two contact columns on the site edges j and j + 1. Two devices in neighbouring columns of one tier share
 their common contact column, and it must carry one net. Islands of diffusion need two empty columns between
-them (difftap.3). The template's distances are held against the kit's rules by ``wc audit``, which
+them (difftap.3). The template's distances are held against the kit's rules by ``weft audit``, which
 ``make test`` runs; each distance there names its rule, and the audit also shows that each grid step we
 keep is the least that meets it.
 
@@ -52,13 +52,19 @@ columns. A net whose contact columns sit in more than one place gets a met1 trac
 Placer model
 ------------
 
-``wc model`` writes one integer linear model from the CDL, as SMT-LIB2 for z3 and in OR-Tools' LP form. Its
+``weft model`` writes one integer linear model from the CDL, as SMT-LIB2 for z3 and in OR-Tools' LP form. Its
 decision variables are each device's tier, column and flip, the position of each gate net's poly contact,
 and each signal net's track. Its constraints keep one device a slot, one net a shared contact column, the
 diffusion break, the outer-tier alignment, one net a contact column between its ends, the supply columns
 clear down to their rails, li1 spacing between a poly contact and other nets' columns that cross the
 channel (li.3), poly spacing between gate nets (poly.2), and met1 spacing between wires on one track
-(m1.2). Each constraint carries a name that starts with its family, such as ``padspace_`` or ``break_``.
+(m1.2). Each constraint carries a name that starts with its family, such as ``padspace_`` or ``break_``, and
+each family is one function of the model's builder in src/place/model.cpp. The builder calls them in a fixed
+order, because the order of variables and rows fixes the written model and so the work each solver does.
+
+Net names go into variable names. Neither the LP reader nor SMT-LIB's plain symbols take ``#``, which Magic's
+extraction writes into net names, so the model writes it as ``_hash`` and refuses a cell in which two nets
+would meet in one name. The checker undoes the same encoding with its own code.
 
 The objective ranks width first, then diffusion islands, then wire length (met1 spans and poly bars), and
 ends in a tie-break that orders the placements of the devices in CDL order, then the contact positions and
@@ -81,7 +87,7 @@ runner/wc_solve.py feeds one model to one solver with seed 1, one thread and a c
 Infeasible exits 2. Unknown, a limit reached or an answer it cannot read exits 3, and a solver it cannot run
 exits 4. The solution file's header names the work the solver used.
 
-The checker (``wc check``, src/place/check) shares no code with the model. It reads the CDL and the solution,
+The checker (``weft check``, src/check) shares no code with the model. It reads the CDL and the solution,
 rebuilds the diffusion, li1, poly and met1 shapes from the template, and proves that each device stands once
 in a slot of its kind, that shared diffusion joins one net, that the shapes meet difftap.3, li.3, poly.2,
 poly.4, licon.14 and m1.2, that every via lands on its own net, that each net is one piece with no short,
@@ -126,7 +132,8 @@ placement, and no other placement reaches the same optimum (tests/place/test_sol
 
 The placer test cells in tests/cases/place check the parts that wc_inv_2 leaves unused: a two-input and a
 three-input NAND, with series stacks, three gate nets and met1 tracks, are placed by CP-SAT and proved by the
-checker in ``make test``. Their layouts also passed signoff's drc, lvs, lef and abutment checks beside
+checker in ``make test``. So is a buffer whose inner net carries a name as Magic's extraction writes it
+(``a_38_n19#``), which takes a pad and the channel track. Their layouts also passed signoff's drc, lvs, lef and abutment checks beside
 wc_tap in a one-off configuration outside this repository, on the commit that adds these cases; CI does not
 repeat that run.
 

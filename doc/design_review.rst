@@ -1,8 +1,9 @@
 Design-review findings
 ======================
 
-This table carries the findings of the design review held on the first plan, and the cases of a second
-reading of the plan and the specification. Each row gives the failing case in short, how much it costs, the
+This table carries the findings of the design review held on the first plan, the cases of a second
+reading of the plan and the specification, and the findings of the second review on wiring inside a cell,
+slice area and leakage. Each row gives the failing case in short, how much it costs, the
 fix we adopted, and the test or run that covers it. A row that no test covers yet names the part that will.
 
 First review (R1 to R8)
@@ -102,13 +103,15 @@ holds for the plan.
        that counts those pairs and fails when one is missing.
      - Not built yet. The vectors bench will carry it; the case is on signoff/pending.
    * - S3
-     - Separate leaf cells cannot meet the 166 um2 block area: each active leaf takes at least 3 sites, so a
-       slice needs 13 sites or more.
+     - Separate leaf cells cannot meet the 166 um2 block area. Each active leaf keeps its own diffusion ends, so
+       a slice of five cells takes at least 20 sites and the block at least 450 um2 (finding W5).
      - blocks a release
-     - Each slice placed as one flat cell with diffusion shared across functions, taps shared between slices,
-       and a budget of 7 sites for the widest slice.
-     - wc_inv_2 takes 3 sites on this template (make cells), which bears the case out for the smallest leaf.
-       The block_area row stays on signoff/pending until the slices exist.
+     - A slice stays its leaf cells abutted in the order of its description, so every central cell in the block
+       is the signed-off row cell. We report the measured area and keep block_area on signoff/pending. Once
+       wc_carry8 passes everything, a merged slice places the same devices as one cell, as a variant of the
+       block with its own LVS against the same block CDL.
+     - wc_inv_2 takes 3 sites on this template (make cells), which bears out the least width of an active
+       leaf. block_area stays on signoff/pending until wc_carry8 exists and its area is measured.
    * - S4
      - Row gaps leave n-wells floating, because the library has no filler cell and LEF checks do not see
        wells.
@@ -116,3 +119,50 @@ holds for the plan.
      - Filler cells from one site up that carry the rails and the n-well, every gap filled after placement,
        and Magic DRC and netgen LVS on the routed layout.
      - Not built yet. The filler cells and the routed block will carry it; the case is on signoff/pending.
+
+Second review (W1 to W5)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Leakage for every input state of wc_carry8 is 2^17 operating points a corner, 1.75 to 36 hours.
+     - breaks CI
+     - Every state only for leaf cells (at most 16), and wc_carry8 over the all-zero and the 17 one-hot states.
+     - Not covered yet. The characteriser's refusal above a stated input count will cover it, with its CI
+       stage time.
+   * - W2
+     - The widening width bound must prove each too-narrow bound infeasible. z3 took 186 s on a two-input NAND
+       and gave no answer in 16 to 22 minutes on larger cells, where CP-SAT took 1 to 2 s.
+     - breaks CI, blocks the XNOR and XOR
+     - Layouts from CP-SAT, z3 as a cross-check below a stated model size, and a bound that starts at a
+       computed lower bound.
+     - Not covered yet. Layouts are still built from z3's answer, and brief:place:z3_time stands on
+       signoff/pending. The solver agreement test covers wc_inv_2 only.
+   * - W3
+     - With met1 doglegs the narrowest bare TG hides its P pad under A's met1, so no wire can reach P or PB.
+     - blocks the slices and the routed block
+     - A pin-access rule in the model, the checker and the layout writer: no other net's met1 within two half
+       sites of an input pad. Doglegs only under it.
+     - Not covered yet. The generator draws no doglegs and has no pin-access rule yet.
+   * - W4
+     - A TG cell leaks from one data input through the off gate into the other driver, which a supply sense
+       does not see.
+     - wrong result
+     - Leakage counted over every source, stated so in the datasheet, and compared with the kit at block level
+       with the energy bench's drivers.
+     - Not covered yet. The datasheets and the energy bench will cover it.
+   * - W5
+     - The cmux at 5 sites or fewer cannot be routed, and with eight-device XNOR and XOR cells a slice takes at
+       least 20 sites and the block at least 450 um2.
+     - wrong estimate, costs time
+     - Pass-through li1 for the cmux, doglegs only where a case shows a gain, and the estimate restated.
+     - Not covered yet. The cmux case's width will cover it. The restated estimate stands in row S3, and
+       block_area is on signoff/pending.

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Solve one weft-carry placement model and write its solution file.
-
-    python3 runner/wc_solve.py --solver z3|ortools --model FILE --out FILE [--seed 1] [--limit N]
-
-The same integer model comes as SMT-LIB2 for z3, with its (minimize ...) levels in
-priority order and a closing (get-value (...)) naming every variable, or, for OR-Tools
-CP-SAT, as an LP file in the lp_solve form that the OR-Tools LP reader takes, whose one
-objective weighs the same levels. The solution file gives z3's level values in order,
-or CP-SAT's single value. Each run uses a fixed seed, one thread
-and a count limit, never a time limit, and the solution file is written only for a
-proven optimum.
-
-Exit codes: 0 proven optimal; 2 infeasible; 3 unknown, limit reached, optimum not
-proven, or a model or answer the runner cannot read; 4 solver cannot be run, model
-file missing, or usage error. Any other code is a fault in the runner itself.
-"""
+"""Solve one placement model with z3 or OR-Tools CP-SAT and write its solution file."""
 
 from __future__ import annotations
 
@@ -29,9 +14,12 @@ import sys
 import tempfile
 from pathlib import Path
 
+# Exit codes. Any other code is a fault in the runner itself.
 EXIT_OPTIMAL = 0
 EXIT_INFEASIBLE = 2
+# Unknown, a limit reached, an optimum not proven, or a model or answer that cannot be read
 EXIT_UNDECIDED = 3
+# The solver cannot be run, the model file is missing, or a usage error
 EXIT_CANNOT_RUN = 4
 
 # Default limits per solver. z3 counts rlimit units, CP-SAT counts conflicts for each level.

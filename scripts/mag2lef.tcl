@@ -1,11 +1,4 @@
-# Write the LEF abstract of one cell from its Magic layout.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       scripts/mag2lef.tcl CELL MAG_FOLDER OUTPUT.lef </dev/null
-#
-# The size, class, site and symmetry come from the layout's FIXED_BBOX,
-# LEFclass, LEFsite and LEFsymmetry properties. Exits 1 when the layout can't
-# be read or the LEF is not written.
+# LEF abstract of one cell from its Magic layout
 
 proc fail {message} {
     puts stderr "mag2lef: $message"
@@ -48,7 +41,8 @@ if {[llength [property FIXED_BBOX]] != 4} {
 }
 
 # Write the abstract
-# lef write adds .lef to the name it is given.
+# Size, class, site and symmetry come from the FIXED_BBOX, LEFclass, LEFsite
+# and LEFsymmetry properties. lef write adds .lef to the name it is given.
 file delete -force $output
 file mkdir [file dirname $output]
 if {[catch {lef write [file rootname $output]} problem]} {

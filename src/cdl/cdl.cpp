@@ -31,6 +31,12 @@ bool plain_name(const std::string& name) {
   return std::regex_match(name, pattern);
 }
 
+// Internal nets may also hold '#', as Magic's extraction writes them
+bool net_name(const std::string& name) {
+  static const std::regex pattern("[A-Za-z][A-Za-z0-9_#]*");
+  return std::regex_match(name, pattern);
+}
+
 std::vector<std::string> split(const std::string& text) {
   std::istringstream in(text);
   std::vector<std::string> words;
@@ -129,7 +135,7 @@ Cell parse(const std::string& text, const std::string& file) {
     device.bulk = words[4];
     device.model = words[5];
     for (const std::string* net : {&device.drain, &device.gate, &device.source, &device.bulk})
-      if (!plain_name(*net)) throw Error(file, statement.line, "garbled net name '" + *net + "'");
+      if (!net_name(*net)) throw Error(file, statement.line, "garbled net name '" + *net + "'");
     const auto model = kit_models().find(device.model);
     if (model == kit_models().end())
       throw Error(file, statement.line, "unknown model '" + device.model + "' (full kit names only)");

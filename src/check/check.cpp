@@ -67,6 +67,19 @@ void spacing(const std::vector<Shape>& shapes, Coord rule, const std::string& na
     }
 }
 
+// Names of the CDL's nets as they stand in the model's variable names, where
+// '#' is written as "_hash"
+std::map<std::string, std::string> nets_by_symbol(const cdl::Cell& cell) {
+  std::map<std::string, std::string> nets;
+  for (const cdl::Device& device : cell.devices)
+    for (const std::string& net : {device.drain, device.gate, device.source}) {
+      std::string symbol;
+      for (const char c : net) symbol += c == '#' ? std::string("_hash") : std::string(1, c);
+      nets.emplace(symbol, net);
+    }
+  return nets;
+}
+
 }  // namespace
 
 Report check_file(const cdl::Cell& cell, const std::string& path, const geom::Rules& rules) {
@@ -82,7 +95,7 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   auto& faults = report.faults;
 
   // Read the answer
-  static const std::regex device_name("x_([A-Za-z][A-Za-z0-9]*)_t([0-9]+)_c([0-9]+)_f([01])");
+  static const std::regex device_name("x_([A-Za-z][A-Za-z0-9_]*)_t([0-9]+)_c([0-9]+)_f([01])");
   static const std::regex pad_name("pad_([A-Za-z][A-Za-z0-9_]*)_p([0-9]+)");
   static const std::regex track_name("track_([A-Za-z][A-Za-z0-9_]*)_k([0-9]+)");
   static const std::regex var_line("var ([A-Za-z_][A-Za-z0-9_]*) (-?[0-9]+)");
@@ -91,6 +104,11 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   int width = -1;
   bool optimal = false, objective = false, any = false;
   std::set<std::string> seen;
+  const std::map<std::string, std::string> symbols = nets_by_symbol(cell);
+  const auto net_of = [&](const std::string& symbol) {
+    const auto it = symbols.find(symbol);
+    return it == symbols.end() ? symbol : it->second;
+  };
   std::istringstream in(solution);
   std::string line;
   for (int number = 1; std::getline(in, line); ++number) {
@@ -119,9 +137,9 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
         p.flip = std::stoi(part[4]);
         placed[part[1]].push_back(p);
       } else if (value == 1 && std::regex_match(name, part, pad_name)) {
-        pads[part[1]].push_back(std::stoi(part[2]));
+        pads[net_of(part[1])].push_back(std::stoi(part[2]));
       } else if (value == 1 && std::regex_match(name, part, track_name)) {
-        tracks[part[1]].push_back(std::stoi(part[2]));
+        tracks[net_of(part[1])].push_back(std::stoi(part[2]));
       }
     } else {
       faults.push_back("line " + std::to_string(number) + " is garbled: '" + line.substr(0, 60) + "'");

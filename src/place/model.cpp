@@ -4,6 +4,7 @@
 #include <cmath>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 #include "geom/cell_template.hpp"
 
@@ -23,7 +24,7 @@ std::string join(std::initializer_list<std::string> parts) {
   return out;
 }
 
-std::string num(int value) { return std::to_string(value); }
+std::string number(int value) { return std::to_string(value); }
 
 }  // namespace
 
@@ -34,11 +35,21 @@ std::vector<int> tiers_of(const cdl::Device& device) {
 std::string left_net(const cdl::Device& device, int flip) { return flip ? device.drain : device.source; }
 std::string right_net(const cdl::Device& device, int flip) { return flip ? device.source : device.drain; }
 
-std::string device_variable(const std::string& device, int tier, int column, int flip) {
-  return "x_" + device + "_t" + num(tier) + "_c" + num(column) + "_f" + num(flip);
+std::string net_symbol(const std::string& net) {
+  std::string symbol;
+  for (const char c : net) symbol += c == '#' ? std::string(kHashSymbol) : std::string(1, c);
+  return symbol;
 }
-std::string pad_variable(const std::string& net, int position) { return "pad_" + net + "_p" + num(position); }
-std::string track_variable(const std::string& net, int track) { return "track_" + net + "_k" + num(track); }
+
+std::string device_variable(const std::string& device, int tier, int column, int flip) {
+  return "x_" + device + "_t" + number(tier) + "_c" + number(column) + "_f" + number(flip);
+}
+std::string pad_variable(const std::string& net, int position) {
+  return "pad_" + net_symbol(net) + "_p" + number(position);
+}
+std::string track_variable(const std::string& net, int track) {
+  return "track_" + net_symbol(net) + "_k" + number(track);
+}
 
 Shape shape_of(const cdl::Cell& cell) {
   Shape shape;
@@ -65,414 +76,567 @@ Shape shape_of(const cdl::Cell& cell) {
   return shape;
 }
 
-LinearModel build(const cdl::Cell& cell) {
-  if (cell.devices.empty()) throw cdl::Error(cell.file, 0, "no devices to place");
-  const Shape shape = shape_of(cell);
-  const int J = shape.columns;
-  const int P = shape.positions;
-  const Value M = 4 * P + 16;
-  LinearModel model;
-  model.comment("placer model of " + cell.name + ", written by weft model from " + cell.file);
+namespace {
 
-  for (const cdl::Device& device : cell.devices) {
+// Builds the model one constraint family at a time. The families run in a
+// fixed order, because the order of variables and rows fixes the written model.
+class Builder {
+ public:
+  explicit Builder(const cdl::Cell& cell);
+  LinearModel build();
+
+ private:
+  // Families, in the order they are written
+  void refuse_undrawable_devices() const;
+  void place_devices();
+  void occupy_slots();
+  void share_diffusion();
+  void keep_breaks();
+  void bound_width();
+  void align_outer_tiers();
+  void mark_terminals();
+  void strap_columns();
+  void cross_channel();
+  void place_pads();
+  void separate_gates();
+  void route_tracks();
+  void reach_channel();
+  void space_pads();
+  void space_tracks();
+  void set_objective();
+
+  // Placement variables of a device in one slot, both flips
+  std::vector<Term> at(const cdl::Device& device, int tier, int column);
+  // Inner-tier gate lines of one gate net in one column
+  std::vector<Term> inner_lines(const std::string& gate, int column);
+  // Whether a net's terminal is at a contact column of a tier, or -1
+  int present(const std::string& net, int tier, int boundary) const;
+  const std::string& symbol(const std::string& net) const { return symbols_.at(net); }
+
+  const cdl::Cell& cell_;
+  const Shape shape_;
+  const int columns_;     // device columns 1 .. columns_
+  const int boundaries_;  // contact columns 1 .. boundaries_
+  const int positions_;   // half-site positions 0 .. positions_
+  const Value big_;       // exceeds any difference of positions
+  LinearModel model_;
+
+  std::map<std::string, std::string> symbols_;
+  std::map<std::string, std::map<std::tuple<int, int, int>, int>> placements_;  // device to (tier, column, flip)
+  int width_ = -1;
+  std::map<std::pair<int, int>, int> occupied_;  // (tier, column)
+  std::vector<Term> islands_;
+  std::map<std::tuple<std::string, int, int>, int> present_;  // (net, tier, boundary)
+  std::map<std::pair<std::string, int>, int> crossings_;     // (net, boundary)
+  std::map<std::pair<std::string, int>, int> pads_;          // (gate, position)
+  std::map<std::string, std::pair<int, int>> bars_;          // gate to its channel bar's ends
+  std::vector<Term> bar_length_;
+  std::map<std::string, std::pair<int, int>> spans_;  // net to its met1 span's ends
+  std::map<std::string, std::map<int, int>> tracks_;  // net to track to variable
+  std::vector<Term> wire_length_;
+  std::map<std::pair<std::string, int>, int> channel_;  // (net, boundary) reaching into the channel
+};
+
+Builder::Builder(const cdl::Cell& cell)
+    : cell_(cell),
+      shape_(shape_of(cell)),
+      columns_(shape_.columns),
+      boundaries_(shape_.columns + 1),
+      positions_(shape_.positions),
+      big_(4 * shape_.positions + 16) {
+  // Net names go into variable names, so two nets must not share a symbol
+  std::map<std::string, std::string> owners;
+  for (const cdl::Device& device : cell.devices)
+    for (const std::string& net : {device.drain, device.gate, device.source}) {
+      const std::string encoded = net_symbol(net);
+      const auto [owner, fresh] = owners.emplace(encoded, net);
+      if (!fresh && owner->second != net)
+        throw cdl::Error(cell.file, device.line, "nets " + owner->second + " and " + net + " share the model name " + encoded);
+      symbols_[net] = encoded;
+    }
+}
+
+std::vector<Term> Builder::at(const cdl::Device& device, int tier, int column) {
+  std::vector<Term> terms;
+  const auto& placed = placements_[device.name];
+  for (int flip = 0; flip < 2; ++flip)
+    if (auto it = placed.find({tier, column, flip}); it != placed.end()) terms.push_back({1, it->second});
+  return terms;
+}
+
+std::vector<Term> Builder::inner_lines(const std::string& gate, int column) {
+  std::vector<Term> terms;
+  for (const cdl::Device& device : cell_.devices)
+    if (device.gate == gate)
+      for (const Term& term : at(device, device.kind == cdl::Kind::nfet ? 1 : 2, column)) terms.push_back(term);
+  return terms;
+}
+
+int Builder::present(const std::string& net, int tier, int boundary) const {
+  auto it = present_.find({net, tier, boundary});
+  return it == present_.end() ? -1 : it->second;
+}
+
+void Builder::refuse_undrawable_devices() const {
+  for (const cdl::Device& device : cell_.devices) {
     if (device.length != 2 * tpl::kGateHalf)
-      throw cdl::Error(cell.file, device.line, "L of " + device.name + " other than 0.15 um is not drawn yet");
+      throw cdl::Error(cell_.file, device.line, "L of " + device.name + " other than 0.15 um is not drawn yet");
     const int tier = tiers_of(device).front();
     if (device.width > tpl::tier_limit(tier) || device.width > tpl::tier_limit(tier + 1))
-      throw cdl::Error(cell.file, device.line, "W of " + device.name + " exceeds the tier height; split it into fingers");
+      throw cdl::Error(cell_.file, device.line, "W of " + device.name + " exceeds the tier height; split it into fingers");
     for (const std::string& net : {device.source, device.drain}) {
       const bool wrong = device.kind == cdl::Kind::nfet ? net == "VPWR" : net == "VGND";
-      if (wrong) throw cdl::Error(cell.file, device.line, device.name + " reaches " + net + " across the well; not drawn by this template");
+      if (wrong)
+        throw cdl::Error(cell_.file, device.line, device.name + " reaches " + net + " across the well; not drawn by this template");
     }
   }
+}
 
-  // Device positions
-  std::map<std::string, std::map<std::tuple<int, int, int>, int>> x;
-  for (const cdl::Device& device : cell.devices) {
+// Each device takes one tier, column and flip
+void Builder::place_devices() {
+  for (const cdl::Device& device : cell_.devices) {
     std::vector<Term> one;
-    for (int t : tiers_of(device))
-      for (int j = 1; j <= J; ++j)
-        for (int f = 0; f < 2; ++f) {
-          const int v = model.binary(device_variable(device.name, t, j, f));
-          x[device.name][{t, j, f}] = v;
-          one.push_back({1, v});
+    for (int tier : tiers_of(device))
+      for (int column = 1; column <= columns_; ++column)
+        for (int flip = 0; flip < 2; ++flip) {
+          const int variable = model_.binary(device_variable(device.name, tier, column, flip));
+          placements_[device.name][{tier, column, flip}] = variable;
+          one.push_back({1, variable});
         }
-    model.constrain(join({"one", device.name}), one, '=', 1);
+    model_.constrain(join({"one", device.name}), one, '=', 1);
   }
-  const int width = model.add(kWidthVariable, 3, shape.max_sites);
+  width_ = model_.add(kWidthVariable, 3, shape_.max_sites);
+}
 
-  const auto at = [&](const cdl::Device& device, int t, int j) {
-    std::vector<Term> terms;
-    for (int f = 0; f < 2; ++f)
-      if (auto it = x[device.name].find({t, j, f}); it != x[device.name].end()) terms.push_back({1, it->second});
-    return terms;
-  };
-
-  // Slot occupancy and islands
-  std::map<std::pair<int, int>, int> occupied;
-  for (int t = 0; t < 4; ++t)
-    for (int j = 1; j <= J; ++j) {
-      const int v = model.binary("occ_t" + num(t) + "_c" + num(j));
-      occupied[{t, j}] = v;
-      std::vector<Term> terms{{-1, v}};
-      for (const cdl::Device& device : cell.devices)
-        for (const Term& term : at(device, t, j)) terms.push_back(term);
-      model.constrain("slot_t" + num(t) + "_c" + num(j), terms, '=', 0);
+// One device a slot, and the islands it forms
+void Builder::occupy_slots() {
+  for (int tier = 0; tier < 4; ++tier)
+    for (int column = 1; column <= columns_; ++column) {
+      const int variable = model_.binary("occ_t" + number(tier) + "_c" + number(column));
+      occupied_[{tier, column}] = variable;
+      std::vector<Term> terms{{-1, variable}};
+      for (const cdl::Device& device : cell_.devices)
+        for (const Term& term : at(device, tier, column)) terms.push_back(term);
+      model_.constrain("slot_t" + number(tier) + "_c" + number(column), terms, '=', 0);
     }
-  std::vector<Term> islands;
-  for (int t = 0; t < 4; ++t)
-    for (int j = 1; j <= J; ++j) {
-      islands.push_back({1, occupied[{t, j}]});
-      if (j + 1 > J) continue;
-      const int joined = model.binary("adj_t" + num(t) + "_c" + num(j));
-      islands.push_back({-1, joined});
-      model.constrain("island_a_t" + num(t) + "_c" + num(j), {{1, joined}, {-1, occupied[{t, j}]}}, '<', 0);
-      model.constrain("island_b_t" + num(t) + "_c" + num(j), {{1, joined}, {-1, occupied[{t, j + 1}]}}, '<', 0);
+  // Islands: occupied slots less joined neighbours
+  for (int tier = 0; tier < 4; ++tier)
+    for (int column = 1; column <= columns_; ++column) {
+      islands_.push_back({1, occupied_[{tier, column}]});
+      if (column + 1 > columns_) continue;
+      const std::string suffix = "_t" + number(tier) + "_c" + number(column);
+      const int joined = model_.binary("adj" + suffix);
+      islands_.push_back({-1, joined});
+      model_.constrain("island_a" + suffix, {{1, joined}, {-1, occupied_[{tier, column}]}}, '<', 0);
+      model_.constrain("island_b" + suffix, {{1, joined}, {-1, occupied_[{tier, column + 1}]}}, '<', 0);
     }
+}
 
-  // Shared diffusion joins one net
-  for (int t = 0; t < 4; ++t)
-    for (int j = 1; j < J; ++j)
-      for (const cdl::Device& left : cell.devices)
-        for (const cdl::Device& right : cell.devices) {
+// Shared diffusion joins one net of one width
+void Builder::share_diffusion() {
+  for (int tier = 0; tier < 4; ++tier)
+    for (int column = 1; column < columns_; ++column)
+      for (const cdl::Device& left : cell_.devices)
+        for (const cdl::Device& right : cell_.devices) {
           if (left.name == right.name) continue;
-          for (int fl = 0; fl < 2; ++fl)
-            for (int fr = 0; fr < 2; ++fr) {
-              auto a = x[left.name].find({t, j, fl});
-              auto b = x[right.name].find({t, j + 1, fr});
-              if (a == x[left.name].end() || b == x[right.name].end()) continue;
-              // Shared diffusion needs one net and one width: a step in the
-              // diffusion would sit beside the narrower gate's end cap (poly.4)
-              if (right_net(left, fl) == left_net(right, fr) && left.width == right.width) continue;
-              model.constrain(join({"share", left.name, right.name, "t" + num(t), "c" + num(j), "f" + num(fl) + num(fr)}),
-                              {{1, a->second}, {1, b->second}}, '<', 1);
+          for (int left_flip = 0; left_flip < 2; ++left_flip)
+            for (int right_flip = 0; right_flip < 2; ++right_flip) {
+              auto a = placements_[left.name].find({tier, column, left_flip});
+              auto b = placements_[right.name].find({tier, column + 1, right_flip});
+              if (a == placements_[left.name].end() || b == placements_[right.name].end()) continue;
+              // A step in the diffusion would sit beside the narrower gate's end cap (poly.4)
+              if (right_net(left, left_flip) == left_net(right, right_flip) && left.width == right.width) continue;
+              model_.constrain(join({"share", left.name, right.name, "t" + number(tier), "c" + number(column),
+                                     "f" + number(left_flip) + number(right_flip)}),
+                               {{1, a->second}, {1, b->second}}, '<', 1);
             }
         }
+}
 
-  // Islands keep difftap.3: no single empty slot between two devices
-  for (int t = 0; t < 4; ++t)
-    for (int j = 1; j + 2 <= J; ++j)
-      model.constrain("break_t" + num(t) + "_c" + num(j),
-                      {{1, occupied[{t, j}]}, {-1, occupied[{t, j + 1}]}, {1, occupied[{t, j + 2}]}}, '<', 1);
+// Islands keep difftap.3: no single empty slot between two devices
+void Builder::keep_breaks() {
+  for (int tier = 0; tier < 4; ++tier)
+    for (int column = 1; column + 2 <= columns_; ++column)
+      model_.constrain("break_t" + number(tier) + "_c" + number(column),
+                       {{1, occupied_[{tier, column}]}, {-1, occupied_[{tier, column + 1}]},
+                        {1, occupied_[{tier, column + 2}]}},
+                       '<', 1);
+}
 
-  // Width in sites: the last column plus the contact and side margin
-  for (const cdl::Device& device : cell.devices) {
-    std::vector<Term> terms{{1, width}};
-    for (const auto& [key, v] : x[device.name]) terms.push_back({-(std::get<1>(key) + 2), v});
-    model.constrain(join({"edge", device.name}), terms, '>', 0);
+// Width in sites: the last column plus the contact and side margin
+void Builder::bound_width() {
+  for (const cdl::Device& device : cell_.devices) {
+    std::vector<Term> terms{{1, width_}};
+    for (const auto& [slot, variable] : placements_[device.name]) terms.push_back({-(std::get<1>(slot) + 2), variable});
+    model_.constrain(join({"edge", device.name}), terms, '>', 0);
   }
+}
 
-  // Outer tiers reach the channel through a device of the same gate net
-  for (const cdl::Device& device : cell.devices)
-    for (int j = 1; j <= J; ++j) {
+// Outer tiers reach the channel through a device of the same gate net
+void Builder::align_outer_tiers() {
+  for (const cdl::Device& device : cell_.devices)
+    for (int column = 1; column <= columns_; ++column) {
       const int outer = device.kind == cdl::Kind::nfet ? 0 : 3;
       const int inner = device.kind == cdl::Kind::nfet ? 1 : 2;
-      std::vector<Term> terms = at(device, outer, j);
-      for (const cdl::Device& other : cell.devices)
+      std::vector<Term> terms = at(device, outer, column);
+      for (const cdl::Device& other : cell_.devices)
         if (other.name != device.name && other.kind == device.kind && other.gate == device.gate)
-          for (const Term& term : at(other, inner, j)) terms.push_back({-1, term.variable});
-      model.constrain(join({"align", device.name, "c" + num(j)}), terms, '<', 0);
+          for (const Term& term : at(other, inner, column)) terms.push_back({-1, term.variable});
+      model_.constrain(join({"align", device.name, "c" + number(column)}), terms, '<', 0);
     }
+}
 
-  // Nets present at each contact column and tier
-  const int B = J + 1;
-  std::map<std::tuple<std::string, int, int>, int> present;
-  for (const std::string& net : shape.diffusion_nets)
-    for (int t = 0; t < 4; ++t)
-      for (int b = 1; b <= B; ++b) {
+// Nets present at each contact column and tier
+void Builder::mark_terminals() {
+  for (const std::string& net : shape_.diffusion_nets)
+    for (int tier = 0; tier < 4; ++tier)
+      for (int boundary = 1; boundary <= boundaries_; ++boundary) {
         std::vector<Term> sources;
-        for (const cdl::Device& device : cell.devices)
-          for (int f = 0; f < 2; ++f) {
-            if (b - 1 >= 1 && right_net(device, f) == net)
-              if (auto it = x[device.name].find({t, b - 1, f}); it != x[device.name].end()) sources.push_back({1, it->second});
-            if (b <= J && left_net(device, f) == net)
-              if (auto it = x[device.name].find({t, b, f}); it != x[device.name].end()) sources.push_back({1, it->second});
+        for (const cdl::Device& device : cell_.devices)
+          for (int flip = 0; flip < 2; ++flip) {
+            const auto& placed = placements_[device.name];
+            if (boundary - 1 >= 1 && right_net(device, flip) == net)
+              if (auto it = placed.find({tier, boundary - 1, flip}); it != placed.end()) sources.push_back({1, it->second});
+            if (boundary <= columns_ && left_net(device, flip) == net)
+              if (auto it = placed.find({tier, boundary, flip}); it != placed.end()) sources.push_back({1, it->second});
           }
         if (sources.empty()) continue;
-        const int v = model.binary("z_" + net + "_t" + num(t) + "_b" + num(b));
-        present[{net, t, b}] = v;
-        std::vector<Term> upper{{1, v}};
-        for (const Term& s : sources) {
-          model.constrain("term_" + net + "_t" + num(t) + "_b" + num(b) + "_" + model.name(s.variable), {{1, v}, {-1, s.variable}}, '>', 0);
-          upper.push_back({-1, s.variable});
+        const std::string suffix = symbol(net) + "_t" + number(tier) + "_b" + number(boundary);
+        const int variable = model_.binary("z_" + suffix);
+        present_[{net, tier, boundary}] = variable;
+        std::vector<Term> upper{{1, variable}};
+        for (const Term& source : sources) {
+          model_.constrain("term_" + suffix + "_" + model_.name(source.variable), {{1, variable}, {-1, source.variable}},
+                           '>', 0);
+          upper.push_back({-1, source.variable});
         }
-        model.constrain("termup_" + net + "_t" + num(t) + "_b" + num(b), upper, '<', 0);
+        model_.constrain("termup_" + suffix, upper, '<', 0);
       }
-  const auto z = [&](const std::string& net, int t, int b) -> int {
-    auto it = present.find({net, t, b});
-    return it == present.end() ? -1 : it->second;
-  };
+}
 
-  // A contact column holds one net between its ends
-  for (int b = 1; b <= B; ++b)
-    for (const std::string& n : shape.diffusion_nets)
-      for (const std::string& m : shape.diffusion_nets) {
-        if (n == m) continue;
-        for (int ta = 0; ta < 4; ++ta)
-          for (int tm = ta + 1; tm < 4; ++tm)
-            for (int tc = tm + 1; tc < 4; ++tc) {
-              const int a = z(n, ta, b), mid = z(m, tm, b), c = z(n, tc, b);
-              if (a < 0 || mid < 0 || c < 0) continue;
-              model.constrain(join({"strap", n, m, "b" + num(b), "t" + num(ta) + num(tm) + num(tc)}),
-                              {{1, a}, {1, mid}, {1, c}}, '<', 2);
+// A contact column holds one net between its ends, and supply columns run to
+// their rail past nothing else
+void Builder::strap_columns() {
+  for (int boundary = 1; boundary <= boundaries_; ++boundary)
+    for (const std::string& net : shape_.diffusion_nets)
+      for (const std::string& other : shape_.diffusion_nets) {
+        if (net == other) continue;
+        for (int low = 0; low < 4; ++low)
+          for (int middle = low + 1; middle < 4; ++middle)
+            for (int high = middle + 1; high < 4; ++high) {
+              const int a = present(net, low, boundary);
+              const int between = present(other, middle, boundary);
+              const int c = present(net, high, boundary);
+              if (a < 0 || between < 0 || c < 0) continue;
+              model_.constrain(join({"strap", symbol(net), symbol(other), "b" + number(boundary),
+                                     "t" + number(low) + number(middle) + number(high)}),
+                               {{1, a}, {1, between}, {1, c}}, '<', 2);
             }
-        // Supply columns run to their rail past nothing else
-        if (n == "VGND" && z(n, 1, b) >= 0 && z(m, 0, b) >= 0)
-          model.constrain(join({"rail", n, m, "b" + num(b)}), {{1, z(n, 1, b)}, {1, z(m, 0, b)}}, '<', 1);
-        if (n == "VPWR" && z(n, 2, b) >= 0 && z(m, 3, b) >= 0)
-          model.constrain(join({"rail", n, m, "b" + num(b)}), {{1, z(n, 2, b)}, {1, z(m, 3, b)}}, '<', 1);
+        const std::string name = join({"rail", symbol(net), symbol(other), "b" + number(boundary)});
+        if (net == "VGND" && present(net, 1, boundary) >= 0 && present(other, 0, boundary) >= 0)
+          model_.constrain(name, {{1, present(net, 1, boundary)}, {1, present(other, 0, boundary)}}, '<', 1);
+        if (net == "VPWR" && present(net, 2, boundary) >= 0 && present(other, 3, boundary) >= 0)
+          model_.constrain(name, {{1, present(net, 2, boundary)}, {1, present(other, 3, boundary)}}, '<', 1);
       }
+}
 
-  // Contact columns that cross the channel
-  std::map<std::pair<std::string, int>, int> cross;
-  for (const std::string& net : shape.signal_nets)
-    for (int b = 1; b <= B; ++b) {
+// Contact columns that cross the channel: a net present in both halves
+void Builder::cross_channel() {
+  for (const std::string& net : shape_.signal_nets)
+    for (int boundary = 1; boundary <= boundaries_; ++boundary) {
       std::vector<Term> low, high;
-      for (int t = 0; t < 4; ++t)
-        if (int v = z(net, t, b); v >= 0) (t <= 1 ? low : high).push_back({-1, v});
+      for (int tier = 0; tier < 4; ++tier)
+        if (int variable = present(net, tier, boundary); variable >= 0) (tier <= 1 ? low : high).push_back({-1, variable});
       if (low.empty() || high.empty()) continue;
-      const int v = model.binary("cross_" + net + "_b" + num(b));
-      cross[{net, b}] = v;
-      low.push_back({1, v});
-      high.push_back({1, v});
-      model.constrain("crossa_" + net + "_b" + num(b), low, '<', 0);
-      model.constrain("crossb_" + net + "_b" + num(b), high, '<', 0);
-      for (const Term& l : low)
-        for (const Term& h : high)
-          if (l.variable != v && h.variable != v)
-            model.constrain("crossc_" + net + "_b" + num(b) + "_" + model.name(l.variable) + "_" + model.name(h.variable),
-                            {{1, v}, {-1, l.variable}, {-1, h.variable}}, '>', -1);
+      const std::string suffix = symbol(net) + "_b" + number(boundary);
+      const int crossing = model_.binary("cross_" + suffix);
+      crossings_[{net, boundary}] = crossing;
+      low.push_back({1, crossing});
+      high.push_back({1, crossing});
+      model_.constrain("crossa_" + suffix, low, '<', 0);
+      model_.constrain("crossb_" + suffix, high, '<', 0);
+      for (const Term& below : low)
+        for (const Term& above : high)
+          if (below.variable != crossing && above.variable != crossing)
+            model_.constrain("crossc_" + suffix + "_" + model_.name(below.variable) + "_" + model_.name(above.variable),
+                             {{1, crossing}, {-1, below.variable}, {-1, above.variable}}, '>', -1);
     }
+}
 
-  // Poly contact of each gate net in the channel row
-  std::map<std::pair<std::string, int>, int> pad;
-  std::map<std::string, std::pair<int, int>> interval;
-  std::vector<Term> bar_length;
-  for (const std::string& gate : shape.gate_nets) {
+// Poly contact of each gate net in the channel row, and the bar that joins it
+// to the net's inner-tier gates
+void Builder::place_pads() {
+  for (const std::string& gate : shape_.gate_nets) {
     std::vector<Term> one, where;
-    for (int p = 2; p <= P - 2; ++p) {
-      const int v = model.binary(pad_variable(gate, p));
-      pad[{gate, p}] = v;
-      one.push_back({1, v});
-      where.push_back({p, v});
+    for (int position = 2; position <= positions_ - 2; ++position) {
+      const int variable = model_.binary(pad_variable(gate, position));
+      pads_[{gate, position}] = variable;
+      one.push_back({1, variable});
+      where.push_back({position, variable});
     }
-    model.constrain("padone_" + gate, one, '=', 1);
+    model_.constrain("padone_" + symbol(gate), one, '=', 1);
     std::vector<Term> inside = where;
-    inside.push_back({-2, width});
-    model.constrain("padedge_" + gate, inside, '<', -2);
-    const int low = model.add("L_" + gate, 0, P);
-    const int high = model.add("R_" + gate, 0, P);
-    interval[gate] = {low, high};
-    bar_length.push_back({1, high});
-    bar_length.push_back({-1, low});
+    inside.push_back({-2, width_});
+    model_.constrain("padedge_" + symbol(gate), inside, '<', -2);
+    const int left = model_.add("L_" + symbol(gate), 0, positions_);
+    const int right = model_.add("R_" + symbol(gate), 0, positions_);
+    bars_[gate] = {left, right};
+    bar_length_.push_back({1, right});
+    bar_length_.push_back({-1, left});
     std::vector<Term> after = where, before = where;
-    after.push_back({-1, low});
-    before.push_back({-1, high});
-    model.constrain("padin_a_" + gate, after, '>', 0);
-    model.constrain("padin_b_" + gate, before, '<', 0);
-    for (const cdl::Device& device : cell.devices) {
+    after.push_back({-1, left});
+    before.push_back({-1, right});
+    model_.constrain("padin_a_" + symbol(gate), after, '>', 0);
+    model_.constrain("padin_b_" + symbol(gate), before, '<', 0);
+    for (const cdl::Device& device : cell_.devices) {
       if (device.gate != gate) continue;
       const int inner = device.kind == cdl::Kind::nfet ? 1 : 2;
-      for (int j = 1; j <= J; ++j) {
-        std::vector<Term> here = at(device, inner, j);
-        const int column = 2 * j + 1;
-        // low <= column + M (1 - here), high >= column here
-        std::vector<Term> a{{1, low}}, c{{1, high}};
-        for (const Term& h : here) {
-          a.push_back({M, h.variable});
-          c.push_back({-column, h.variable});
+      for (int column = 1; column <= columns_; ++column) {
+        const std::vector<Term> here = at(device, inner, column);
+        const int position = 2 * column + 1;
+        // left <= position + big (1 - here), right >= position here
+        std::vector<Term> to_left{{1, left}}, to_right{{1, right}};
+        for (const Term& term : here) {
+          to_left.push_back({big_, term.variable});
+          to_right.push_back({-position, term.variable});
         }
-        model.constrain(join({"span_l", gate, device.name, "c" + num(j)}), a, '<', column + M);
-        model.constrain(join({"span_r", gate, device.name, "c" + num(j)}), c, '>', 0);
+        model_.constrain(join({"span_l", symbol(gate), device.name, "c" + number(column)}), to_left, '<', position + big_);
+        model_.constrain(join({"span_r", symbol(gate), device.name, "c" + number(column)}), to_right, '>', 0);
       }
     }
   }
-  // Gate nets keep their channel poly apart (poly.2): bars in order, heads and
-  // gate lines of two nets apart by their half-site distances
-  const auto inner_lines = [&](const std::string& gate, int j) {
-    std::vector<Term> terms;
-    for (const cdl::Device& device : cell.devices)
-      if (device.gate == gate)
-        for (const Term& term : at(device, device.kind == cdl::Kind::nfet ? 1 : 2, j)) terms.push_back(term);
-    return terms;
-  };
-  for (std::size_t i = 0; i < shape.gate_nets.size(); ++i)
-    for (std::size_t k = i + 1; k < shape.gate_nets.size(); ++k) {
-      const std::string& g = shape.gate_nets[i];
-      const std::string& h = shape.gate_nets[k];
-      const int order = model.binary("o_" + g + "_" + h);
-      // R_g < L_h unless order is 0, R_h < L_g unless order is 1
-      model.constrain("apart_a_" + g + "_" + h, {{1, interval[g].second}, {-1, interval[h].first}, {M, order}}, '<', M - 1);
-      model.constrain("apart_b_" + g + "_" + h, {{1, interval[h].second}, {-1, interval[g].first}, {-M, order}}, '<', -1);
-      for (int p = 2; p <= P - 2; ++p) {
-        for (int q = 2; q <= P - 2; ++q)
-          if (std::abs(p - q) < tpl::kPadSeparation)
-            model.constrain(join({"heads", g, h, "p" + num(p), "q" + num(q)}), {{1, pad[{g, p}]}, {1, pad[{h, q}]}}, '<', 1);
-        for (int j = 1; j <= J; ++j) {
-          if (std::abs(p - (2 * j + 1)) >= tpl::kPadToGate) continue;
-          for (const auto& [own, other] : {std::make_pair(g, h), std::make_pair(h, g)})
-            for (const Term& line : inner_lines(other, j))
-              model.constrain(join({"headline", own, model.name(line.variable), "p" + num(p)}), {{1, pad[{own, p}]}, {1, line.variable}}, '<', 1);
+}
+
+// Gate nets keep their channel poly apart (poly.2): bars in order, heads and
+// gate lines of two nets apart by their half-site distances
+void Builder::separate_gates() {
+  for (std::size_t i = 0; i < shape_.gate_nets.size(); ++i)
+    for (std::size_t k = i + 1; k < shape_.gate_nets.size(); ++k) {
+      const std::string& first = shape_.gate_nets[i];
+      const std::string& second = shape_.gate_nets[k];
+      const std::string pair = symbol(first) + "_" + symbol(second);
+      const int order = model_.binary("o_" + pair);
+      // R_first < L_second unless order is 0, R_second < L_first unless order is 1
+      model_.constrain("apart_a_" + pair, {{1, bars_[first].second}, {-1, bars_[second].first}, {big_, order}}, '<',
+                       big_ - 1);
+      model_.constrain("apart_b_" + pair, {{1, bars_[second].second}, {-1, bars_[first].first}, {-big_, order}}, '<',
+                       -1);
+      for (int position = 2; position <= positions_ - 2; ++position) {
+        for (int other = 2; other <= positions_ - 2; ++other)
+          if (std::abs(position - other) < tpl::kPadSeparation)
+            model_.constrain(join({"heads", symbol(first), symbol(second), "p" + number(position), "q" + number(other)}),
+                             {{1, pads_[{first, position}]}, {1, pads_[{second, other}]}}, '<', 1);
+        for (int column = 1; column <= columns_; ++column) {
+          if (std::abs(position - (2 * column + 1)) >= tpl::kPadToGate) continue;
+          for (const auto& [own, foreign] : {std::make_pair(first, second), std::make_pair(second, first)})
+            for (const Term& line : inner_lines(foreign, column))
+              model_.constrain(join({"headline", symbol(own), model_.name(line.variable), "p" + number(position)}),
+                               {{1, pads_[{own, position}]}, {1, line.variable}}, '<', 1);
         }
       }
-      for (int j = 1; j <= J; ++j)
-        for (const Term& a : inner_lines(g, j))
-          for (const Term& b : inner_lines(h, j))
-            model.constrain(join({"lines", model.name(a.variable), model.name(b.variable)}), {{1, a.variable}, {1, b.variable}}, '<', 1);
+      for (int column = 1; column <= columns_; ++column)
+        for (const Term& a : inner_lines(first, column))
+          for (const Term& b : inner_lines(second, column))
+            model_.constrain(join({"lines", model_.name(a.variable), model_.name(b.variable)}),
+                             {{1, a.variable}, {1, b.variable}}, '<', 1);
     }
-  // Tracks: each signal net with pieces in more than one position gets one
-  std::vector<Term> wire_length;
-  std::map<std::string, std::pair<int, int>> reach;
-  std::map<std::string, std::map<int, int>> track;
-  for (const std::string& net : shape.signal_nets) {
-    const int low = model.add("lo_" + net, 0, P);
-    const int high = model.add("hi_" + net, 0, P);
-    reach[net] = {low, high};
-    wire_length.push_back({1, high});
-    wire_length.push_back({-1, low});
-    model.constrain("order_" + net, {{1, low}, {-1, high}}, '<', 0);
-    std::vector<Term> one;
-    const int none = model.binary(track_variable(net, 0));
-    track[net][0] = none;
-    one.push_back({1, none});
-    for (const tpl::SignalTrack& st : tpl::kSignalTracks) {
-      const int v = model.binary(track_variable(net, st.track));
-      track[net][st.track] = v;
-      one.push_back({1, v});
-    }
-    model.constrain("trackone_" + net, one, '=', 1);
-    model.constrain("tracknone_" + net, {{1, high}, {-1, low}, {M, none}}, '<', M);
+}
 
-    for (int p = 0; p <= P; ++p) {
+// Tracks: each signal net with pieces in more than one position gets one,
+// and every piece reaches it with li1
+void Builder::route_tracks() {
+  for (const std::string& net : shape_.signal_nets) {
+    const std::string& name = symbol(net);
+    const int low = model_.add("lo_" + name, 0, positions_);
+    const int high = model_.add("hi_" + name, 0, positions_);
+    spans_[net] = {low, high};
+    wire_length_.push_back({1, high});
+    wire_length_.push_back({-1, low});
+    model_.constrain("order_" + name, {{1, low}, {-1, high}}, '<', 0);
+    std::vector<Term> one;
+    const int none = model_.binary(track_variable(net, 0));
+    tracks_[net][0] = none;
+    one.push_back({1, none});
+    for (const tpl::SignalTrack& signal : tpl::kSignalTracks) {
+      const int variable = model_.binary(track_variable(net, signal.track));
+      tracks_[net][signal.track] = variable;
+      one.push_back({1, variable});
+    }
+    model_.constrain("trackone_" + name, one, '=', 1);
+    model_.constrain("tracknone_" + name, {{1, high}, {-1, low}, {big_, none}}, '<', big_);
+
+    for (int position = 0; position <= positions_; ++position) {
+      const bool on_boundary = position % 2 == 0;
       std::vector<int> here;  // pieces of the net at this position
-      if (p % 2 == 0)
-        for (int t = 0; t < 4; ++t)
-          if (int v = z(net, t, p / 2); v >= 0) here.push_back(v);
-      const auto pad_it = pad.find({net, p});
-      if (here.empty() && pad_it == pad.end()) continue;
-      const int used = model.binary("u_" + net + "_p" + num(p));
+      if (on_boundary)
+        for (int tier = 0; tier < 4; ++tier)
+          if (int variable = present(net, tier, position / 2); variable >= 0) here.push_back(variable);
+      const auto pad = pads_.find({net, position});
+      if (here.empty() && pad == pads_.end()) continue;
+      const std::string at_position = name + "_p" + number(position);
+      const int used = model_.binary("u_" + at_position);
       std::vector<Term> upper{{1, used}};
-      for (int v : here) {
-        model.constrain("use_" + net + "_p" + num(p) + "_" + model.name(v), {{1, used}, {-1, v}}, '>', 0);
-        upper.push_back({-1, v});
+      for (int piece : here) {
+        model_.constrain("use_" + at_position + "_" + model_.name(piece), {{1, used}, {-1, piece}}, '>', 0);
+        upper.push_back({-1, piece});
       }
-      if (pad_it != pad.end()) {
-        model.constrain("usepad_" + net + "_p" + num(p), {{1, used}, {-1, pad_it->second}}, '>', 0);
-        upper.push_back({-1, pad_it->second});
+      if (pad != pads_.end()) {
+        model_.constrain("usepad_" + at_position, {{1, used}, {-1, pad->second}}, '>', 0);
+        upper.push_back({-1, pad->second});
       }
-      model.constrain("useup_" + net + "_p" + num(p), upper, '<', 0);
-      model.constrain("reach_l_" + net + "_p" + num(p), {{1, low}, {M, used}}, '<', p + M);
-      model.constrain("reach_r_" + net + "_p" + num(p), {{1, high}, {-p, used}}, '>', 0);
+      model_.constrain("useup_" + at_position, upper, '<', 0);
+      model_.constrain("reach_l_" + at_position, {{1, low}, {big_, used}}, '<', position + big_);
+      model_.constrain("reach_r_" + at_position, {{1, high}, {-position, used}}, '>', 0);
 
       // The piece at this position must reach the net's track with li1
-      for (const tpl::SignalTrack& st : tpl::kSignalTracks) {
+      for (const tpl::SignalTrack& signal : tpl::kSignalTracks) {
         std::vector<Term> below, above;
-        if (p % 2 == 0)
-          for (int t = 0; t < 4; ++t)
-            if (int v = z(net, t, p / 2); v >= 0) {
-              if (t <= st.tier_low) below.push_back({1, v});
-              if (t >= st.tier_high) above.push_back({1, v});
+        if (on_boundary)
+          for (int tier = 0; tier < 4; ++tier)
+            if (int variable = present(net, tier, position / 2); variable >= 0) {
+              if (tier <= signal.tier_low) below.push_back({1, variable});
+              if (tier >= signal.tier_high) above.push_back({1, variable});
             }
-        if (st.track == tpl::kChannelTrack) {
+        if (signal.track == tpl::kChannelTrack) {
           // A column of tier 1 or 2 reaches into the channel, as does a pad
           below.clear();
-          if (p % 2 == 0) {
-            for (int t : {1, 2})
-              if (int v = z(net, t, p / 2); v >= 0) below.push_back({1, v});
-            if (auto crossing = cross.find({net, p / 2}); crossing != cross.end()) below.push_back({1, crossing->second});
+          if (on_boundary) {
+            for (int tier : {1, 2})
+              if (int variable = present(net, tier, position / 2); variable >= 0) below.push_back({1, variable});
+            if (auto crossing = crossings_.find({net, position / 2}); crossing != crossings_.end())
+              below.push_back({1, crossing->second});
           }
-          if (pad_it != pad.end()) below.push_back({1, pad_it->second});
+          if (pad != pads_.end()) below.push_back({1, pad->second});
           above = below;
         }
-        const int on = track[net][st.track];
+        const int on = tracks_[net][signal.track];
         // on + used - 1 <= sum(below) and <= sum(above)
-        for (auto* side : {&below, &above}) {
+        for (const auto* side : {&below, &above}) {
           std::vector<Term> terms{{1, on}, {1, used}};
           for (const Term& term : *side) terms.push_back({-1, term.variable});
-          model.constrain("reach_" + std::string(side == &below ? "b_" : "a_") + net + "_p" + num(p) + "_k" +
-                              num(st.track),
-                          terms, '<', 1);
+          model_.constrain("reach_" + std::string(side == &below ? "b_" : "a_") + at_position + "_k" + number(signal.track),
+                           terms, '<', 1);
         }
       }
     }
   }
-  // Contact columns that reach into the channel: those that cross it, and those
-  // of tiers 1 and 2 whose net takes the channel track
-  std::map<std::pair<std::string, int>, int> channel;
-  for (const std::string& net : shape.signal_nets)
-    for (int b = 1; b <= B; ++b) {
+}
+
+// Contact columns that reach into the channel: those that cross it, and those
+// of tiers 1 and 2 whose net takes the channel track
+void Builder::reach_channel() {
+  for (const std::string& net : shape_.signal_nets)
+    for (int boundary = 1; boundary <= boundaries_; ++boundary) {
       std::vector<int> sources;
-      for (int t : {1, 2})
-        if (int v = z(net, t, b); v >= 0) sources.push_back(v);
-      const auto crossing = cross.find({net, b});
-      if (sources.empty() && crossing == cross.end()) continue;
-      const int v = model.binary("chan_" + net + "_b" + num(b));
-      channel[{net, b}] = v;
-      if (crossing != cross.end())
-        model.constrain("chan_x_" + net + "_b" + num(b), {{1, v}, {-1, crossing->second}}, '>', 0);
+      for (int tier : {1, 2})
+        if (int variable = present(net, tier, boundary); variable >= 0) sources.push_back(variable);
+      const auto crossing = crossings_.find({net, boundary});
+      if (sources.empty() && crossing == crossings_.end()) continue;
+      const std::string suffix = symbol(net) + "_b" + number(boundary);
+      const int variable = model_.binary("chan_" + suffix);
+      channel_[{net, boundary}] = variable;
+      if (crossing != crossings_.end())
+        model_.constrain("chan_x_" + suffix, {{1, variable}, {-1, crossing->second}}, '>', 0);
       for (int source : sources)
-        model.constrain("chan_t_" + net + "_b" + num(b) + "_" + model.name(source),
-                        {{1, v}, {-1, source}, {-1, track[net][tpl::kChannelTrack]}}, '>', -1);
+        model_.constrain("chan_t_" + suffix + "_" + model_.name(source),
+                         {{1, variable}, {-1, source}, {-1, tracks_[net][tpl::kChannelTrack]}}, '>', -1);
     }
-  // Pads keep li.3 from other nets' columns in the channel
-  for (const auto& [key, p_var] : pad) {
-    const auto& [gate, p] = key;
-    for (const auto& [ckey, c_var] : channel) {
-      const auto& [net, b] = ckey;
-      const int distance = std::abs(p - 2 * b);
-      if (distance == 0 && net != gate)
-        model.constrain(join({"padshort", gate, net, "p" + num(p), "b" + num(b)}), {{1, p_var}, {1, c_var}}, '<', 1);
+}
+
+// Pads keep li.3 from other nets' columns in the channel
+void Builder::space_pads() {
+  for (const auto& [pad_key, pad] : pads_) {
+    const auto& [gate, position] = pad_key;
+    for (const auto& [column_key, column] : channel_) {
+      const auto& [net, boundary] = column_key;
+      const int distance = std::abs(position - 2 * boundary);
+      const std::string suffix = join({symbol(gate), symbol(net), "p" + number(position), "b" + number(boundary)});
+      if (distance == 0 && net != gate) model_.constrain("padshort_" + suffix, {{1, pad}, {1, column}}, '<', 1);
       if (distance > 0 && distance < tpl::kPadToColumn)
-        model.constrain(join({"padspace", gate, net, "p" + num(p), "b" + num(b)}), {{1, p_var}, {1, c_var}}, '<', 1);
+        model_.constrain("padspace_" + suffix, {{1, pad}, {1, column}}, '<', 1);
     }
   }
+}
 
-  // Two nets on one track keep m1.2 apart
-  for (std::size_t i = 0; i < shape.signal_nets.size(); ++i)
-    for (std::size_t k = i + 1; k < shape.signal_nets.size(); ++k) {
-      const std::string& n = shape.signal_nets[i];
-      const std::string& m = shape.signal_nets[k];
-      const int order = model.binary("q_" + n + "_" + m);
+// Two nets on one track keep m1.2 apart
+void Builder::space_tracks() {
+  for (std::size_t i = 0; i < shape_.signal_nets.size(); ++i)
+    for (std::size_t k = i + 1; k < shape_.signal_nets.size(); ++k) {
+      const std::string& first = shape_.signal_nets[i];
+      const std::string& second = shape_.signal_nets[k];
+      const int order = model_.binary("q_" + symbol(first) + "_" + symbol(second));
       const int gap = tpl::kTrackSeparation;
-      for (const tpl::SignalTrack& st : tpl::kSignalTracks) {
-        const int a = track[n][st.track], b = track[m][st.track];
-        const std::string suffix = n + "_" + m + "_k" + num(st.track);
-        // hi_n + gap <= lo_m + M (1 - order) + M (2 - a - b)
-        model.constrain("ontrack_a_" + suffix,
-                        {{1, reach[n].second}, {-1, reach[m].first}, {M, order}, {M, a}, {M, b}}, '<', 3 * M - gap);
-        // hi_m + gap <= lo_n + M order + M (2 - a - b)
-        model.constrain("ontrack_b_" + suffix,
-                        {{1, reach[m].second}, {-1, reach[n].first}, {-M, order}, {M, a}, {M, b}}, '<', 2 * M - gap);
+      for (const tpl::SignalTrack& signal : tpl::kSignalTracks) {
+        const int a = tracks_[first][signal.track], b = tracks_[second][signal.track];
+        const std::string suffix = symbol(first) + "_" + symbol(second) + "_k" + number(signal.track);
+        // hi_first + gap <= lo_second + big (1 - order) + big (2 - a - b)
+        model_.constrain("ontrack_a_" + suffix,
+                         {{1, spans_[first].second}, {-1, spans_[second].first}, {big_, order}, {big_, a}, {big_, b}}, '<',
+                         3 * big_ - gap);
+        // hi_second + gap <= lo_first + big order + big (2 - a - b)
+        model_.constrain("ontrack_b_" + suffix,
+                         {{1, spans_[second].second}, {-1, spans_[first].first}, {-big_, order}, {big_, a}, {big_, b}},
+                         '<', 2 * big_ - gap);
       }
     }
+}
 
-  // Objective: width, then islands, then wire, then a tie-break in CDL order
+// Objective: width, then islands, then wire, then a tie-break in CDL order
+void Builder::set_objective() {
   std::vector<std::vector<Term>> digits;
-  for (const cdl::Device& device : cell.devices) {
+  for (const cdl::Device& device : cell_.devices) {
     std::vector<Term> code;
-    for (const auto& [key, v] : x[device.name]) {
-      const auto& [t, j, f] = key;
-      code.push_back({((t % 2) * J + (j - 1)) * 2 + f, v});
+    for (const auto& [slot, variable] : placements_[device.name]) {
+      const auto& [tier, column, flip] = slot;
+      code.push_back({((tier % 2) * columns_ + (column - 1)) * 2 + flip, variable});
     }
     digits.push_back(code);
   }
-  for (const std::string& gate : shape.gate_nets) {
+  for (const std::string& gate : shape_.gate_nets) {
     std::vector<Term> code;
-    for (int p = 2; p <= P - 2; ++p) code.push_back({p - 2, pad[{gate, p}]});
+    for (int position = 2; position <= positions_ - 2; ++position) code.push_back({position - 2, pads_[{gate, position}]});
     digits.push_back(code);
   }
-  for (const std::string& net : shape.signal_nets) {
+  for (const std::string& net : shape_.signal_nets) {
     std::vector<Term> code;
     int index = 0;
-    for (const auto& [k, v] : track[net]) code.push_back({index++, v});
+    for (const auto& [track, variable] : tracks_[net]) code.push_back({index++, variable});
     digits.push_back(code);
   }
-  std::vector<Term> wire = wire_length;
-  wire.insert(wire.end(), bar_length.begin(), bar_length.end());
-  std::vector<std::vector<Term>> levels{{{1, width}}, islands, wire};
+  std::vector<Term> wire = wire_length_;
+  wire.insert(wire.end(), bar_length_.begin(), bar_length_.end());
+  std::vector<std::vector<Term>> levels{{{1, width_}}, islands_, wire};
   levels.insert(levels.end(), digits.begin(), digits.end());
-  model.minimize(levels);
-  return model;
+  model_.minimize(levels);
+}
+
+LinearModel Builder::build() {
+  model_.comment("placer model of " + cell_.name + ", written by weft model from " + cell_.file);
+  refuse_undrawable_devices();
+  place_devices();
+  occupy_slots();
+  share_diffusion();
+  keep_breaks();
+  bound_width();
+  align_outer_tiers();
+  mark_terminals();
+  strap_columns();
+  cross_channel();
+  place_pads();
+  separate_gates();
+  route_tracks();
+  reach_channel();
+  space_pads();
+  space_tracks();
+  set_objective();
+  return model_;
+}
+
+}  // namespace
+
+LinearModel build(const cdl::Cell& cell) {
+  if (cell.devices.empty()) throw cdl::Error(cell.file, 0, "no devices to place");
+  return Builder(cell).build();
 }
 
 }  // namespace wc::place

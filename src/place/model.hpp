@@ -30,7 +30,12 @@ std::vector<int> tiers_of(const cdl::Device& device);
 std::string left_net(const cdl::Device& device, int flip);
 std::string right_net(const cdl::Device& device, int flip);
 
-// Variable names shared with the solution reader and the checker.
+// Net names as they stand in variable names. Neither writer takes '#', which
+// Magic's extraction puts in net names, so it becomes kHashSymbol.
+inline constexpr const char* kHashSymbol = "_hash";
+std::string net_symbol(const std::string& net);
+
+// Variable names that the solution reader decodes and the checker reads.
 std::string device_variable(const std::string& device, int tier, int column, int flip);
 std::string pad_variable(const std::string& net, int position);
 std::string track_variable(const std::string& net, int track);

@@ -25,7 +25,7 @@ def place(cell, folder):
     return check, mag
 
 
-@pytest.mark.parametrize("cell", ["case_nand2", "case_nand3"])
+@pytest.mark.parametrize("cell", ["case_nand2", "case_nand3", "case_buffer_extracted_names"])
 def test_stack_is_placed_and_proved(cell, tmp_path):
     check, mag = place(cell, tmp_path)
     assert check.returncode == 0, check.stdout

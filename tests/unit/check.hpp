@@ -1,5 +1,4 @@
-// Minimal assertions for the unit tests: CHECK, FAIL, EXPECT_THROWS, known misses
-// and a summary from finish().
+// Assertions for the unit tests
 #pragma once
 
 #include <cstdio>

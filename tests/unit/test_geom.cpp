@@ -1,5 +1,4 @@
-// Geometry core: .mag text, the 5 nm grid, spacing, the rule table and the
-// template audit.
+// Geometry core tests
 #include <cmath>
 #include <limits>
 #include <regex>

@@ -1,5 +1,4 @@
-// Placer model: the variables the checker reads, the constraint families, both
-// writers, drop() and the cells build() refuses.
+// Placer model tests
 #include <string>
 
 #include "cdl/cdl.hpp"
@@ -69,11 +68,41 @@ void build_refuses_cells_it_cannot_draw() {
   }
 }
 
+// A buffer whose inner net is named as Magic's extraction names nets
+const std::string kExtractedNames = ".subckt buffer A X VGND VNB VPB VPWR\n"
+                                    "MN0 a_38_n19# A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                                    "MP0 a_38_n19# A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                                    "MN1 X a_38_n19# VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                                    "MP1 X a_38_n19# VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                                    ".ends\n";
+
+void extracted_names_become_symbols() {
+  CHECK(place::net_symbol("a_38_n19#") == "a_38_n19_hash");
+  CHECK(place::net_symbol("VGND") == "VGND");
+  const place::LinearModel model = place::build(cdl::parse(kExtractedNames, "buffer.cdl"));
+  CHECK(model.find(place::pad_variable("a_38_n19#", 4)) >= 0);
+  CHECK(model.find("pad_a_38_n19_hash_p4") >= 0);
+  CHECK(model.find("track_a_38_n19_hash_k6") >= 0);
+  // Neither writer may see a '#'
+  CHECK(model.lp().find('#') == std::string::npos);
+  CHECK(model.smt2().find('#') == std::string::npos);
+}
+
+void colliding_symbols_are_refused() {
+  std::string text = kExtractedNames;
+  const std::string inner = "MN1 X a_38_n19# VGND";
+  text.replace(text.find(inner), inner.size(), "MN1 X a_38_n19_hash VGND");
+  text.replace(text.find(".ends"), 5, "MN2 a_38_n19_hash A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends");
+  EXPECT_THROWS(place::build(cdl::parse(text, "buffer.cdl")), "share the model name a_38_n19_hash");
+}
+
 }  // namespace
 
 int main() {
   inverter_model();
   drop_removes_a_family();
   build_refuses_cells_it_cannot_draw();
+  extracted_names_become_symbols();
+  colliding_symbols_are_refused();
   return unit::finish();
 }

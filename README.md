@@ -5,9 +5,9 @@ pass-transistor (TG) and modified gate-diffusion-input (mGDI) cells are drawn as
 tall with 16 horizontal tracks of 0.34 um, that tile by abutment. Each cell comes as a hand-written CDL schematic, a
 Magic layout generated from it and a LEF abstract; Liberty, Verilog and datasheets follow as the library grows.
 
-We generate every layout with our own C++17 generator. It reads the CDL, writes a placement model for z3 (SMT-LIB2)
-and OR-Tools (LP), reads the solver's answer through a thin Python runner, proves the placement with a checker that
-shares no code with the model, and writes the .mag file. Magic writes the LEF.
+We generate every layout with our own C++17 generator, the command `build/bin/weft`. It reads the CDL, writes a
+placement model for z3 (SMT-LIB2) and OR-Tools (LP), reads the solver's answer through a thin Python runner, proves
+the placement with a checker that shares no code with the model, and writes the .mag file. Magic writes the LEF.
 
 ## Cells built so far
 
@@ -28,7 +28,7 @@ Two commands do the work:
 
 ```
 make          # every cell and view, then a whole sign-off run
-make test     # unit tests (ctest and pytest) and the template audit
+make test     # unit tests (ctest, plain and sanitized, and pytest) and the template audit
 ```
 
 `make cells` builds the layouts, the placement proofs and the LEF files without signing off.
@@ -59,10 +59,10 @@ fails.
 | folder | holds |
 |---|---|
 | cells/ | hand-written CDL, one cell a file |
-| src/geom | rectangles, the kit's Magic layers, the rule table, the .mag writer, the cell template and the tap |
+| src/geom | rectangles, the kit's Magic layers, the rule table, the .mag writer and the cell template |
 | src/cdl | the CDL reader |
-| src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader and the layout writer |
-| src/place/check | the placement checker |
+| src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
+| src/check | the placement checker |
 | runner/ | wc_solve.py, the solver runner |
 | scripts/ | mag2lef.tcl, Magic's LEF writer |
 | verilog/ | functional Verilog models |
