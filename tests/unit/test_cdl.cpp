@@ -100,6 +100,18 @@ void missing_ports_fail() {
   EXPECT_THROWS(cdl::read(garbled), garbled + ":6: garbled line");
 }
 
+void text_after_ends_fails() {
+  // Second .ends
+  expect_error(read_text(kInverter) + ".ends\n", 10, "text after .ends");
+  // Device after .ends
+  expect_error(read_text(kInverter) + "MN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", 10, "text after .ends");
+}
+
+void unused_port_fails() {
+  // Port B on no device
+  expect_error(inverter_with(4, ".subckt wc_inv_2 A B Y VGND VNB VPB VPWR"), 4, "port B reaches no device");
+}
+
 void missing_file_fails() {
   const std::string path = kCases + "no_such_cell.cdl";
   EXPECT_THROWS(cdl::read(path), path);
@@ -141,6 +153,8 @@ int main() {
   sizes_at_their_limits();
   faults_name_file_and_line();
   missing_ports_fail();
+  text_after_ends_fails();
+  unused_port_fails();
   missing_file_fails();
   layout_command_refuses_a_garbled_cdl();
   return unit::finish();

@@ -117,9 +117,12 @@ void rules_at_the_smallest_gap() {
       {"difftap.3", tpl::kTiers[1].bottom - tpl::kTiers[0].top},
       // Poly contact of A under the diffusion of MP0
       {"licon.14", tpl::kTiers[2].bottom - tpl::kPolyContact.y1},
+      // Channel poly of A under the diffusion of MP0
+      {"poly.4", tpl::kTiers[2].bottom - tpl::kPolyHead.y1},
   };
   CHECK(cases[0].gap == 34);
   CHECK(cases[1].gap == 54);
+  CHECK(cases[3].gap == 44);
   for (const Case& limit : cases) {
     CHECK(faults(legal(), geom::Rules::kit().with(limit.rule, limit.gap)).empty());
     const auto found = faults(legal(), geom::Rules::kit().with(limit.rule, limit.gap + 1));
@@ -168,6 +171,40 @@ void repeated_and_misplaced_vias() {
   CHECK(mentions(track_two, "short: via of A"));
 }
 
+void solution_without_objective_fails() {
+  std::string no_objective = legal();
+  no_objective.erase(no_objective.find("objective 3\n"), 12);
+  CHECK(mentions(faults(no_objective), "no objective line"));
+}
+
+void supply_and_odd_tracks_fail() {
+  // VGND on track 2
+  CHECK(mentions(faults(legal_with({{"track_VGND_k2", 1}})), "net VGND is on track 2, which is not a signal track"));
+  // Y on track 7
+  const auto odd = faults(legal_with({{"track_Y_k0", 0}, {"track_Y_k7", 1}}));
+  CHECK(mentions(odd, "net Y is on track 7, which is not a signal track"));
+}
+
+void via_off_the_pad_fails() {
+  // A's pad at 6, track 8
+  // Track 8 runs through tier 2, and A has no li1 there, only its pad in the channel.
+  const auto found = faults(legal_with({{"pad_A_p2", 0}, {"pad_A_p6", 1}, {"width", 4}, {"track_A_k0", 0}, {"track_A_k8", 1}}));
+  CHECK(mentions(found, "via of A at (1.295, 2.805)-(1.465, 2.975) um lands on no li1"));
+}
+
+void pad_on_a_gate_net_column() {
+  const cdl::Cell cell = cdl::read("tests/cases/check/inv_pfet_diode.cdl");
+  const auto& rules = geom::Rules::kit();
+  // Pad on MP2's Y column
+  const auto joined = check::check_file(cell, "tests/cases/check/inv_pfet_diode_pad_on_column.sol", rules).faults;
+  CHECK(joined.empty());
+  print(joined);
+  // Pad beside that column
+  // Only the column under the pad runs into the channel, so MP2's Y column stays in tier 3.
+  const auto apart = check::check_file(cell, "tests/cases/check/inv_pfet_diode_pad_beside.sol", rules).faults;
+  CHECK(mentions(apart, "via of Y at (1.755, 2.125)-(1.925, 2.295) um lands on no li1"));
+}
+
 }  // namespace
 
 int main() {
@@ -180,5 +217,9 @@ int main() {
   claimed_width_must_match();
   unreadable_solutions_fail();
   repeated_and_misplaced_vias();
+  solution_without_objective_fails();
+  supply_and_odd_tracks_fail();
+  via_off_the_pad_fails();
+  pad_on_a_gate_net_column();
   return unit::finish();
 }
