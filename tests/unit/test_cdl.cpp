@@ -1,4 +1,4 @@
-// CDL reader: the real cells read, and every fault names its file and line.
+// CDL reader tests
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -112,6 +112,25 @@ void unused_port_fails() {
   expect_error(inverter_with(4, ".subckt wc_inv_2 A B Y VGND VNB VPB VPWR"), 4, "port B reaches no device");
 }
 
+void extracted_net_names_read() {
+  // Inner net as Magic names it
+  const std::string buffer = ".subckt buffer A X VGND VNB VPB VPWR\n"
+                             "MN0 a_38_n19# A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                             "MP0 a_38_n19# A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                             "MN1 X a_38_n19# VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                             "MP1 X a_38_n19# VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                             ".ends\n";
+  const cdl::Cell cell = cdl::parse(buffer, "case.cdl");
+  CHECK(cell.devices.at(0).drain == "a_38_n19#");
+  CHECK(cell.devices.at(2).gate == "a_38_n19#");
+  // A net name still starts with a letter
+  std::string leading = buffer;
+  leading.replace(leading.find("MN0 a_38_n19#"), 13, "MN0 #a_38_n19");
+  expect_error(leading, 2, "garbled net name '#a_38_n19'");
+  // Ports stay plain, because they become LEF and Verilog names
+  expect_error(inverter_with(4, ".subckt wc_inv_2 A# Y VGND VNB VPB VPWR"), 4, "garbled port name 'A#'");
+}
+
 void missing_file_fails() {
   const std::string path = kCases + "no_such_cell.cdl";
   EXPECT_THROWS(cdl::read(path), path);
@@ -155,6 +174,7 @@ int main() {
   missing_ports_fail();
   text_after_ends_fails();
   unused_port_fails();
+  extracted_net_names_read();
   missing_file_fails();
   layout_command_refuses_a_garbled_cdl();
   return unit::finish();

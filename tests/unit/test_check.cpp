@@ -1,5 +1,4 @@
-// Placement checker: a legal solution passes, each kind of violation fails, a
-// missing or garbled solution fails.
+// Placement checker tests
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -205,6 +204,22 @@ void pad_on_a_gate_net_column() {
   CHECK(mentions(apart, "via of Y at (1.755, 2.125)-(1.925, 2.295) um lands on no li1"));
 }
 
+void device_names_with_underscores() {
+  // MN0 renamed M_N0 in the CDL and the solution
+  std::ifstream file("cells/wc_inv_2.cdl");
+  std::ostringstream text;
+  text << file.rdbuf();
+  std::string netlist = text.str();
+  netlist.replace(netlist.find("MN0 "), 4, "M_N0 ");
+  const cdl::Cell cell = cdl::parse(netlist, "inverter.cdl");
+  std::string solution = legal();
+  for (std::size_t at = solution.find("x_MN0_"); at != std::string::npos; at = solution.find("x_MN0_", at))
+    solution.replace(at, 6, "x_M_N0_");
+  const auto found = check::check_text(cell, solution, geom::Rules::kit()).faults;
+  CHECK(found.empty());
+  print(found);
+}
+
 }  // namespace
 
 int main() {
@@ -221,5 +236,6 @@ int main() {
   supply_and_odd_tracks_fail();
   via_off_the_pad_fails();
   pad_on_a_gate_net_column();
+  device_names_with_underscores();
   return unit::finish();
 }
