@@ -68,14 +68,16 @@ void spacing(const std::vector<Shape>& shapes, Coord rule, const std::string& na
 }
 
 // Names of the CDL's nets as they stand in the model's variable names, where
-// '#' is written as "_hash"
-std::map<std::string, std::string> nets_by_symbol(const cdl::Cell& cell) {
+// '#' is written as "_hash". Two nets that meet in one name are a fault.
+std::map<std::string, std::string> nets_by_symbol(const cdl::Cell& cell, std::vector<std::string>& faults) {
   std::map<std::string, std::string> nets;
   for (const cdl::Device& device : cell.devices)
     for (const std::string& net : {device.drain, device.gate, device.source}) {
       std::string symbol;
       for (const char c : net) symbol += c == '#' ? std::string("_hash") : std::string(1, c);
-      nets.emplace(symbol, net);
+      const auto [owner, fresh] = nets.emplace(symbol, net);
+      if (!fresh && owner->second != net)
+        faults.push_back("nets " + owner->second + " and " + net + " share the variable name " + symbol);
     }
   return nets;
 }
@@ -104,7 +106,8 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   int width = -1;
   bool optimal = false, objective = false, any = false;
   std::set<std::string> seen;
-  const std::map<std::string, std::string> symbols = nets_by_symbol(cell);
+  const std::map<std::string, std::string> symbols = nets_by_symbol(cell, faults);
+  if (!faults.empty()) return report;
   const auto net_of = [&](const std::string& symbol) {
     const auto it = symbols.find(symbol);
     return it == symbols.end() ? symbol : it->second;

@@ -220,6 +220,19 @@ void device_names_with_underscores() {
   print(found);
 }
 
+void nets_sharing_a_symbol_fail() {
+  // Nets n1# and n1_hash
+  const std::string netlist = ".subckt pair A Y VGND VNB VPB VPWR\n"
+                              "MN0 n1# A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                              "MN1 Y A n1# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                              "MP0 n1_hash A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                              "MP1 Y A n1_hash VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                              ".ends\n";
+  const cdl::Cell cell = cdl::parse(netlist, "pair.cdl");
+  CHECK(mentions(check::check_text(cell, legal(), geom::Rules::kit()).faults,
+                 "nets n1# and n1_hash share the variable name n1_hash"));
+}
+
 }  // namespace
 
 int main() {
@@ -237,5 +250,6 @@ int main() {
   via_off_the_pad_fails();
   pad_on_a_gate_net_column();
   device_names_with_underscores();
+  nets_sharing_a_symbol_fail();
   return unit::finish();
 }
