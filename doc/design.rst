@@ -64,7 +64,7 @@ order, because the order of variables and rows fixes the written model and so th
 
 Net names go into variable names. Neither the LP reader nor SMT-LIB's plain symbols take ``#``, which Magic's
 extraction writes into net names, so the model writes it as ``_hash`` and refuses a cell in which two nets
-would meet in one name. The checker undoes the same encoding with its own code.
+would meet in one name. The checker undoes the same encoding with its own code and refuses such a cell too.
 
 The objective ranks width first, then diffusion islands, then wire length (met1 spans and poly bars), and
 ends in a tie-break that orders the placements of the devices in CDL order, then the contact positions and
