@@ -26,12 +26,14 @@ const cdl::Cell& inverter() {
   return cell;
 }
 
-std::string legal() {
-  std::ifstream file(kSolution);
+std::string read_text(const std::string& path) {
+  std::ifstream file(path);
   std::ostringstream text;
   text << file.rdbuf();
   return text.str();
 }
+
+std::string legal() { return read_text(kSolution); }
 
 // The legal solution with some variables set; a name it lacks is appended.
 std::string legal_with(const std::map<std::string, int>& values) {
@@ -84,6 +86,15 @@ void device_faults() {
   CHECK(mentions(faults(legal_with({{"x_MNX_t0_c3_f0", 1}})), "device MNX is not in the CDL"));
 }
 
+void device_wider_than_its_tier() {
+  // MN0 at W 0.655 um
+  // One unit over the 0.65 um of tiers 0 and 1, where the legal MN0 stands.
+  std::string netlist = read_text("cells/wc_inv_2.cdl");
+  netlist.replace(netlist.find("w=0.65", netlist.find("MN0 ")), 6, "w=0.655");
+  const cdl::Cell cell = cdl::parse(netlist, "inverter.cdl");
+  CHECK(mentions(check::check_text(cell, legal(), geom::Rules::kit()).faults, "device MN0 is wider than its tier"));
+}
+
 void shared_diffusion_joins_one_net() {
   // MN0 puts Y on edge 2 of tier 0; MN1 at column 2 flip 0 puts VGND there
   const auto found = faults(legal_with({{"x_MN1_t1_c1_f0", 0}, {"x_MN1_t0_c2_f0", 1}}));
@@ -102,6 +113,30 @@ void two_nets_on_one_track() {
   const auto overlapping = faults(legal_with(
       {{"pad_A_p2", 0}, {"pad_A_p3", 1}, {"track_A_k0", 0}, {"track_A_k6", 1}, {"track_Y_k0", 0}, {"track_Y_k6", 1}}));
   CHECK(mentions(overlapping, "short: track 6 of A touches track 6 of Y"));
+}
+
+void gate_net_needs_one_poly_contact() {
+  // No pad for A
+  CHECK(mentions(faults(legal_with({{"pad_A_p2", 0}})), "gate net A has 0 poly contacts"));
+  // Two pads of A
+  CHECK(mentions(faults(legal_with({{"pad_A_p6", 1}})), "gate net A has 2 poly contacts"));
+}
+
+void poly_contact_on_a_net_without_gates() {
+  // Pad of Y at 6
+  CHECK(mentions(faults(legal_with({{"pad_Y_p6", 1}})), "a poly contact for Y, which drives no gate"));
+}
+
+void net_on_two_tracks() {
+  // Second track for Y
+  // Track 0 is the solver's choice of no track, so this is one choice too many.
+  CHECK(mentions(faults(legal_with({{"track_Y_k6", 1}})), "net Y holds 2 tracks"));
+}
+
+void track_with_nothing_on_it() {
+  // Track 4 for net B
+  // Every net of the CDL has a contact column or a pad, so only a net it lacks has nothing under its track.
+  CHECK(mentions(faults(legal_with({{"track_B_k4", 1}})), "net B has a track and nothing on it"));
 }
 
 void rules_at_the_smallest_gap() {
@@ -127,6 +162,51 @@ void rules_at_the_smallest_gap() {
     const auto found = faults(legal(), geom::Rules::kit().with(limit.rule, limit.gap + 1));
     CHECK(mentions(found, std::string(limit.rule) + ": "));
   }
+}
+
+void poly_spacing_at_the_smallest_gap() {
+  const cdl::Cell cell = cdl::read("tests/cases/check/inv_pfet_diode.cdl");
+  const std::string solution = "tests/cases/check/inv_pfet_diode_pad_near_gate.sol";
+  // A's head to MP2's gate
+  const geom::Coord gap = tpl::gate_x(4) - tpl::kGateHalf - (7 * tpl::kHalfSite + tpl::kPolyHead.x1);
+  CHECK(gap == 44);
+  const auto& kit = geom::Rules::kit();
+  CHECK(check::check_file(cell, solution, kit.with("poly.2", gap)).faults.empty());
+  const auto found = check::check_file(cell, solution, kit.with("poly.2", gap + 1)).faults;
+  CHECK(mentions(found, "poly.2: gate poly of Y in column 4 and channel poly of A are 44 units apart"));
+}
+
+void two_gate_nets_in_one_column() {
+  // NAND2 in one column
+  const cdl::Cell cell = cdl::read("tests/cases/place/case_nand2.cdl");
+  const auto found = check::check_file(cell, "tests/cases/check/case_nand2_one_column.sol", geom::Rules::kit()).faults;
+  CHECK(mentions(found, "gate column 1 carries two gate nets"));
+  // Such a column draws no poly, so its gates reach none, and A and B, gates only there, reach no shape.
+  CHECK(mentions(found, "gate of MN0 reaches no poly"));
+  CHECK(mentions(found, "port B reaches no shape"));
+  // B's gate line would cross MN0's diffusion in tier 1, but no poly is drawn to cross it.
+  unit::known_miss(mentions(found, "crosses the diffusion of MN0"),
+                   "poly crossing another gate's diffusion is never recorded as a short");
+}
+
+void shape_near_the_left_side() {
+  // Pad of A at 1
+  // Its poly head starts 13 units from the side, under half of poly.2, while its li1 pad clears li.3.
+  const auto found = faults(legal_with({{"pad_A_p2", 0}, {"pad_A_p1", 1}}));
+  CHECK(mentions(found, "poly.2: channel poly of A is too near the left side"));
+}
+
+void pad_on_the_output_column() {
+  // Pad of A at 4
+  CHECK(mentions(faults(legal_with({{"pad_A_p2", 0}, {"pad_A_p4", 1}})), "short between A and Y"));
+}
+
+void open_output_net() {
+  // Pull-ups flipped
+  // Y then stands on edge 2 below the channel and edge 1 above it, with no track to join them.
+  const auto found = faults(
+      legal_with({{"x_MP0_t2_c1_f0", 0}, {"x_MP0_t2_c1_f1", 1}, {"x_MP1_t3_c1_f0", 0}, {"x_MP1_t3_c1_f1", 1}}));
+  CHECK(mentions(found, "net Y is open: 2 pieces"));
 }
 
 void pad_next_to_the_output_column() {
@@ -170,6 +250,20 @@ void repeated_and_misplaced_vias() {
   CHECK(mentions(track_two, "short: via of A"));
 }
 
+void solution_without_width_fails() {
+  // Width 0
+  CHECK(mentions(faults(legal_with({{"width", 0}})), "no claimed width"));
+  // No width line
+  std::string no_width = legal();
+  no_width.erase(no_width.find("var width 3\n"), 12);
+  CHECK(mentions(faults(no_width), "no claimed width"));
+  // Width 2^32 + 3
+  // The reader casts the width to int, so it wraps to 3 and matches the placement.
+  std::string wrapped = legal();
+  wrapped.replace(wrapped.find("var width 3\n"), 11, "var width 4294967299");
+  unit::known_miss(!faults(wrapped).empty(), "a claimed width of 4294967299 sites is read as 3 and passes");
+}
+
 void solution_without_objective_fails() {
   std::string no_objective = legal();
   no_objective.erase(no_objective.find("objective 3\n"), 12);
@@ -202,14 +296,12 @@ void pad_on_a_gate_net_column() {
   // Only the column under the pad runs into the channel, so MP2's Y column stays in tier 3.
   const auto apart = check::check_file(cell, "tests/cases/check/inv_pfet_diode_pad_beside.sol", rules).faults;
   CHECK(mentions(apart, "via of Y at (1.755, 2.125)-(1.925, 2.295) um lands on no li1"));
+  CHECK(mentions(apart, "net Y is open: 2 pieces"));
 }
 
 void device_names_with_underscores() {
   // MN0 renamed M_N0 in the CDL and the solution
-  std::ifstream file("cells/wc_inv_2.cdl");
-  std::ostringstream text;
-  text << file.rdbuf();
-  std::string netlist = text.str();
+  std::string netlist = read_text("cells/wc_inv_2.cdl");
   netlist.replace(netlist.find("MN0 "), 4, "M_N0 ");
   const cdl::Cell cell = cdl::parse(netlist, "inverter.cdl");
   std::string solution = legal();
@@ -238,13 +330,24 @@ void nets_sharing_a_symbol_fail() {
 int main() {
   legal_solution_passes();
   device_faults();
+  device_wider_than_its_tier();
   shared_diffusion_joins_one_net();
   two_nets_on_one_track();
+  gate_net_needs_one_poly_contact();
+  poly_contact_on_a_net_without_gates();
+  net_on_two_tracks();
+  track_with_nothing_on_it();
   rules_at_the_smallest_gap();
+  poly_spacing_at_the_smallest_gap();
+  two_gate_nets_in_one_column();
+  shape_near_the_left_side();
+  pad_on_the_output_column();
+  open_output_net();
   pad_next_to_the_output_column();
   claimed_width_must_match();
   unreadable_solutions_fail();
   repeated_and_misplaced_vias();
+  solution_without_width_fails();
   solution_without_objective_fails();
   supply_and_odd_tracks_fail();
   via_off_the_pad_fails();
