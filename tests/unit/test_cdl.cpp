@@ -42,6 +42,13 @@ void expect_error(const std::string& text, int line, const std::string& message)
   EXPECT_THROWS(cdl::parse(text, "case.cdl"), "case.cdl:" + std::to_string(line) + ": " + message);
 }
 
+// For known misses: true when the reader refuses text with message at line.
+bool refuses(const std::string& text, int line, const std::string& message) {
+  std::string outcome;
+  return unit::throws([&] { cdl::parse(text, "case.cdl"); }, "case.cdl:" + std::to_string(line) + ": " + message,
+                      outcome);
+}
+
 void inverter_reads() {
   const cdl::Cell cell = cdl::read(kInverter);
   CHECK(cell.name == "wc_inv_2");
@@ -131,6 +138,109 @@ void extracted_net_names_read() {
   expect_error(inverter_with(4, ".subckt wc_inv_2 A# Y VGND VNB VPB VPWR"), 4, "garbled port name 'A#'");
 }
 
+void subckt_faults() {
+  // Second .subckt
+  expect_error(inverter_with(9, ".subckt second"), 9, "a second .subckt; one cell a file");
+  // .subckt without a name
+  expect_error(inverter_with(4, ".subckt"), 4, "garbled .subckt line");
+  // Cell name with a dot
+  expect_error(inverter_with(4, ".subckt wc.inv A Y VGND VNB VPB VPWR"), 4, "garbled .subckt line");
+  // Port A twice
+  expect_error(inverter_with(4, ".subckt wc_inv_2 A A Y VGND VNB VPB VPWR"), 4, "port A listed twice");
+  // .ends before .subckt
+  expect_error(inverter_with(4, ".ends"), 4, ".ends without .subckt");
+  // Device before .subckt
+  expect_error(inverter_with(3, kNfet + " w=0.65 l=0.15"), 3, "statement outside .subckt: 'MN0'");
+  // Comments only
+  expect_error("* wc_inv_2\n", 0, "no .subckt found");
+}
+
+void device_faults() {
+  // Device name with a dot
+  expect_error(inverter_with(5, "M.0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 5,
+               "garbled device name 'M.0'");
+  // MN0 twice
+  expect_error(inverter_with(6, kNfet + " w=0.65 l=0.15"), 6, "device MN0 named twice");
+  // nfet on VPB
+  expect_error(inverter_with(5, "MN0 Y A VGND VPB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 5,
+               "bulk of MN0 must be VNB");
+  // pfet on VNB
+  expect_error(inverter_with(7, "MP0 Y A VPWR VNB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15"), 7,
+               "bulk of MP0 must be VPB");
+  // mn0 after MN0
+  // SPICE names are blind to case, so mn0 names MN0 a second time.
+  unit::known_miss(refuses(inverter_with(6, "mn0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 6,
+                           "named twice"),
+                   "devices MN0 and mn0 read as two devices");
+}
+
+void parameter_faults() {
+  // No equals sign
+  expect_error(inverter_with(5, kNfet + " w0.65 l=0.15"), 5, "garbled parameter 'w0.65'");
+  // No key
+  expect_error(inverter_with(5, kNfet + " =0.65 l=0.15"), 5, "garbled parameter '=0.65'");
+  // No value
+  expect_error(inverter_with(5, kNfet + " w= l=0.15"), 5, "garbled parameter 'w='");
+  // Area parameter
+  expect_error(inverter_with(5, kNfet + " w=0.65 l=0.15 ad=0.1"), 5, "unknown parameter 'ad'");
+  // No w=
+  expect_error(inverter_with(5, kNfet + " l=0.15"), 5, "device MN0 needs w= and l=");
+  // No l=
+  expect_error(inverter_with(5, kNfet + " w=0.65"), 5, "device MN0 needs w= and l=");
+}
+
+void grid_at_its_limit() {
+  // Width on the grid
+  const cdl::Cell on_grid = cdl::parse(inverter_with(5, kNfet + " w=0.655 l=0.15"), "case.cdl");
+  CHECK(on_grid.devices.at(0).width == 131);
+  // Width 1 nm off
+  expect_error(inverter_with(5, kNfet + " w=0.656 l=0.15"), 5, "0.656 um is off the 5 nm grid");
+}
+
+void multipliers_at_their_limit() {
+  // One of each
+  const cdl::Cell single = cdl::parse(inverter_with(5, kNfet + " w=0.65 l=0.15 m=1 mult=1 nf=1"), "case.cdl");
+  CHECK(single.devices.size() == 4);
+  // Two fingers each
+  expect_error(inverter_with(5, kNfet + " w=0.65 l=0.15 m=2"), 5, "m other than 1 is not drawn");
+  expect_error(inverter_with(5, kNfet + " w=0.65 l=0.15 mult=2"), 5, "mult other than 1 is not drawn");
+  expect_error(inverter_with(5, kNfet + " w=0.65 l=0.15 nf=2"), 5, "nf other than 1 is not drawn");
+}
+
+void lonely_net_fails() {
+  // Drain on net Z
+  expect_error(inverter_with(5, "MN0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 5,
+               "net Z of MN0 is not a port and goes nowhere else");
+  // Z on drain and source
+  // The reader counts terminals, not devices, so Z on both ends of MN0 passes.
+  unit::known_miss(refuses(inverter_with(5, "MN0 Z A Z VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 5,
+                           "net Z of MN0 is not a port and goes nowhere else"),
+                   "net Z on drain and source of MN0 alone reads as connected");
+}
+
+// Exit status of a child that parses text: 0 read, 1 refused, -1 when it did not exit normally.
+int parse_in_child(const std::string& text) {
+  std::fflush(stdout);
+  const pid_t child = fork();
+  if (child == 0) {
+    try {
+      cdl::parse(text, "case.cdl");
+    } catch (const cdl::Error&) {
+      _exit(1);
+    }
+    _exit(0);
+  }
+  int status = 0;
+  waitpid(child, &status, 0);
+  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+void form_feed_line_does_not_crash() {
+  // Form feed line
+  // Only spaces and tabs mark a blank line, so the reader takes the first word of a line that has none.
+  unit::known_miss(parse_in_child(inverter_with(3, "\f")) != -1, "a line holding only a form feed crashes the reader");
+}
+
 void missing_file_fails() {
   const std::string path = kCases + "no_such_cell.cdl";
   EXPECT_THROWS(cdl::read(path), path);
@@ -175,6 +285,13 @@ int main() {
   text_after_ends_fails();
   unused_port_fails();
   extracted_net_names_read();
+  subckt_faults();
+  device_faults();
+  parameter_faults();
+  grid_at_its_limit();
+  multipliers_at_their_limit();
+  lonely_net_fails();
+  form_feed_line_does_not_crash();
   missing_file_fails();
   layout_command_refuses_a_garbled_cdl();
   return unit::finish();
