@@ -91,7 +91,8 @@ The checker (``weft check``, src/check) shares no code with the model. It reads 
 rebuilds the diffusion, li1, poly and met1 shapes from the template, and proves that each device stands once
 in a slot of its kind, that shared diffusion joins one net, that the shapes meet difftap.3, li.3, poly.2,
 poly.4, licon.14 and m1.2, that every via lands on its own net, that each net is one piece with no short,
-and that the claimed width is the least the shapes need. ``make cells`` writes the layout first and then
+and that the claimed width is the least the shapes need. A number above 2^20 in the solution is refused, so
+a wrapped or overlong value never reaches the geometry. ``make cells`` writes the layout first and then
 runs the checker, whose refusal fails the target.
 
 Results

@@ -83,8 +83,8 @@ Cell parse(const std::string& text, const std::string& file) {
   std::istringstream in(text);
   std::string raw;
   for (int number = 1; std::getline(in, raw); ++number) {
-    if (!raw.empty() && raw.back() == '\r') raw.pop_back();
-    const auto first = raw.find_first_not_of(" \t");
+    // Any white space, as the word splitter reads it, leaves a line blank
+    const auto first = raw.find_first_not_of(" \t\f\v\r");
     if (first == std::string::npos || raw[first] == '*') continue;
     if (raw[first] == '+') {
       if (statements.empty()) throw Error(file, number, "continuation line with nothing to continue");
@@ -108,7 +108,8 @@ Cell parse(const std::string& text, const std::string& file) {
       cell.name = words[1];
       for (std::size_t i = 2; i < words.size(); ++i) {
         if (!plain_name(words[i])) throw Error(file, statement.line, "garbled port name '" + words[i] + "'");
-        if (cell.is_port(words[i])) throw Error(file, statement.line, "port " + words[i] + " listed twice");
+        for (const std::string& port : cell.ports)
+          if (lower(port) == lower(words[i])) throw Error(file, statement.line, "port " + words[i] + " listed twice");
         cell.ports.push_back(words[i]);
       }
       open = true;
@@ -128,7 +129,8 @@ Cell parse(const std::string& text, const std::string& file) {
     device.line = statement.line;
     device.name = words[0];
     if (!plain_name(device.name)) throw Error(file, statement.line, "garbled device name '" + device.name + "'");
-    if (!names.insert(device.name).second) throw Error(file, statement.line, "device " + device.name + " named twice");
+    // SPICE names are blind to case
+    if (!names.insert(lower(device.name)).second) throw Error(file, statement.line, "device " + device.name + " named twice");
     device.drain = words[1];
     device.gate = words[2];
     device.source = words[3];
@@ -148,6 +150,9 @@ Cell parse(const std::string& text, const std::string& file) {
         throw Error(file, statement.line, "garbled parameter '" + words[i] + "'");
       const std::string key = lower(words[i].substr(0, equals));
       const std::string value = words[i].substr(equals + 1);
+      const bool size = key == "w" || key == "l";
+      const bool count = key == "m" || key == "mult" || key == "nf";
+      if (!size && !count) throw Error(file, statement.line, "unknown parameter '" + key + "'");
       double number = 0;
       std::size_t used = 0;
       try {
@@ -156,6 +161,10 @@ Cell parse(const std::string& text, const std::string& file) {
         used = 0;
       }
       if (used != value.size()) throw Error(file, statement.line, "garbled value in '" + words[i] + "' (um, no suffix)");
+      if (count) {
+        if (number != 1) throw Error(file, statement.line, key + " other than 1 is not drawn; list each finger");
+        continue;
+      }
       geom::Coord units = 0;
       try {
         units = geom::microns(number);
@@ -165,13 +174,9 @@ Cell parse(const std::string& text, const std::string& file) {
       if (key == "w") {
         device.width = units;
         have_w = true;
-      } else if (key == "l") {
+      } else {
         device.length = units;
         have_l = true;
-      } else if (key == "m" || key == "mult" || key == "nf") {
-        if (number != 1) throw Error(file, statement.line, key + " other than 1 is not drawn; list each finger");
-      } else {
-        throw Error(file, statement.line, "unknown parameter '" + key + "'");
       }
     }
     if (!have_w || !have_l) throw Error(file, statement.line, "device " + device.name + " needs w= and l=");
@@ -185,7 +190,8 @@ Cell parse(const std::string& text, const std::string& file) {
       throw Error(file, statement.line, "bulk of " + device.name + " must be " + expected_bulk);
     cell.devices.push_back(device);
   }
-  if (!open) throw Error(file, statements.empty() ? 0 : statements.back().line, "no .subckt found");
+  // Any statement before a .subckt is refused above, so only an empty file gets here
+  if (!open) throw Error(file, 0, "no .subckt found");
   if (!closed) throw Error(file, statements.back().line, "missing .ends");
 
   // Ports: signals first, then the supplies in the kit's order. A cell with no
@@ -204,11 +210,21 @@ Cell parse(const std::string& text, const std::string& file) {
     throw Error(file, line, "ports must end with" + expected + " in that order");
   }
 
+  // Net names that differ only in case are one net to SPICE and two to us
+  std::map<std::string, std::string> spelling;
+  for (const std::string& port : cell.ports) spelling.emplace(lower(port), port);
+  for (const Device& device : cell.devices)
+    for (const std::string* net : {&device.drain, &device.gate, &device.source, &device.bulk}) {
+      const auto [first, fresh] = spelling.emplace(lower(*net), *net);
+      if (!fresh && first->second != *net)
+        throw Error(file, device.line, "nets " + first->second + " and " + *net + " differ only in case");
+    }
+
   // Every signal port reaches a device, every device net that reaches no other
   // device must be a port.
-  std::map<std::string, int> uses;
+  std::map<std::string, std::set<std::string>> uses;  // net to the devices it reaches
   for (const Device& device : cell.devices)
-    for (const std::string* net : {&device.drain, &device.gate, &device.source}) ++uses[*net];
+    for (const std::string* net : {&device.drain, &device.gate, &device.source}) uses[*net].insert(device.name);
   for (std::size_t i = 0; i < signals; ++i)
     if (!uses.count(cell.ports[i])) throw Error(file, line, "port " + cell.ports[i] + " reaches no device");
   std::set<std::string> driven;
@@ -221,7 +237,7 @@ Cell parse(const std::string& text, const std::string& file) {
       throw Error(file, device.line, "gate net " + device.gate + " of " + device.name + " is driven by nothing (missing port?)");
   for (const Device& device : cell.devices)
     for (const std::string* net : {&device.drain, &device.gate, &device.source})
-      if (uses[*net] < 2 && !cell.is_port(*net))
+      if (uses[*net].size() < 2 && !cell.is_port(*net))
         throw Error(file, device.line, "net " + *net + " of " + device.name + " is not a port and goes nowhere else (missing port?)");
   return cell;
 }

@@ -1,9 +1,11 @@
 #include "check/check.hpp"
 
 #include <algorithm>
+#include <charconv>
 #include <fstream>
 #include <map>
 #include <numeric>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -67,6 +69,19 @@ void spacing(const std::vector<Shape>& shapes, Coord rule, const std::string& na
     }
 }
 
+// No cell is a million sites wide, so a larger number in a solution is a fault.
+// The bound also keeps every position and width in int arithmetic.
+constexpr long long kLargestNumber = 1 << 20;
+
+// A number of the solution within the bound either way, else nothing
+std::optional<int> bounded(const std::string& text) {
+  long long value = 0;
+  const char* end = text.data() + text.size();
+  const auto [stop, error] = std::from_chars(text.data(), end, value);
+  if (error != std::errc() || stop != end || value > kLargestNumber || value < -kLargestNumber) return std::nullopt;
+  return static_cast<int>(value);
+}
+
 // Names of the CDL's nets as they stand in the model's variable names, where
 // '#' is written as "_hash". Two nets that meet in one name are a fault.
 std::map<std::string, std::string> nets_by_symbol(const cdl::Cell& cell, std::vector<std::string>& faults) {
@@ -124,25 +139,37 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
     } else if (std::regex_match(line, match, var_line)) {
       any = true;
       const std::string name = match[1];
-      const long long value = std::stoll(match[2]);
-      if (!seen.insert(name).second) faults.push_back("line " + std::to_string(number) + ": " + name + " given twice");
+      const std::string at = "line " + std::to_string(number) + ": ";
+      if (!seen.insert(name).second) faults.push_back(at + name + " given twice");
+      const std::optional<int> value = bounded(match[2]);
+      if (!value) {
+        faults.push_back(at + "the value of " + name + " is out of range");
+        continue;
+      }
       std::smatch part;
       if (name == "width") {
-        width = static_cast<int>(value);
-      } else if (value != 0 && value != 1 &&
+        width = *value;
+      } else if (*value != 0 && *value != 1 &&
                  (std::regex_match(name, device_name) || std::regex_match(name, pad_name) ||
                   std::regex_match(name, track_name))) {
-        faults.push_back("line " + std::to_string(number) + ": " + name + " is not 0 or 1");
-      } else if (value == 1 && std::regex_match(name, part, device_name)) {
-        Placed p;
-        p.tier = std::stoi(part[2]);
-        p.column = std::stoi(part[3]);
-        p.flip = std::stoi(part[4]);
-        placed[part[1]].push_back(p);
-      } else if (value == 1 && std::regex_match(name, part, pad_name)) {
-        pads[net_of(part[1])].push_back(std::stoi(part[2]));
-      } else if (value == 1 && std::regex_match(name, part, track_name)) {
-        tracks[net_of(part[1])].push_back(std::stoi(part[2]));
+        faults.push_back(at + name + " is not 0 or 1");
+      } else if (*value == 1 && std::regex_match(name, part, device_name)) {
+        const auto tier = bounded(part[2]), column = bounded(part[3]);
+        if (!tier || !column) {
+          faults.push_back(at + name + " holds a number out of range");
+          continue;
+        }
+        Placed placement;
+        placement.tier = *tier;
+        placement.column = *column;
+        placement.flip = part[4] == "1" ? 1 : 0;
+        placed[part[1]].push_back(placement);
+      } else if (*value == 1 && std::regex_match(name, part, pad_name)) {
+        if (const auto position = bounded(part[2])) pads[net_of(part[1])].push_back(*position);
+        else faults.push_back(at + name + " holds a number out of range");
+      } else if (*value == 1 && std::regex_match(name, part, track_name)) {
+        if (const auto track = bounded(part[2])) tracks[net_of(part[1])].push_back(*track);
+        else faults.push_back(at + name + " holds a number out of range");
       }
     } else {
       faults.push_back("line " + std::to_string(number) + " is garbled: '" + line.substr(0, 60) + "'");

@@ -42,13 +42,6 @@ void expect_error(const std::string& text, int line, const std::string& message)
   EXPECT_THROWS(cdl::parse(text, "case.cdl"), "case.cdl:" + std::to_string(line) + ": " + message);
 }
 
-// For known misses: true when the reader refuses text with message at line.
-bool refuses(const std::string& text, int line, const std::string& message) {
-  std::string outcome;
-  return unit::throws([&] { cdl::parse(text, "case.cdl"); }, "case.cdl:" + std::to_string(line) + ": " + message,
-                      outcome);
-}
-
 void inverter_reads() {
   const cdl::Cell cell = cdl::read(kInverter);
   CHECK(cell.name == "wc_inv_2");
@@ -169,9 +162,15 @@ void device_faults() {
                "bulk of MP0 must be VPB");
   // mn0 after MN0
   // SPICE names are blind to case, so mn0 names MN0 a second time.
-  unit::known_miss(refuses(inverter_with(6, "mn0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 6,
-                           "named twice"),
-                   "devices MN0 and mn0 read as two devices");
+  expect_error(inverter_with(6, "mn0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 6, "device mn0 named twice");
+}
+
+void names_blind_to_case() {
+  // Ports A and a
+  expect_error(inverter_with(4, ".subckt wc_inv_2 A a Y VGND VNB VPB VPWR"), 4, "port a listed twice");
+  // Nets Y and y
+  expect_error(inverter_with(6, "MN1 y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 6,
+               "nets Y and y differ only in case");
 }
 
 void parameter_faults() {
@@ -183,6 +182,8 @@ void parameter_faults() {
   expect_error(inverter_with(5, kNfet + " w= l=0.15"), 5, "garbled parameter 'w='");
   // Area parameter
   expect_error(inverter_with(5, kNfet + " w=0.65 l=0.15 ad=0.1"), 5, "unknown parameter 'ad'");
+  // Extracted area off the grid
+  expect_error(inverter_with(5, kNfet + " w=0.65 l=0.15 ad=0.1755"), 5, "unknown parameter 'ad'");
   // No w=
   expect_error(inverter_with(5, kNfet + " l=0.15"), 5, "device MN0 needs w= and l=");
   // No l=
@@ -212,10 +213,8 @@ void lonely_net_fails() {
   expect_error(inverter_with(5, "MN0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 5,
                "net Z of MN0 is not a port and goes nowhere else");
   // Z on drain and source
-  // The reader counts terminals, not devices, so Z on both ends of MN0 passes.
-  unit::known_miss(refuses(inverter_with(5, "MN0 Z A Z VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 5,
-                           "net Z of MN0 is not a port and goes nowhere else"),
-                   "net Z on drain and source of MN0 alone reads as connected");
+  expect_error(inverter_with(5, "MN0 Z A Z VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), 5,
+               "net Z of MN0 is not a port and goes nowhere else");
 }
 
 // Exit status of a child that parses text: 0 read, 1 refused, -1 when it did not exit normally.
@@ -235,10 +234,9 @@ int parse_in_child(const std::string& text) {
   return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
-void form_feed_line_does_not_crash() {
-  // Form feed line
-  // Only spaces and tabs mark a blank line, so the reader takes the first word of a line that has none.
-  unit::known_miss(parse_in_child(inverter_with(3, "\f")) != -1, "a line holding only a form feed crashes the reader");
+void blank_lines_of_any_white_space() {
+  // Form feed, vertical tab, carriage return
+  for (const char* blank : {"\f", "\v", "\r", " \t\f"}) CHECK(parse_in_child(inverter_with(3, blank)) == 0);
 }
 
 void missing_file_fails() {
@@ -284,6 +282,7 @@ int main() {
   missing_ports_fail();
   text_after_ends_fails();
   unused_port_fails();
+  names_blind_to_case();
   extracted_net_names_read();
   subckt_faults();
   device_faults();
@@ -291,7 +290,7 @@ int main() {
   grid_at_its_limit();
   multipliers_at_their_limit();
   lonely_net_fails();
-  form_feed_line_does_not_crash();
+  blank_lines_of_any_white_space();
   missing_file_fails();
   layout_command_refuses_a_garbled_cdl();
   return unit::finish();

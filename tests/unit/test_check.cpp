@@ -258,10 +258,28 @@ void solution_without_width_fails() {
   no_width.erase(no_width.find("var width 3\n"), 12);
   CHECK(mentions(faults(no_width), "no claimed width"));
   // Width 2^32 + 3
-  // The reader casts the width to int, so it wraps to 3 and matches the placement.
+  // Read as an int it would wrap to 3 and match the placement.
   std::string wrapped = legal();
   wrapped.replace(wrapped.find("var width 3\n"), 11, "var width 4294967299");
-  unit::known_miss(!faults(wrapped).empty(), "a claimed width of 4294967299 sites is read as 3 and passes");
+  CHECK(mentions(faults(wrapped), "line 83: the value of width is out of range"));
+}
+
+void numbers_out_of_range_fail() {
+  // Width just past the bound
+  std::string wide = legal();
+  wide.replace(wide.find("var width 3\n"), 11, "var width 1048577");
+  CHECK(mentions(faults(wide), "the value of width is out of range"));
+  // Width at the bound
+  wide.replace(wide.find("var width 1048577"), 17, "var width 1048576");
+  const auto at_bound = faults(wide);
+  CHECK(!mentions(at_bound, "out of range"));
+  CHECK(mentions(at_bound, "claimed width 1048576 sites, the placement needs 3"));
+  // Column past the bound
+  CHECK(mentions(faults(legal_with({{"x_MN0_t0_c1_f0", 0}, {"x_MN0_t0_c1048577_f0", 1}})),
+                 "x_MN0_t0_c1048577_f0 holds a number out of range"));
+  // Past a long long
+  CHECK(mentions(faults(legal() + "var pad_A_p99999999999999999999 1\n"), "holds a number out of range"));
+  CHECK(mentions(faults(legal() + "var occ_t0_c1 99999999999999999999\n"), "the value of occ_t0_c1 is out of range"));
 }
 
 void solution_without_objective_fails() {
@@ -353,6 +371,7 @@ int main() {
   via_off_the_pad_fails();
   pad_on_a_gate_net_column();
   device_names_with_underscores();
+  numbers_out_of_range_fail();
   nets_sharing_a_symbol_fail();
   return unit::finish();
 }
