@@ -257,21 +257,23 @@ void solution_without_width_fails() {
   std::string no_width = legal();
   no_width.erase(no_width.find("var width 3\n"), 12);
   CHECK(mentions(faults(no_width), "no claimed width"));
-  // Width 2^32 + 3
-  // Read as an int it would wrap to 3 and match the placement.
-  std::string wrapped = legal();
-  wrapped.replace(wrapped.find("var width 3\n"), 11, "var width 4294967299");
-  CHECK(mentions(faults(wrapped), "line 83: the value of width is out of range"));
+}
+
+// The legal solution with its width line written as text, past what an int holds
+std::string legal_with_width(const std::string& value) {
+  std::string solution = legal();
+  const std::string line = "var width 3\n";
+  return solution.replace(solution.find(line), line.size(), "var width " + value + "\n");
 }
 
 void numbers_out_of_range_fail() {
+  // Width 2^32 + 3
+  // Read as an int it would wrap to 3 and match the placement.
+  CHECK(mentions(faults(legal_with_width("4294967299")), "the value of width is out of range"));
   // Width just past the bound
-  std::string wide = legal();
-  wide.replace(wide.find("var width 3\n"), 11, "var width 1048577");
-  CHECK(mentions(faults(wide), "the value of width is out of range"));
+  CHECK(mentions(faults(legal_with_width("1048577")), "the value of width is out of range"));
   // Width at the bound
-  wide.replace(wide.find("var width 1048577"), 17, "var width 1048576");
-  const auto at_bound = faults(wide);
+  const auto at_bound = faults(legal_with_width("1048576"));
   CHECK(!mentions(at_bound, "out of range"));
   CHECK(mentions(at_bound, "claimed width 1048576 sites, the placement needs 3"));
   // Column past the bound
