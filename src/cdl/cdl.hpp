@@ -1,6 +1,7 @@
 // Reader for the hand-written CDL of one cell: ports, MOS devices, kit models.
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -10,6 +11,9 @@
 namespace wc::cdl {
 
 enum class Kind { nfet, pfet };
+
+// Pin direction from the *.PININFO line, written I, O and B as in the kit
+enum class Direction { input, output, bidirectional };
 
 struct Device {
   std::string name;
@@ -26,6 +30,7 @@ struct Cell {
   std::string file;
   std::vector<std::string> ports;
   std::vector<Device> devices;
+  std::map<std::string, Direction> directions;  // every port, from *.PININFO
   bool is_port(const std::string& net) const;
 };
 

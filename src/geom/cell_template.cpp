@@ -98,10 +98,13 @@ std::vector<std::string> audit(const Rules& rules) {
   for (const SignalTrack& track : kSignalTracks) {
     const Coord via_low = track_y(track.track) - kContactHalf;
     const Coord via_high = track_y(track.track) + kContactHalf;
-    const bool inside = via_low >= kTiers[track.tier_low].li_bottom && via_high <= kTiers[track.tier_high].li_top;
-    const bool channel = track.track == kChannelTrack;
-    if (!inside && !channel) problems.push_back("track " + std::to_string(track.track) + " via outside its tiers' li1");
+    const bool inside = via_low >= kColumnSegments[track.segment_low].bottom &&
+                        via_high <= kColumnSegments[track.segment_high].top;
+    if (!inside) problems.push_back("track " + std::to_string(track.track) + " via outside its segments' li1");
   }
+  for (int segment = 0; segment + 1 < kSegments; ++segment)
+    need(problems, "li1 segments of two nets", kColumnSegments[segment + 1].bottom - kColumnSegments[segment].top, rules,
+         "li.3");
   return problems;
 }
 

@@ -64,16 +64,35 @@ constexpr Coord kEndCap = 26;          // poly.8 0.13 um
 constexpr Coord kContactInset = 12;    // licon.5c 0.06 um along the diffusion
 constexpr Coord kContactPitch = 68;    // licon.1 plus licon.2
 
+// li1 of a contact column runs through five segments at its site edge: the
+// li1 bands of tiers 0 and 1, the channel, and the bands of tiers 2 and 3. A
+// column covers a run of them, from its lowest to its highest segment, and
+// one site edge holds at most one net in each segment. The channel segment is
+// the channel track's via, so a column that stops there keeps li.3 from a
+// column of the facing tier.
+constexpr int kSegments = 5;
+constexpr int kChannelSegment = 2;
+struct Segment {
+  Coord bottom, top;
+};
+constexpr std::array<Segment, kSegments> kColumnSegments{{
+    {kTiers[0].li_bottom, kTiers[0].li_top},
+    {kTiers[1].li_bottom, kTiers[1].li_top},
+    {kChannelY - kContactHalf, kChannelY + kContactHalf},
+    {kTiers[2].li_bottom, kTiers[2].li_top},
+    {kTiers[3].li_bottom, kTiers[3].li_top},
+}};
+constexpr int segment_of_tier(int tier) { return tier < 2 ? tier : tier + 1; }
+
 // Signal tracks for met1 routing: the even tracks between the rails. Each
-// entry names the lowest and highest tier that a contact column must span to
-// reach the track with its li1. The channel track is the exception: a column
-// of tier 1 or 2 reaches it by running its li1 into the channel, as does a pad.
+// entry names the lowest and highest segment that a contact column must cover
+// to put a via on the track.
 struct SignalTrack {
   int track;
-  int tier_low, tier_high;
+  int segment_low, segment_high;
 };
 constexpr std::array<SignalTrack, 7> kSignalTracks{{
-    {2, 0, 0}, {4, 1, 1}, {6, 1, 2}, {8, 2, 2}, {10, 2, 3}, {12, 3, 3}, {14, 3, 3},
+    {2, 0, 0}, {4, 1, 1}, {6, 2, 2}, {8, 3, 3}, {10, 3, 4}, {12, 4, 4}, {14, 4, 4},
 }};
 
 // met1 on a track: 0.23 um tall at its vias (m1.4), ends 0.06 um past them (m1.5).

@@ -494,8 +494,8 @@ void Builder::route_tracks() {
         if (on_boundary)
           for (int tier = 0; tier < 4; ++tier)
             if (int variable = present(net, tier, position / 2); variable >= 0) {
-              if (tier <= signal.tier_low) below.push_back({1, variable});
-              if (tier >= signal.tier_high) above.push_back({1, variable});
+              if (tpl::segment_of_tier(tier) <= signal.segment_low) below.push_back({1, variable});
+              if (tpl::segment_of_tier(tier) >= signal.segment_high) above.push_back({1, variable});
             }
         if (signal.track == tpl::kChannelTrack) {
           // A column of tier 1 or 2 reaches into the channel, as does a pad
