@@ -1,5 +1,6 @@
 // weft, the weft-carry cell generator
 #include <iostream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -15,12 +16,20 @@ namespace {
 
 int usage() {
   std::cerr << "usage:\n"
-               "  weft model CELL.cdl SMT2 LP       write the placer model in both formats\n"
+               "  weft bound CELL.cdl               print the lower bound on the width in sites\n"
+               "  weft model CELL.cdl SMT2 LP SITES write the placer model in both formats within SITES\n"
                "  weft layout CELL.cdl SOLUTION MAG draw the placed cell\n"
                "  weft check CELL.cdl SOLUTION      prove the placement apart from the model\n"
                "  weft tap CELL.cdl MAG             draw the tap cell\n"
                "  weft audit                        hold the template against the kit's rules\n";
   return 2;
+}
+
+// A search bound in sites, a whole number of at most three digits
+int sites_of(const std::string& text) {
+  if (text.empty() || text.size() > 3 || text.find_first_not_of("0123456789") != std::string::npos)
+    throw std::runtime_error("the search bound '" + text + "' is not a whole number of sites below 1000");
+  return std::stoi(text);
 }
 
 }  // namespace
@@ -30,12 +39,18 @@ int main(int argc, char** argv) {
   if (args.empty()) return usage();
   const std::string& command = args[0];
   try {
-    if (command == "model" && args.size() == 4) {
+    if (command == "bound" && args.size() == 2) {
+      std::cout << wc::place::lower_bound(wc::cdl::read(args[1])) << '\n';
+      return 0;
+    }
+    if (command == "model" && args.size() == 5) {
       const wc::cdl::Cell cell = wc::cdl::read(args[1]);
-      const wc::place::LinearModel model = wc::place::build(cell);
+      const int sites = sites_of(args[4]);
+      const wc::place::LinearModel model = wc::place::build(cell, sites);
       wc::geom::write_file(args[2], model.smt2());
       wc::geom::write_file(args[3], model.lp());
-      std::cout << cell.name << ": " << model.size() << " variables, " << model.constraints().size() << " constraints\n";
+      std::cout << cell.name << ": " << model.size() << " variables, " << model.constraints().size()
+                << " constraints within " << sites << " sites\n";
       return 0;
     }
     if (command == "layout" && args.size() == 4) {

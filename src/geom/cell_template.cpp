@@ -83,6 +83,8 @@ std::vector<std::string> audit(const Rules& rules) {
   const auto wire_gap = [](int half_sites) { return kHalfSite * half_sites - 2 * kTrackEnd; };
   need(problems, "two wires on one track", wire_gap(kTrackSeparation), rules, "m1.2");
   minimal(problems, "two wires on one track", wire_gap(kTrackSeparation - 1), rules["m1.2"]);
+  need(problems, "landing on an input pad to another net's wire", wire_gap(kPinAccess), rules, "m1.2");
+  minimal(problems, "landing on an input pad to another net's wire", wire_gap(kPinAccess - 1), rules["m1.2"]);
 
   // Tracks
   need(problems, "wire around its via", kTrackHalf - kContactHalf, rules, "m1.4");

@@ -105,6 +105,7 @@ constexpr int kPadSeparation = 3;      // poly.2 between poly heads of two gate 
 constexpr int kPadToGate = 2;          // poly.2 between a poly head and another net's gate line
 constexpr int kPadToColumn = 2;        // li.3 between a pad and another net's contact column
 constexpr int kTrackSeparation = 2;    // m1.2 between two wires on one track
+constexpr int kPinAccess = 2;          // m1.2 between a via landing on an input pad and another net's wire
 
 // Diffusion must stay half of difftap.3 inside the cell sides.
 constexpr Coord kSideMargin = 27;

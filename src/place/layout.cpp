@@ -127,23 +127,19 @@ geom::MagCell draw(const cdl::Cell& cell, const Placement& placement) {
         mag.paint(contact, {x - tpl::kContactHalf, y, x + tpl::kContactHalf, y + 2 * tpl::kContactHalf});
       }
     }
-    Coord y0 = tpl::kTiers[*column.tiers.begin()].li_bottom;
-    Coord y1 = tpl::kTiers[*column.tiers.rbegin()].li_top;
+    // Segments: the column's tiers, its net's track and a pad of its net on it
+    std::set<int> segments;
+    for (int tier : column.tiers) segments.insert(tpl::segment_of_tier(tier));
+    if (auto track = placement.tracks.find(net); track != placement.tracks.end() && track->second != 0)
+      for (const tpl::SignalTrack& signal : tpl::kSignalTracks)
+        if (signal.track == track->second)
+          for (int segment = signal.segment_low; segment <= signal.segment_high; ++segment) segments.insert(segment);
+    if (auto pad = placement.pads.find(net); pad != placement.pads.end() && pad->second == 2 * boundary)
+      segments.insert(tpl::kChannelSegment);
+    Coord y0 = tpl::kColumnSegments[*segments.begin()].bottom;
+    Coord y1 = tpl::kColumnSegments[*segments.rbegin()].top;
     if (net == "VGND") y0 = tpl::kGroundViaY;
     if (net == "VPWR") y1 = tpl::kPowerViaY;
-    // A pad of the same net on this column joins it through the channel
-    auto pad = placement.pads.find(net);
-    if (pad != placement.pads.end() && pad->second == 2 * boundary) {
-      y0 = std::min(y0, tpl::kChannelY);
-      y1 = std::max(y1, tpl::kChannelY);
-    }
-    // A column of tier 1 or 2 reaches into the channel for the channel track
-    auto track = placement.tracks.find(net);
-    const bool inner = column.tiers.count(1) || column.tiers.count(2);
-    if (track != placement.tracks.end() && track->second == tpl::kChannelTrack && inner) {
-      y0 = std::min(y0, tpl::kChannelY - tpl::kContactHalf);
-      y1 = std::max(y1, tpl::kChannelY + tpl::kContactHalf);
-    }
     mag.paint(layer::locali, {x - tpl::kContactHalf, y0, x + tpl::kContactHalf, y1});
   }
 

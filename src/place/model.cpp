@@ -51,18 +51,17 @@ std::string track_variable(const std::string& net, int track) {
   return "track_" + net_symbol(net) + "_k" + number(track);
 }
 
-Shape shape_of(const cdl::Cell& cell) {
+std::string column_variable(const std::string& net, int boundary, int segment) {
+  return "li_" + net_symbol(net) + "_b" + number(boundary) + "_s" + number(segment);
+}
+
+Shape shape_of(const cdl::Cell& cell, int sites) {
   Shape shape;
-  int nfets = 0, pfets = 0;
-  for (const cdl::Device& device : cell.devices) (device.kind == cdl::Kind::nfet ? nfets : pfets)++;
+  shape.sites = sites;
+  shape.columns = sites - 2;
+  shape.positions = 2 * sites;
   for (const cdl::Device& device : cell.devices)
     if (!contains(shape.gate_nets, device.gate)) shape.gate_nets.push_back(device.gate);
-  // One tier of each kind with a break after every device, and room for each
-  // further gate net's poly contact
-  const int extra_gates = std::max(0, static_cast<int>(shape.gate_nets.size()) - 1);
-  shape.columns = std::max(1, tpl::kBreakColumns * std::max(nfets, pfets) - 2 + 2 * extra_gates);
-  shape.max_sites = shape.columns + 2;
-  shape.positions = 2 * shape.max_sites;
   for (const cdl::Device& device : cell.devices) {
     for (const std::string& net : {device.source, device.drain})
       if (!contains(shape.diffusion_nets, net)) shape.diffusion_nets.push_back(net);
@@ -72,8 +71,28 @@ Shape shape_of(const cdl::Cell& cell) {
   for (const std::string& net : shape.gate_nets) {
     if (cdl::is_supply(net)) throw cdl::Error(cell.file, 0, "a gate tied to " + net + " is not drawn by this template");
     if (!contains(shape.signal_nets, net)) shape.signal_nets.push_back(net);
+    const auto direction = cell.directions.find(net);
+    if (direction != cell.directions.end() && direction->second == cdl::Direction::input) shape.input_gates.push_back(net);
   }
   return shape;
+}
+
+int lower_bound(const cdl::Cell& cell) {
+  // A column holds two devices of a kind at most, and both take one gate net
+  std::map<std::pair<cdl::Kind, std::string>, int> devices;
+  std::set<std::string> gates;
+  for (const cdl::Device& device : cell.devices) {
+    ++devices[{device.kind, device.gate}];
+    gates.insert(device.gate);
+  }
+  int nfet_columns = 0, pfet_columns = 0;
+  for (const auto& [key, count] : devices) (key.first == cdl::Kind::nfet ? nfet_columns : pfet_columns) += (count + 1) / 2;
+  // The last column's contact and the side margin take two sites
+  const int by_columns = std::max(nfet_columns, pfet_columns) + 2;
+  // Pads stand at half sites 2 .. 2 width - 2, kPadSeparation apart
+  const int pads = static_cast<int>(gates.size());
+  const int by_pads = (tpl::kPadSeparation * (pads - 1) + 4 + 1) / 2;
+  return std::max({3, by_columns, by_pads});
 }
 
 namespace {
@@ -82,7 +101,7 @@ namespace {
 // fixed order, because the order of variables and rows fixes the written model.
 class Builder {
  public:
-  explicit Builder(const cdl::Cell& cell);
+  Builder(const cdl::Cell& cell, int sites);
   LinearModel build();
 
  private:
@@ -95,14 +114,13 @@ class Builder {
   void bound_width();
   void align_outer_tiers();
   void mark_terminals();
-  void strap_columns();
-  void cross_channel();
+  void cover_columns();
   void place_pads();
   void separate_gates();
   void route_tracks();
-  void reach_channel();
   void space_pads();
   void space_tracks();
+  void keep_pin_access();
   void set_objective();
 
   // Placement variables of a device in one slot, both flips
@@ -127,19 +145,19 @@ class Builder {
   std::map<std::pair<int, int>, int> occupied_;  // (tier, column)
   std::vector<Term> islands_;
   std::map<std::tuple<std::string, int, int>, int> present_;  // (net, tier, boundary)
-  std::map<std::pair<std::string, int>, int> crossings_;     // (net, boundary)
+  std::map<std::pair<std::string, int>, std::vector<int>> covers_;  // (net, boundary) to its segments
+  std::vector<Term> cover_length_;
   std::map<std::pair<std::string, int>, int> pads_;          // (gate, position)
   std::map<std::string, std::pair<int, int>> bars_;          // gate to its channel bar's ends
   std::vector<Term> bar_length_;
   std::map<std::string, std::pair<int, int>> spans_;  // net to its met1 span's ends
   std::map<std::string, std::map<int, int>> tracks_;  // net to track to variable
   std::vector<Term> wire_length_;
-  std::map<std::pair<std::string, int>, int> channel_;  // (net, boundary) reaching into the channel
 };
 
-Builder::Builder(const cdl::Cell& cell)
+Builder::Builder(const cdl::Cell& cell, int sites)
     : cell_(cell),
-      shape_(shape_of(cell)),
+      shape_(shape_of(cell, sites)),
       columns_(shape_.columns),
       boundaries_(shape_.columns + 1),
       positions_(shape_.positions),
@@ -205,7 +223,7 @@ void Builder::place_devices() {
         }
     model_.constrain(join({"one", device.name}), one, '=', 1);
   }
-  width_ = model_.add(kWidthVariable, 3, shape_.max_sites);
+  width_ = model_.add(kWidthVariable, lower_bound(cell_), shape_.sites);
 }
 
 // One device a slot, and the islands it forms
@@ -314,53 +332,46 @@ void Builder::mark_terminals() {
       }
 }
 
-// A contact column holds one net between its ends, and supply columns run to
-// their rail past nothing else
-void Builder::strap_columns() {
-  for (int boundary = 1; boundary <= boundaries_; ++boundary)
-    for (const std::string& net : shape_.diffusion_nets)
-      for (const std::string& other : shape_.diffusion_nets) {
-        if (net == other) continue;
-        for (int low = 0; low < 4; ++low)
-          for (int middle = low + 1; middle < 4; ++middle)
-            for (int high = middle + 1; high < 4; ++high) {
-              const int a = present(net, low, boundary);
-              const int between = present(other, middle, boundary);
-              const int c = present(net, high, boundary);
-              if (a < 0 || between < 0 || c < 0) continue;
-              model_.constrain(join({"strap", symbol(net), symbol(other), "b" + number(boundary),
-                                     "t" + number(low) + number(middle) + number(high)}),
-                               {{1, a}, {1, between}, {1, c}}, '<', 2);
-            }
-        const std::string name = join({"rail", symbol(net), symbol(other), "b" + number(boundary)});
-        if (net == "VGND" && present(net, 1, boundary) >= 0 && present(other, 0, boundary) >= 0)
-          model_.constrain(name, {{1, present(net, 1, boundary)}, {1, present(other, 0, boundary)}}, '<', 1);
-        if (net == "VPWR" && present(net, 2, boundary) >= 0 && present(other, 3, boundary) >= 0)
-          model_.constrain(name, {{1, present(net, 2, boundary)}, {1, present(other, 3, boundary)}}, '<', 1);
-      }
-}
-
-// Contact columns that cross the channel: a net present in both halves
-void Builder::cross_channel() {
-  for (const std::string& net : shape_.signal_nets)
-    for (int boundary = 1; boundary <= boundaries_; ++boundary) {
-      std::vector<Term> low, high;
+// li1 of a contact column covers one run of segments from its terminals,
+// and a segment of one site edge holds one net. A column may pass through the
+// channel and a tier where no other net stands; supply columns run to their rail.
+void Builder::cover_columns() {
+  for (int boundary = 1; boundary <= boundaries_; ++boundary) {
+    std::vector<std::vector<Term>> owners(tpl::kSegments);
+    for (const std::string& net : shape_.diffusion_nets) {
+      std::vector<std::pair<int, int>> terminals;  // tier and variable
       for (int tier = 0; tier < 4; ++tier)
-        if (int variable = present(net, tier, boundary); variable >= 0) (tier <= 1 ? low : high).push_back({-1, variable});
-      if (low.empty() || high.empty()) continue;
+        if (int variable = present(net, tier, boundary); variable >= 0) terminals.push_back({tier, variable});
+      if (terminals.empty()) continue;
       const std::string suffix = symbol(net) + "_b" + number(boundary);
-      const int crossing = model_.binary("cross_" + suffix);
-      crossings_[{net, boundary}] = crossing;
-      low.push_back({1, crossing});
-      high.push_back({1, crossing});
-      model_.constrain("crossa_" + suffix, low, '<', 0);
-      model_.constrain("crossb_" + suffix, high, '<', 0);
-      for (const Term& below : low)
-        for (const Term& above : high)
-          if (below.variable != crossing && above.variable != crossing)
-            model_.constrain("crossc_" + suffix + "_" + model_.name(below.variable) + "_" + model_.name(above.variable),
-                             {{1, crossing}, {-1, below.variable}, {-1, above.variable}}, '>', -1);
+      std::vector<int>& cover = covers_[{net, boundary}];
+      for (int segment = 0; segment < tpl::kSegments; ++segment) {
+        cover.push_back(model_.binary(column_variable(net, boundary, segment)));
+        owners[segment].push_back({1, cover.back()});
+        cover_length_.push_back({1, cover.back()});
+        // Only where the net has a terminal at this edge
+        std::vector<Term> terms{{1, cover.back()}};
+        for (const auto& terminal : terminals) terms.push_back({-1, terminal.second});
+        model_.constrain("lionly_" + suffix + "_s" + number(segment), terms, '<', 0);
+      }
+      for (const auto& [tier, variable] : terminals) {
+        const int own = cover[tpl::segment_of_tier(tier)];
+        model_.constrain("literm_" + suffix + "_t" + number(tier), {{1, variable}, {-1, own}}, '<', 0);
+        if (net == "VGND" || net == "VPWR") {
+          const int rail = cover[net == "VGND" ? 0 : tpl::kSegments - 1];
+          model_.constrain("lirail_" + suffix + "_t" + number(tier), {{1, variable}, {-1, rail}}, '<', 0);
+        }
+      }
+      for (int low = 0; low < tpl::kSegments; ++low)
+        for (int middle = low + 1; middle < tpl::kSegments; ++middle)
+          for (int high = middle + 1; high < tpl::kSegments; ++high)
+            model_.constrain("lirun_" + suffix + "_s" + number(low) + number(middle) + number(high),
+                             {{1, cover[low]}, {-1, cover[middle]}, {1, cover[high]}}, '<', 1);
     }
+    for (int segment = 0; segment < tpl::kSegments; ++segment)
+      if (owners[segment].size() > 1)
+        model_.constrain("lione_b" + number(boundary) + "_s" + number(segment), owners[segment], '<', 1);
+  }
 }
 
 // Poly contact of each gate net in the channel row, and the bar that joins it
@@ -488,67 +499,44 @@ void Builder::route_tracks() {
       model_.constrain("reach_l_" + at_position, {{1, low}, {big_, used}}, '<', position + big_);
       model_.constrain("reach_r_" + at_position, {{1, high}, {-position, used}}, '>', 0);
 
-      // The piece at this position must reach the net's track with li1
+      // Every terminal's column covers the segments of the net's track
+      std::vector<int> terminals;
+      if (on_boundary)
+        for (int tier = 0; tier < 4; ++tier)
+          if (int variable = present(net, tier, position / 2); variable >= 0) terminals.push_back(variable);
       for (const tpl::SignalTrack& signal : tpl::kSignalTracks) {
-        std::vector<Term> below, above;
-        if (on_boundary)
-          for (int tier = 0; tier < 4; ++tier)
-            if (int variable = present(net, tier, position / 2); variable >= 0) {
-              if (tpl::segment_of_tier(tier) <= signal.segment_low) below.push_back({1, variable});
-              if (tpl::segment_of_tier(tier) >= signal.segment_high) above.push_back({1, variable});
-            }
-        if (signal.track == tpl::kChannelTrack) {
-          // A column of tier 1 or 2 reaches into the channel, as does a pad
-          below.clear();
-          if (on_boundary) {
-            for (int tier : {1, 2})
-              if (int variable = present(net, tier, position / 2); variable >= 0) below.push_back({1, variable});
-            if (auto crossing = crossings_.find({net, position / 2}); crossing != crossings_.end())
-              below.push_back({1, crossing->second});
-          }
-          if (pad != pads_.end()) below.push_back({1, pad->second});
-          above = below;
-        }
         const int on = tracks_[net][signal.track];
-        // on + used - 1 <= sum(below) and <= sum(above)
-        for (const auto* side : {&below, &above}) {
-          std::vector<Term> terms{{1, on}, {1, used}};
-          for (const Term& term : *side) terms.push_back({-1, term.variable});
-          model_.constrain("reach_" + std::string(side == &below ? "b_" : "a_") + at_position + "_k" + number(signal.track),
-                           terms, '<', 1);
+        const std::string at_track = at_position + "_k" + number(signal.track);
+        for (int terminal : terminals) {
+          const std::vector<int>& cover = covers_.at({net, position / 2});
+          for (int segment = signal.segment_low; segment <= signal.segment_high; ++segment)
+            model_.constrain("reach_" + at_track + "_" + model_.name(terminal) + "_s" + number(segment),
+                             {{1, on}, {1, terminal}, {-1, cover[segment]}}, '<', 1);
+        }
+        // A pad reaches the channel track alone, and any other through a column of its net
+        if (pad != pads_.end() && signal.track != tpl::kChannelTrack) {
+          std::vector<Term> terms{{1, on}, {1, pad->second}};
+          for (int terminal : terminals) terms.push_back({-1, terminal});
+          model_.constrain("reachpad_" + at_track, terms, '<', 1);
         }
       }
+      // A pad on a column of its net joins it through the channel segment
+      if (pad != pads_.end())
+        for (int terminal : terminals)
+          model_.constrain("padjoin_" + at_position + "_" + model_.name(terminal),
+                           {{1, pad->second}, {1, terminal}, {-1, covers_.at({net, position / 2})[tpl::kChannelSegment]}},
+                           '<', 1);
     }
   }
-}
-
-// Contact columns that reach into the channel: those that cross it, and those
-// of tiers 1 and 2 whose net takes the channel track
-void Builder::reach_channel() {
-  for (const std::string& net : shape_.signal_nets)
-    for (int boundary = 1; boundary <= boundaries_; ++boundary) {
-      std::vector<int> sources;
-      for (int tier : {1, 2})
-        if (int variable = present(net, tier, boundary); variable >= 0) sources.push_back(variable);
-      const auto crossing = crossings_.find({net, boundary});
-      if (sources.empty() && crossing == crossings_.end()) continue;
-      const std::string suffix = symbol(net) + "_b" + number(boundary);
-      const int variable = model_.binary("chan_" + suffix);
-      channel_[{net, boundary}] = variable;
-      if (crossing != crossings_.end())
-        model_.constrain("chan_x_" + suffix, {{1, variable}, {-1, crossing->second}}, '>', 0);
-      for (int source : sources)
-        model_.constrain("chan_t_" + suffix + "_" + model_.name(source),
-                         {{1, variable}, {-1, source}, {-1, tracks_[net][tpl::kChannelTrack]}}, '>', -1);
-    }
 }
 
 // Pads keep li.3 from other nets' columns in the channel
 void Builder::space_pads() {
   for (const auto& [pad_key, pad] : pads_) {
     const auto& [gate, position] = pad_key;
-    for (const auto& [column_key, column] : channel_) {
+    for (const auto& [column_key, cover] : covers_) {
       const auto& [net, boundary] = column_key;
+      const int column = cover[tpl::kChannelSegment];
       const int distance = std::abs(position - 2 * boundary);
       const std::string suffix = join({symbol(gate), symbol(net), "p" + number(position), "b" + number(boundary)});
       if (distance == 0 && net != gate) model_.constrain("padshort_" + suffix, {{1, pad}, {1, column}}, '<', 1);
@@ -581,6 +569,31 @@ void Builder::space_tracks() {
     }
 }
 
+// An input pad keeps its access: no other net's met1 on the channel track
+// within kPinAccess half sites, so a via can land on the pad from above
+void Builder::keep_pin_access() {
+  for (const std::string& gate : shape_.input_gates)
+    for (const std::string& net : shape_.signal_nets) {
+      if (net == gate) continue;
+      std::vector<Term> pad;
+      for (int position = 2; position <= positions_ - 2; ++position) pad.push_back({position, pads_[{gate, position}]});
+      const int on = tracks_[net][tpl::kChannelTrack];
+      const std::string pair = symbol(gate) + "_" + symbol(net);
+      const int side = model_.binary("w_" + pair);
+      const int access = tpl::kPinAccess;
+      // hi_net + access <= pad + big (1 - on) + big side
+      std::vector<Term> left{{1, spans_[net].second}, {big_, on}, {-big_, side}};
+      for (const Term& term : pad) left.push_back({-term.coefficient, term.variable});
+      model_.constrain("access_a_" + pair, left, '<', big_ - access);
+      // pad + access <= lo_net + big (1 - on) + big (1 - side)
+      std::vector<Term> right = pad;
+      right.push_back({-1, spans_[net].first});
+      right.push_back({big_, on});
+      right.push_back({big_, side});
+      model_.constrain("access_b_" + pair, right, '<', 2 * big_ - access);
+    }
+}
+
 // Objective: width, then islands, then wire, then a tie-break in CDL order
 void Builder::set_objective() {
   std::vector<std::vector<Term>> digits;
@@ -605,6 +618,7 @@ void Builder::set_objective() {
   }
   std::vector<Term> wire = wire_length_;
   wire.insert(wire.end(), bar_length_.begin(), bar_length_.end());
+  wire.insert(wire.end(), cover_length_.begin(), cover_length_.end());
   std::vector<std::vector<Term>> levels{{{1, width_}}, islands_, wire};
   levels.insert(levels.end(), digits.begin(), digits.end());
   model_.minimize(levels);
@@ -612,6 +626,7 @@ void Builder::set_objective() {
 
 LinearModel Builder::build() {
   model_.comment("placer model of " + cell_.name + ", written by weft model from " + cell_.file);
+  model_.comment("search bound " + number(shape_.sites) + " sites");
   refuse_undrawable_devices();
   place_devices();
   occupy_slots();
@@ -620,23 +635,26 @@ LinearModel Builder::build() {
   bound_width();
   align_outer_tiers();
   mark_terminals();
-  strap_columns();
-  cross_channel();
+  cover_columns();
   place_pads();
   separate_gates();
   route_tracks();
-  reach_channel();
   space_pads();
   space_tracks();
+  keep_pin_access();
   set_objective();
   return model_;
 }
 
 }  // namespace
 
-LinearModel build(const cdl::Cell& cell) {
+LinearModel build(const cdl::Cell& cell, int sites) {
   if (cell.devices.empty()) throw cdl::Error(cell.file, 0, "no devices to place");
-  return Builder(cell).build();
+  const int lowest = lower_bound(cell);
+  if (sites < lowest)
+    throw cdl::Error(cell.file, 0,
+                     "a search bound of " + number(sites) + " sites is below the lower bound of " + number(lowest));
+  return Builder(cell, sites).build();
 }
 
 }  // namespace wc::place

@@ -52,14 +52,17 @@ Solution parse_solution(const std::string& text, const std::string& file) {
 }
 
 Placement decode(const cdl::Cell& cell, const Solution& solution) {
-  const Shape shape = shape_of(cell);
   Placement placement;
   const auto value = [&](const std::string& name) {
     auto it = solution.values.find(name);
     if (it == solution.values.end()) throw std::runtime_error("solution lacks variable " + name);
     return it->second;
   };
-  placement.width = static_cast<int>(value(kWidthVariable));
+  // Every device and pad of a legal answer stands inside its width
+  const long long width = value(kWidthVariable);
+  if (width < 3 || width > 999) throw std::runtime_error("width " + std::to_string(width) + " is out of range");
+  placement.width = static_cast<int>(width);
+  const Shape shape = shape_of(cell, placement.width);
   for (const cdl::Device& device : cell.devices) {
     DevicePlace place;
     int count = 0;

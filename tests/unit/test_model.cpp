@@ -21,13 +21,13 @@ bool ends_with(const std::string& text, const std::string& tail) {
 }
 
 void inverter_model() {
-  const place::LinearModel model = place::build(cdl::read("cells/wc_inv_2.cdl"));
+  const place::LinearModel model = place::build(cdl::read("cells/wc_inv_2.cdl"), 6);
   for (const char* name : {"x_MN0_t0_c1_f0", "x_MN1_t1_c1_f0", "x_MP0_t2_c1_f0", "x_MP1_t3_c1_f1", "width", "pad_A_p2",
                            "track_Y_k0", "track_A_k0", "track_Y_k14"})
     CHECK(model.find(name) >= 0);
   // An nfet has no variable in a pfet tier
   CHECK(model.find("x_MN0_t2_c1_f0") < 0);
-  for (const char* family : {"one_", "padspace_", "break_", "share_", "ontrack_", "trackone_"})
+  for (const char* family : {"one_", "padspace_", "break_", "share_", "ontrack_", "trackone_", "lione_", "lirun_", "reach_"})
     CHECK(count_named(model, family) > 0);
 
   const std::string smt2 = model.smt2();
@@ -43,7 +43,7 @@ void inverter_model() {
 }
 
 void drop_removes_a_family() {
-  place::LinearModel model = place::build(cdl::read("cells/wc_inv_2.cdl"));
+  place::LinearModel model = place::build(cdl::read("cells/wc_inv_2.cdl"), 6);
   const std::size_t before = model.constraints().size();
   const std::size_t named = count_named(model, "padspace_");
   const std::size_t dropped = model.drop("padspace_");
@@ -56,7 +56,7 @@ void drop_removes_a_family() {
 }
 
 void build_refuses_cells_it_cannot_draw() {
-  EXPECT_THROWS(place::build(cdl::read("cells/wc_tap.cdl")), "cells/wc_tap.cdl:0: no devices to place");
+  EXPECT_THROWS(place::build(cdl::read("cells/wc_tap.cdl"), 6), "cells/wc_tap.cdl:0: no devices to place");
 
   // Tiers 0 and 1 hold 0.65 um; one grid step more does not fit
   for (const char* width : {"0.655", "0.70"}) {
@@ -64,7 +64,7 @@ void build_refuses_cells_it_cannot_draw() {
                              "MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
                              "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=" + std::string(width) + " l=0.15\n"
                              ".ends\n";
-    EXPECT_THROWS(place::build(cdl::parse(text, "wide.cdl")), "wide.cdl:3: W of MN0 exceeds the tier height");
+    EXPECT_THROWS(place::build(cdl::parse(text, "wide.cdl"), 6), "wide.cdl:3: W of MN0 exceeds the tier height");
   }
 }
 
@@ -79,7 +79,7 @@ const std::string kExtractedNames = ".subckt buffer A X VGND VNB VPB VPWR\n"
 void extracted_names_become_symbols() {
   CHECK(place::net_symbol("a_38_n19#") == "a_38_n19_hash");
   CHECK(place::net_symbol("VGND") == "VGND");
-  const place::LinearModel model = place::build(cdl::parse(kExtractedNames, "buffer.cdl"));
+  const place::LinearModel model = place::build(cdl::parse(kExtractedNames, "buffer.cdl"), 6);
   CHECK(model.find(place::pad_variable("a_38_n19#", 4)) >= 0);
   CHECK(model.find("pad_a_38_n19_hash_p4") >= 0);
   CHECK(model.find("track_a_38_n19_hash_k6") >= 0);
@@ -93,7 +93,7 @@ void colliding_symbols_are_refused() {
   const std::string inner = "MN1 X a_38_n19# VGND";
   text.replace(text.find(inner), inner.size(), "MN1 X a_38_n19_hash VGND");
   text.replace(text.find(".ends"), 5, "MN2 a_38_n19_hash A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends");
-  EXPECT_THROWS(place::build(cdl::parse(text, "buffer.cdl")), "share the model name a_38_n19_hash");
+  EXPECT_THROWS(place::build(cdl::parse(text, "buffer.cdl"), 6), "share the model name a_38_n19_hash");
 }
 
 }  // namespace
