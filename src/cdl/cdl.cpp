@@ -44,6 +44,31 @@ std::vector<std::string> split(const std::string& text) {
   return words;
 }
 
+// *.PININFO name:letter ..., with I input, O output and B bidirectional.
+void read_pininfo(Cell& cell, const std::vector<std::string>& words, const std::string& file, int line,
+                  int& pininfo_line) {
+  if (pininfo_line != 0)
+    throw Error(file, line, "a second *.PININFO line; the first is on line " + std::to_string(pininfo_line));
+  pininfo_line = line;
+  static const std::map<std::string, Direction> letters = {
+      {"i", Direction::input}, {"o", Direction::output}, {"b", Direction::bidirectional}};
+  for (std::size_t i = 1; i < words.size(); ++i) {
+    const std::string& token = words[i];
+    const auto colon = token.find(':');
+    if (colon == std::string::npos || colon == 0)
+      throw Error(file, line, "garbled *.PININFO entry '" + token + "' (name:I, name:O or name:B)");
+    const std::string net = token.substr(0, colon);
+    const auto letter = letters.find(lower(token.substr(colon + 1)));
+    if (letter == letters.end())
+      throw Error(file, line, "garbled direction in *.PININFO entry '" + token + "' (I, O or B)");
+    const auto port = std::find_if(cell.ports.begin(), cell.ports.end(),
+                                   [&](const std::string& name) { return lower(name) == lower(net); });
+    if (port == cell.ports.end()) throw Error(file, line, "net " + net + " in *.PININFO is not a port");
+    if (!cell.directions.emplace(*port, letter->second).second)
+      throw Error(file, line, "port " + net + " given twice in *.PININFO");
+  }
+}
+
 // A logical line after joining '+' continuations.
 struct Statement {
   std::string text;
@@ -69,6 +94,12 @@ bool Cell::is_port(const std::string& net) const {
   return std::find(ports.begin(), ports.end(), net) != ports.end();
 }
 
+Direction Cell::direction(const std::string& port) const {
+  const auto found = directions.find(port);
+  if (found == directions.end()) throw Error(file, 0, "port " + port + " of " + name + " has no direction");
+  return found->second;
+}
+
 Cell read(const std::string& path) {
   std::ifstream file(path);
   if (!file) throw Error(path, 0, "cannot open the CDL file");
@@ -85,7 +116,9 @@ Cell parse(const std::string& text, const std::string& file) {
   for (int number = 1; std::getline(in, raw); ++number) {
     // Any white space, as the word splitter reads it, leaves a line blank
     const auto first = raw.find_first_not_of(" \t\f\v\r");
-    if (first == std::string::npos || raw[first] == '*') continue;
+    if (first == std::string::npos) continue;
+    // Comments, but for the *.PININFO line
+    if (raw[first] == '*' && lower(split(raw).front()) != "*.pininfo") continue;
     if (raw[first] == '+') {
       if (statements.empty()) throw Error(file, number, "continuation line with nothing to continue");
       statements.back().text += " " + raw.substr(first + 1);
@@ -97,6 +130,7 @@ Cell parse(const std::string& text, const std::string& file) {
   Cell cell;
   cell.file = file;
   bool open = false, closed = false;
+  int subckt_line = 0, pininfo_line = 0;
   std::set<std::string> names;
   for (const Statement& statement : statements) {
     const std::vector<std::string> words = split(statement.text);
@@ -106,6 +140,7 @@ Cell parse(const std::string& text, const std::string& file) {
       if (open) throw Error(file, statement.line, "a second .subckt; one cell a file");
       if (words.size() < 2 || !plain_name(words[1])) throw Error(file, statement.line, "garbled .subckt line");
       cell.name = words[1];
+      subckt_line = statement.line;
       for (std::size_t i = 2; i < words.size(); ++i) {
         if (!plain_name(words[i])) throw Error(file, statement.line, "garbled port name '" + words[i] + "'");
         for (const std::string& port : cell.ports)
@@ -121,6 +156,10 @@ Cell parse(const std::string& text, const std::string& file) {
       continue;
     }
     if (!open) throw Error(file, statement.line, "statement outside .subckt: '" + words.front() + "'");
+    if (head == "*.pininfo") {
+      read_pininfo(cell, words, file, statement.line, pininfo_line);
+      continue;
+    }
     if (head[0] != 'm') throw Error(file, statement.line, "garbled line: only MOS devices (M...) are read");
 
     // Mname drain gate source bulk model w=.. l=..
@@ -239,6 +278,12 @@ Cell parse(const std::string& text, const std::string& file) {
     for (const std::string* net : {&device.drain, &device.gate, &device.source})
       if (uses[*net].size() < 2 && !cell.is_port(*net))
         throw Error(file, device.line, "net " + *net + " of " + device.name + " is not a port and goes nowhere else (missing port?)");
+
+  // Every port has a direction
+  if (pininfo_line == 0) throw Error(file, subckt_line, "no *.PININFO line in " + cell.name);
+  for (const std::string& port : cell.ports)
+    if (!cell.directions.count(port))
+      throw Error(file, pininfo_line, "port " + port + " has no direction in *.PININFO");
   return cell;
 }
 

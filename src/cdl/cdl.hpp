@@ -12,7 +12,8 @@ namespace wc::cdl {
 
 enum class Kind { nfet, pfet };
 
-// Pin direction from the *.PININFO line, written I, O and B as in the kit
+// Pin direction from the *.PININFO line, written I, O and B as in the kit.
+// We mark the supplies B, as the LEF's INOUT, where the kit's CDL marks them I.
 enum class Direction { input, output, bidirectional };
 
 struct Device {
@@ -32,6 +33,8 @@ struct Cell {
   std::vector<Device> devices;
   std::map<std::string, Direction> directions;  // every port, from *.PININFO
   bool is_port(const std::string& net) const;
+  // Throws for a port without one
+  Direction direction(const std::string& port) const;
 };
 
 // Error that names the file and line of the fault.

@@ -56,7 +56,7 @@ void draw_frame(geom::MagCell& mag, const cdl::Cell& cell, int sites) {
   const auto supply_label = [&](const char* layer_name, const Rect& box, const char* net, const char* use) {
     const int port = port_number(cell, net);
     if (port == 0) throw std::runtime_error(cell.name + " has no port " + net);
-    mag.label({layer_name, box, net, port, use, "bidirectional", std::string(layer_name) == layer::metal1});
+    mag.label({layer_name, box, net, port, use, port_class(cell, net), std::string(layer_name) == layer::metal1});
   };
   supply_label(layer::metal1, ground, "VGND", "ground");
   supply_label(layer::metal1, power, "VPWR", "power");
@@ -213,9 +213,7 @@ geom::MagCell draw(const cdl::Cell& cell, const Placement& placement) {
         }
       if (!found) throw std::runtime_error("port " + port + " of " + cell.name + " has no li1 to carry its pin");
     }
-    const bool output = std::any_of(cell.devices.begin(), cell.devices.end(),
-                                    [&](const cdl::Device& d) { return d.drain == port || d.source == port; });
-    mag.label({layer::locali, box, port, port_number(cell, port), "signal", output ? "output" : "input", false});
+    mag.label({layer::locali, box, port, port_number(cell, port), "signal", port_class(cell, port), false});
   }
   return mag;
 }

@@ -3,6 +3,7 @@
 #include <stdexcept>
 
 #include "geom/cell_template.hpp"
+#include "place/layout.hpp"
 
 namespace wc::place {
 
@@ -61,8 +62,8 @@ geom::MagCell draw_tap(const cdl::Cell& cell) {
   mag.paint(layer::viali, {x - half, tpl::kHeight - half, x + half, tpl::kHeight + half});
   mag.paint(layer::pwell, {0, ground_tie.bottom - 25, width, ground_tie.bottom + strip + 25});
 
-  mag.label({layer::metal1, ground, "VGND", port_of(cell, "VGND"), "ground", "bidirectional", true});
-  mag.label({layer::metal1, power, "VPWR", port_of(cell, "VPWR"), "power", "bidirectional", true});
+  mag.label({layer::metal1, ground, "VGND", port_of(cell, "VGND"), "ground", port_class(cell, "VGND"), true});
+  mag.label({layer::metal1, power, "VPWR", port_of(cell, "VPWR"), "power", port_class(cell, "VPWR"), true});
 
   mag.property("FIXED_BBOX", "0 0 " + std::to_string(width) + " " + std::to_string(tpl::kHeight));
   mag.property("LEFclass", "CORE WELLTAP");

@@ -335,6 +335,7 @@ void device_names_with_underscores() {
 void nets_sharing_a_symbol_fail() {
   // Nets n1# and n1_hash
   const std::string netlist = ".subckt pair A Y VGND VNB VPB VPWR\n"
+                              "*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B\n"
                               "MN0 n1# A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                               "MN1 Y A n1# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                               "MP0 n1_hash A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"

@@ -61,15 +61,17 @@ void build_refuses_cells_it_cannot_draw() {
   // Tiers 0 and 1 hold 0.65 um; one grid step more does not fit
   for (const char* width : {"0.655", "0.70"}) {
     const std::string text = ".subckt wide A Y VGND VNB VPB VPWR\n"
+                             "*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B\n"
                              "MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
                              "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=" + std::string(width) + " l=0.15\n"
                              ".ends\n";
-    EXPECT_THROWS(place::build(cdl::parse(text, "wide.cdl"), 6), "wide.cdl:3: W of MN0 exceeds the tier height");
+    EXPECT_THROWS(place::build(cdl::parse(text, "wide.cdl"), 6), "wide.cdl:4: W of MN0 exceeds the tier height");
   }
 }
 
 // A buffer whose inner net is named as Magic's extraction names nets
 const std::string kExtractedNames = ".subckt buffer A X VGND VNB VPB VPWR\n"
+                                    "*.PININFO A:I X:O VGND:B VNB:B VPB:B VPWR:B\n"
                                     "MN0 a_38_n19# A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                                     "MP0 a_38_n19# A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
                                     "MN1 X a_38_n19# VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"

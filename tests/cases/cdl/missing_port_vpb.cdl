@@ -1,5 +1,6 @@
 * wc_inv_2 with VPB dropped from the .subckt line; the reader must refuse it.
 .subckt wc_inv_2 A Y VGND VNB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPWR:B
 MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

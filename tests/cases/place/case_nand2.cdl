@@ -1,5 +1,6 @@
 * Test case for the placer: a two-input NAND, a series stack that needs a met1 track.
 .subckt case_nand2 A B Y VGND VNB VPB VPWR
+*.PININFO A:I B:I Y:O VGND:B VNB:B VPB:B VPWR:B
 MN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MN1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

@@ -1,5 +1,6 @@
 * Test case for the placer: a three-input NAND, six devices and three gate nets.
 .subckt case_nand3 A B C Y VGND VNB VPB VPWR
+*.PININFO A:I B:I C:I Y:O VGND:B VNB:B VPB:B VPWR:B
 MN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MN1 n1 B n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MN2 n2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
