@@ -98,6 +98,73 @@ void colliding_symbols_are_refused() {
   EXPECT_THROWS(place::build(cdl::parse(text, "buffer.cdl"), 6), "share the model name a_38_n19_hash");
 }
 
+// A bare transmission gate: two gate nets, so the pads set the lower bound
+const std::string kGate = ".subckt gate A P PB Y VGND VNB VPB VPWR\n"
+                          "*.PININFO A:I P:I PB:I Y:O VGND:B VNB:B VPB:B VPWR:B\n"
+                          "MN0 Y P A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                          "MP0 Y PB A VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                          ".ends\n";
+
+void lower_bound_from_columns_and_pads() {
+  // One column: the inverter's fingers share gate A
+  CHECK(place::lower_bound(cdl::read("cells/wc_inv_2.cdl")) == 3);
+  // Two pads 3 half sites apart between half sites 2 and 2 width - 2
+  CHECK(place::lower_bound(cdl::parse(kGate, "gate.cdl")) == 4);
+  // Three nfets of three gate nets take three columns
+  CHECK(place::lower_bound(cdl::read("tests/cases/place/case_nand3.cdl")) == 5);
+  // Two nfets of two gate nets take two columns, not one
+  std::string split = kGate;
+  split.replace(split.find(".ends"), 5, "MN1 Y PB A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends");
+  CHECK(place::lower_bound(cdl::parse(split, "gate.cdl")) == 4);
+  std::string four = kGate;
+  four.replace(four.find(".ends"), 5,
+               "MN1 Y PB A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+               "MN2 Y PB A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+               "MN3 Y PB A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends");
+  CHECK(place::lower_bound(cdl::parse(four, "gate.cdl")) == 5);
+}
+
+void search_bound_below_the_lower_bound_is_refused() {
+  const cdl::Cell gate = cdl::parse(kGate, "gate.cdl");
+  EXPECT_THROWS(place::build(gate, 3), "gate.cdl:0: a search bound of 3 sites is below the lower bound of 4");
+  const place::LinearModel model = place::build(gate, 4);
+  const auto [low, high] = model.bounds(model.find(place::kWidthVariable));
+  CHECK(low == 4 && high == 4);
+  CHECK(model.smt2().find("; search bound 4 sites\n") != std::string::npos);
+  // Columns 1 .. bound - 2 and pads at half sites 2 .. 2 bound - 2
+  CHECK(model.find("x_MN0_t1_c2_f0") >= 0);
+  CHECK(model.find("x_MN0_t1_c3_f0") < 0);
+  CHECK(model.find("pad_P_p6") >= 0);
+  CHECK(model.find("pad_P_p7") < 0);
+}
+
+void pin_access_only_for_input_gates() {
+  const place::LinearModel inputs = place::build(cdl::parse(kGate, "gate.cdl"), 5);
+  // P and PB each against the other signal nets A, Y and the other pad's net
+  CHECK(count_named(inputs, "access_a_P_") == 3);
+  CHECK(count_named(inputs, "access_b_PB_") == 3);
+  CHECK(inputs.find("w_P_A") >= 0);
+  // An inner gate net has no pin to keep clear
+  std::string inner = kGate;
+  inner.replace(inner.find("P:I PB:I"), 8, "P:I PB:O");
+  const place::LinearModel one = place::build(cdl::parse(inner, "gate.cdl"), 5);
+  CHECK(count_named(one, "access_a_PB_") == 0);
+  CHECK(count_named(one, "access_a_P_") == 3);
+}
+
+void columns_cover_segments() {
+  const place::LinearModel model = place::build(cdl::parse(kGate, "gate.cdl"), 5);
+  // Five segments for each diffusion net at each site edge 1 .. bound - 1
+  for (int segment = 0; segment < 5; ++segment) CHECK(model.find(place::column_variable("A", 1, segment)) >= 0);
+  CHECK(model.find(place::column_variable("A", 4, 4)) >= 0);
+  CHECK(model.find(place::column_variable("A", 5, 0)) < 0);
+  CHECK(model.find(place::column_variable("P", 1, 0)) < 0);
+  for (const char* family : {"lionly_", "literm_", "lirun_", "lione_", "reachpad_"}) CHECK(count_named(model, family) > 0);
+  // A pad joins a column only where its net also has diffusion
+  CHECK(count_named(model, "padjoin_") == 0);
+  CHECK(count_named(place::build(cdl::parse(kExtractedNames, "buffer.cdl"), 6), "padjoin_") > 0);
+}
+
 }  // namespace
 
 int main() {
@@ -106,5 +173,9 @@ int main() {
   build_refuses_cells_it_cannot_draw();
   extracted_names_become_symbols();
   colliding_symbols_are_refused();
+  lower_bound_from_columns_and_pads();
+  search_bound_below_the_lower_bound_is_refused();
+  pin_access_only_for_input_gates();
+  columns_cover_segments();
   return unit::finish();
 }
