@@ -16,7 +16,8 @@ from pathlib import Path
 
 # Exit codes. Any other code is a fault in the runner itself.
 EXIT_OPTIMAL = 0
-EXIT_INFEASIBLE = 2
+# No solution: no placement within the upper bound of the model's width, or an infeasible model without one
+EXIT_NO_PLACEMENT = 2
 # Unknown, a limit reached, an optimum not proven, or a model or answer that cannot be read
 EXIT_UNDECIDED = 3
 # The solver cannot be run, the model file is missing, or a usage error
@@ -30,6 +31,9 @@ MAX_LIMIT = 2**32 - 1
 MAX_SEED = 2**31 - 1
 
 INTEGER_TOLERANCE = 1e-6
+
+# The placer model's width in sites, whose upper bound is the search bound
+WIDTH = "width"
 
 
 class CannotRun(Exception):
@@ -47,6 +51,7 @@ class Outcome:
     objective: tuple[int, ...] | None = None  # one value, or z3's values in priority order
     values: dict[str, int] = dataclasses.field(default_factory=dict)
     work: str = ""
+    width_bound: int | None = None  # upper bound of the model's width variable, if it has one
 
 
 # z3 path
@@ -101,11 +106,11 @@ def smt_integer(item) -> int | None:
     return None
 
 
-def smt_model_variables(model_text: str) -> list[str]:
+def smt_model_variables(commands: list) -> list[str]:
     """Return the Int constants of the model, checking that get-value lists them all."""
     declared: list[str] = []
     requested: list[str] | None = None
-    for command in parse_sexpressions(model_text):
+    for command in commands:
         if not isinstance(command, list) or not command:
             raise Unreadable(f"model has a bare atom at top level: {command!r}")
         head = command[0]
@@ -136,6 +141,33 @@ def smt_model_variables(model_text: str) -> list[str]:
             f"model get-value does not list each variable once (missing {missing[:5]}, undeclared {extra[:5]})"
         )
     return declared
+
+
+def smt_width_bound(commands: list, variables: list[str]) -> int | None:
+    """Return the least upper bound that a top-level assertion puts on width, or None."""
+    if WIDTH not in variables:
+        return None
+    bounds = []
+    for command in commands:
+        if not (isinstance(command, list) and len(command) == 2 and command[0] == "assert"):
+            continue
+        body = command[1]
+        # Unwrap a named assertion
+        if isinstance(body, list) and len(body) >= 2 and body[0] == "!":
+            body = body[1]
+        terms = body[1:] if isinstance(body, list) and body and body[0] == "and" else [body]
+        for term in terms:
+            if not (isinstance(term, list) and len(term) == 3):
+                continue
+            if term[0] == "<=" and term[1] == WIDTH:
+                bound = smt_integer(term[2])
+            elif term[0] == ">=" and term[2] == WIDTH:
+                bound = smt_integer(term[1])
+            else:
+                continue
+            if bound is not None:
+                bounds.append(bound)
+    return min(bounds, default=None)
 
 
 def z3_statistics(item) -> dict[str, str] | None:
@@ -240,9 +272,11 @@ def z3_command(binary: str, model: Path, seed: int, limit: int) -> list[str]:
 
 def solve_with_z3(model: Path, seed: int, limit: int) -> Outcome:
     try:
-        variables = smt_model_variables(read_model_text(model))
+        commands = parse_sexpressions(read_model_text(model))
+        variables = smt_model_variables(commands)
     except Unreadable as error:
         raise Unreadable(f"SMT-LIB model: {error}") from error
+    width_bound = smt_width_bound(commands, variables)
     command = z3_command(find_z3(), model, seed, limit)
     try:
         completed = subprocess.run(command, capture_output=True, encoding="utf-8", errors="replace", check=False)
@@ -263,6 +297,7 @@ def solve_with_z3(model: Path, seed: int, limit: int) -> Outcome:
     if accepted is not None and completed.returncode not in accepted:
         reason = f"z3 exit code {completed.returncode} after {outcome.status} answer"
         return Outcome("unknown", reason, work=outcome.work)
+    outcome.width_bound = width_bound
     return outcome
 
 
@@ -384,6 +419,7 @@ def solve_with_cpsat(model_path: Path, seed: int, limit: int) -> Outcome:
     except ImportError as error:
         raise CannotRun(f"ortools is not importable ({error}); install ortools==9.15.6755") from error
     model = linear_model_from_proto(read_lp_file(model_path))
+    width_bound = model.domains[model.names.index(WIDTH)][1] if WIDTH in model.names else None
 
     # Build the CP-SAT model
     cp = cp_model.CpModel()
@@ -436,6 +472,7 @@ def solve_with_cpsat(model_path: Path, seed: int, limit: int) -> Outcome:
             objective = solver.objective_value
             values = {name: solver.value(variable) for name, variable in zip(model.names, variables)}
         outcome = outcome_from_cpsat(status_name, objective, values, model.names, work)
+        outcome.width_bound = width_bound
         if outcome.status != "optimal":
             return outcome
         # Objective from the values, exact where the float one may round
@@ -492,7 +529,7 @@ def write_atomically(path: Path, text: str) -> None:
 
 
 class UsageParser(argparse.ArgumentParser):
-    # argparse exits 2 on a usage error, which the build reads as infeasible.
+    # argparse exits 2 on a usage error, which the build reads as no placement.
     def error(self, message: str):
         self.print_usage(sys.stderr)
         print(f"wc_solve: usage error: {message}", file=sys.stderr)
@@ -554,8 +591,14 @@ def main(argv: list[str] | None = None) -> int:
         f"objective {objective}, {outcome.work or 'work unknown'}"
     )
     if outcome.status == "infeasible":
-        print(f"wc_solve: model {model} is infeasible ({outcome.reason})", file=sys.stderr)
-        return EXIT_INFEASIBLE
+        if outcome.width_bound is None:
+            print(f"wc_solve: model {model} is infeasible ({outcome.reason})", file=sys.stderr)
+        else:
+            print(
+                f"wc_solve: no placement within {outcome.width_bound} sites in model {model} ({outcome.reason})",
+                file=sys.stderr,
+            )
+        return EXIT_NO_PLACEMENT
     if outcome.status != "optimal":
         print(f"wc_solve: no proven optimum for {model}: {outcome.reason}", file=sys.stderr)
         return EXIT_UNDECIDED

@@ -100,7 +100,7 @@ def test_both_solvers_write_the_same_body(tmp_path):
     assert bodies[0] == bodies[1]
 
 
-# Infeasible models
+# Models with no solution
 
 
 @pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
@@ -109,8 +109,74 @@ def test_infeasible_model_exits_2(tmp_path, solver, suffix):
     out.write_text("stale solution\n")
     model = CASES / f"placement3_infeasible.{suffix}"
     result = run("--solver", solver, "--model", model, "--out", out)
-    assert result.returncode == 2, result.stderr
-    assert "infeasible" in result.stderr and str(model) in result.stderr
+    assert result.returncode == wc_solve.EXIT_NO_PLACEMENT == 2, result.stderr
+    assert f"model {model} is infeasible" in result.stderr
+    assert "no placement" not in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
+def test_no_placement_names_the_width_bound(tmp_path, solver, suffix):
+    out = tmp_path / "placement3.sol"
+    out.write_text("stale solution\n")
+    model = CASES / f"placement3_no_room.{suffix}"
+    result = run("--solver", solver, "--model", model, "--out", out)
+    assert result.returncode == wc_solve.EXIT_NO_PLACEMENT == 2, result.stderr
+    assert f"no placement within 2 sites in model {model}" in result.stderr
+    assert "status infeasible" in result.stdout
+    assert not out.exists()
+
+
+@pytest.mark.parametrize(
+    "solver, suffix, bound, wider",
+    [
+        ("z3", "smt2", "(<= width 2)", "(<= width 3)"),
+        ("ortools", "lp", "1 <= width <= 2;", "1 <= width <= 3;"),
+    ],
+)
+def test_one_site_more_places(tmp_path, solver, suffix, bound, wider):
+    # Control for the case above: the same model within 3 sites has a placement.
+    text = (CASES / f"placement3_no_room.{suffix}").read_text()
+    assert text.count(bound) == 1
+    model = tmp_path / f"placement3_room.{suffix}"
+    model.write_text(text.replace(bound, wider))
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", solver, "--model", model, "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert "var width 3" in read_solution(out)[1]
+
+
+@pytest.mark.parametrize(
+    "assertion, bound",
+    [
+        ("(assert (and (>= width 1) (<= width 4)))", 4),
+        ("(assert (! (<= width 4) :named room))", 4),
+        ("(assert (>= 4 width))", 4),
+        ("(assert (<= width 6))\n(assert (<= width 4))", 4),
+        ("(assert (>= width 4))", None),
+        ("(assert (<= width (+ 2 2)))", None),
+        ("(assert (or (<= width 4) (<= width 6)))", None),
+    ],
+)
+def test_smt_width_bound(assertion, bound):
+    commands = wc_solve.parse_sexpressions("(declare-const width Int)\n" + assertion)
+    assert wc_solve.smt_width_bound(commands, ["width"]) == bound
+
+
+def test_smt_width_bound_needs_a_width_variable():
+    commands = wc_solve.parse_sexpressions("(declare-const room Int)\n(assert (<= room 4))")
+    assert wc_solve.smt_width_bound(commands, ["room"]) is None
+
+
+@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
+def test_truncated_model_with_a_width_bound_exits_3(tmp_path, solver, suffix):
+    text = (CASES / f"placement3_no_room.{suffix}").read_text()
+    model = tmp_path / f"truncated.{suffix}"
+    model.write_text(text[: len(text) // 2])
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", solver, "--model", model, "--out", out)
+    assert result.returncode == 3, result.stderr
+    assert "no placement" not in result.stderr
     assert not out.exists()
 
 
