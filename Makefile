@@ -26,21 +26,19 @@ $(WEFT): $(SOURCES) $(HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) -std=c++17 -O2 -Wall -Wextra -Isrc -o $@ $(SOURCES)
 
-# Placer models in both formats
-build/place/%.smt2 build/place/%.lp: cells/%.cdl $(WEFT)
+# Placement by CP-SAT in the widening loop, which leaves the models of the placing bound
+build/place/%.sol: cells/%.cdl $(WEFT) runner/wc_solve.py scripts/place.sh
 	@mkdir -p build/place
-	$(WEFT) model $< build/place/$*.smt2 build/place/$*.lp
+	WEFT=$(WEFT) PYTHON=$(PYTHON) scripts/place.sh $< build/place
 
-build/place/%.z3.sol: build/place/%.smt2 runner/wc_solve.py
-	$(SOLVE) --solver z3 --model $< --out $@
+# Cross-check: z3 on the SMT-LIB model that the loop left at the placing bound
+build/place/%.z3.sol: build/place/%.sol runner/wc_solve.py
+	$(SOLVE) --solver z3 --model build/place/$*.smt2 --out $@
 
-build/place/%.ortools.sol: build/place/%.lp runner/wc_solve.py
-	$(SOLVE) --solver ortools --model $< --out $@
-
-# Layouts: placed cells from z3's answer, the tap from the template
-$(addprefix build/mag/,$(addsuffix .mag,$(PLACED))): build/mag/%.mag: cells/%.cdl build/place/%.z3.sol $(WEFT)
+# Layouts: placed cells from the loop's answer, the tap from the template
+$(addprefix build/mag/,$(addsuffix .mag,$(PLACED))): build/mag/%.mag: cells/%.cdl build/place/%.sol $(WEFT)
 	@mkdir -p build/mag
-	$(WEFT) layout $< build/place/$*.z3.sol $@
+	$(WEFT) layout $< build/place/$*.sol $@
 
 build/mag/wc_tap.mag: cells/wc_tap.cdl $(WEFT)
 	@mkdir -p build/mag
@@ -49,9 +47,9 @@ build/mag/wc_tap.mag: cells/wc_tap.cdl $(WEFT)
 layouts: $(addprefix build/mag/,$(addsuffix .mag,$(CELLS)))
 
 # The checker runs after the layout is written, and its verdict fails the target
-build/place/%.proved: cells/%.cdl build/place/%.z3.sol build/mag/%.mag $(WEFT)
-	@sed -n 's/^# wc_solve solution: /$*: /p' build/place/$*.z3.sol
-	$(WEFT) check $< build/place/$*.z3.sol
+build/place/%.proved: cells/%.cdl build/place/%.sol build/mag/%.mag $(WEFT)
+	@sed -n 's/^# wc_solve solution: /$*: /p' build/place/$*.sol
+	$(WEFT) check $< build/place/$*.sol
 	@touch $@
 
 build/lef/%.lef: build/mag/%.mag scripts/mag2lef.tcl

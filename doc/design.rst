@@ -74,9 +74,9 @@ whose bound never binds, which the runner minimises in turn while it holds the l
 optimum. No weights are needed, so the objective does not grow with the cell, and both solvers report the
 same vector of level values.
 
-The model has two known limits. The channel holds one row of poly contacts, and a transmission gate with
-the inverter that makes its PB finds no placement in it (tests/cases/place/case_tg_inverter.cdl, a listed
-miss in tests/place/test_cases.py). z3 is slow on cells with several gate nets: the two-input NAND of
+The model has two known limits. The checker does not yet take the li1 pass-through that the model allows,
+so it refuses the transmission gate with the inverter that makes its PB, which the loop places at 7 sites
+(tests/cases/place/case_tg_inverter.cdl, a strict xfail in tests/place/test_cases.py). z3 is slow on cells with several gate nets: the two-input NAND of
 tests/cases/place took about 3.5 minutes where CP-SAT took 2 seconds. Both limits are on signoff/pending.
 
 Runner and checker
@@ -84,8 +84,18 @@ Runner and checker
 
 runner/wc_solve.py feeds one model to one solver with seed 1, one thread and a count limit (z3's rlimit of
 50,000,000, or 2,000,000 CP-SAT conflicts for each level). It writes a solution file only for a proven optimum and exits 0.
-Infeasible exits 2. Unknown, a limit reached or an answer it cannot read exits 3, and a solver it cannot run
-exits 4. The solution file's header names the work the solver used.
+A model with no solution exits 2. When the model has a ``width`` variable the runner then reports "no placement
+within N sites", with N the upper bound of ``width``, and otherwise that the model is infeasible. Unknown, a
+limit reached or an answer it cannot read exits 3, and a solver it cannot run exits 4. The solution file's
+header names the work the solver used.
+
+scripts/place.sh places one cell. It starts at ``weft bound``, writes the model at that bound and runs the
+runner with CP-SAT. On exit 2 it widens the bound by one site and tries again, up to a stated number of
+steps (6 unless given). Each attempt prints the runner's report line. When the steps run out, the cell is
+refused with a message that names the last bound, the steps and the lower bound, and no solution is left.
+Any other exit of the runner stops the loop with that code. ``make`` builds a placed cell's layout from this
+loop's answer, and ``build/place/CELL.z3.sol`` runs z3 on the SMT-LIB model that the loop left at the
+placing bound as a cross-check.
 
 The checker (``weft check``, src/check) shares no code with the model. It reads the CDL and the solution,
 rebuilds the diffusion, li1, poly and met1 shapes from the template, and proves that each device stands once

@@ -1,5 +1,6 @@
 """Placer test cells beyond the library: the pipe places, proves and draws them."""
 
+import os
 import subprocess
 import sys
 
@@ -14,10 +15,10 @@ def place(cell, folder):
     subprocess.run(["make", "-s", "build/bin/weft"], cwd=ROOT, check=True)
     wc = str(ROOT / "build/bin/weft")
     cdl = str(CASES / f"{cell}.cdl")
-    smt2, lp, solution = (str(folder / f"{cell}.{suffix}") for suffix in ("smt2", "lp", "sol"))
-    subprocess.run([wc, "model", cdl, smt2, lp], check=True, capture_output=True)
-    solve = subprocess.run([sys.executable, str(ROOT / "runner/wc_solve.py"), "--solver", "ortools", "--model", lp,
-                            "--out", solution], capture_output=True, text=True)
+    solution = str(folder / f"{cell}.sol")
+    environment = {**os.environ, "WEFT": wc, "PYTHON": sys.executable}
+    solve = subprocess.run([str(ROOT / "scripts/place.sh"), cdl, str(folder)], capture_output=True, text=True,
+                           env=environment)
     assert solve.returncode == 0, solve.stdout + solve.stderr
     mag = folder / f"{cell}.mag"
     subprocess.run([wc, "layout", cdl, solution, str(mag)], check=True)
@@ -33,8 +34,8 @@ def test_stack_is_placed_and_proved(cell, tmp_path):
     assert "<< metal1 >>" in mag.read_text()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: one channel row of poly contacts cannot take a TG "
-                                       "and the inverter that makes its PB (signoff/pending, brief:place:channel_rows)")
+@pytest.mark.xfail(strict=True, reason="the loop places it at 7 sites, but the checker does not take the li1 "
+                                       "pass-through yet and refuses it (via of Y lands on no li1, net Y is open)")
 def test_gate_with_its_inverter_is_placed(tmp_path):
     check, _ = place("case_tg_inverter", tmp_path)
     assert check.returncode == 0

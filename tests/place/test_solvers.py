@@ -16,9 +16,11 @@ def make(*targets):
 
 @pytest.mark.parametrize("cell", PLACED)
 def test_solvers_agree(cell):
-    make(f"build/place/{cell}.z3.sol", f"build/place/{cell}.ortools.sol")
+    # CP-SAT's answer from the widening loop, z3's on the model of the bound that placed
+    make(f"build/place/{cell}.sol", f"build/place/{cell}.z3.sol")
+    ortools_levels, ortools_values = read_solution(ROOT / f"build/place/{cell}.sol")
     z3_levels, z3_values = read_solution(ROOT / f"build/place/{cell}.z3.sol")
-    ortools_levels, ortools_values = read_solution(ROOT / f"build/place/{cell}.ortools.sol")
+    assert "solver ortools" in (ROOT / f"build/place/{cell}.sol").read_text().splitlines()[0]
     assert z3_levels == ortools_levels
     assert decisions(z3_values) == decisions(ortools_values)
 

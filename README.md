@@ -64,7 +64,7 @@ fails.
 | src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
 | src/check | the placement checker |
 | runner/ | wc_solve.py, the solver runner |
-| scripts/ | mag2lef.tcl, Magic's LEF writer |
+| scripts/ | place.sh, the widening loop that places a cell, and mag2lef.tcl, Magic's LEF writer |
 | verilog/ | functional Verilog models |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
