@@ -91,7 +91,7 @@ header names the work the solver used.
 
 scripts/place.sh places one cell. It starts at ``weft bound``, writes the model at that bound and runs the
 runner with CP-SAT. On exit 2 it widens the bound by one site and tries again, up to a stated number of
-steps (6 unless given). Each attempt prints the runner's report line. When the steps run out, the cell is
+steps (8 unless given). Each attempt prints the runner's report line. When the steps run out, the cell is
 refused with a message that names the last bound, the steps and the lower bound, and no solution is left.
 Any other exit of the runner stops the loop with that code. ``make`` builds a placed cell's layout from this
 loop's answer, and ``build/place/CELL.z3.sol`` runs z3 on the SMT-LIB model that the loop left at the

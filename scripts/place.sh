@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Place one cell with CP-SAT, widening the search bound from its lower bound up to STEPS times (default 6).
+# Place one cell with CP-SAT, widening the search bound from its lower bound up to STEPS times (default 8).
 set -euo pipefail
 
 usage() {
   echo "usage: [WEFT=build/bin/weft] [PYTHON=python3] scripts/place.sh CELL.cdl OUTDIR [STEPS]" >&2
-  echo "  STEPS widening steps of one site past the lower bound, default 6" >&2
+  echo "  STEPS widening steps of one site past the lower bound, default 8" >&2
   exit 4
 }
 
@@ -12,7 +12,7 @@ usage() {
 [ $# -eq 2 ] || [ $# -eq 3 ] || usage
 cdl=$1
 outdir=$2
-steps=${3:-6}
+steps=${3:-8}
 [[ $steps =~ ^[0-9]{1,2}$ ]] || usage
 [ -f "$cdl" ] || { echo "place.sh: $cdl not found" >&2; exit 4; }
 [ -d "$outdir" ] || { echo "place.sh: $outdir is not a folder" >&2; exit 4; }

@@ -121,4 +121,4 @@ def test_garbled_cdl_stops_before_the_solver(tmp_path):
 def test_bad_steps_are_a_usage_error(tmp_path, steps):
     result = place(CASES / "case_tg.cdl", tmp_path, steps)
     assert result.returncode == 4
-    assert "usage:" in result.stderr and "default 6" in result.stderr
+    assert "usage:" in result.stderr and "default 8" in result.stderr
