@@ -105,6 +105,14 @@ and that the claimed width is the least the shapes need. A number above 2^20 in 
 a wrapped or overlong value never reaches the geometry. ``make cells`` writes the layout first and then
 runs the checker, whose refusal fails the target.
 
+The checker draws each contact column by its own reading of the segment rule. A column covers the segments
+of its tiers, those of its net's met1 track and the channel under its net's own pad, filled to one run, so it
+may pass through the channel or a tier where its net has no terminal. The model's ``li_`` claim for each
+column must name the same segments, and a claim for a net at an edge where it has no column is refused. For
+each input pad, the checker places a via landing on the channel track and refuses any other net's met1 that
+touches it or comes closer than m1.2. Pin directions come from the CDL's ``*.PININFO`` line, so a cell read
+without directions is not held to pin access.
+
 Results
 -------
 

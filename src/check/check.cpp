@@ -82,6 +82,14 @@ std::optional<int> bounded(const std::string& text) {
   return static_cast<int>(value);
 }
 
+// Segments of a column as the messages give them
+std::string listed(const std::set<int>& segments) {
+  if (segments.empty()) return "no segment";
+  std::string text = "segments {";
+  for (int segment : segments) text += (text.back() == '{' ? "" : ", ") + std::to_string(segment);
+  return text + "}";
+}
+
 // Names of the CDL's nets as they stand in the model's variable names, where
 // '#' is written as "_hash". Two nets that meet in one name are a fault.
 std::map<std::string, std::string> nets_by_symbol(const cdl::Cell& cell, std::vector<std::string>& faults) {
@@ -115,9 +123,11 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   static const std::regex device_name("x_([A-Za-z][A-Za-z0-9_]*)_t([0-9]+)_c([0-9]+)_f([01])");
   static const std::regex pad_name("pad_([A-Za-z][A-Za-z0-9_]*)_p([0-9]+)");
   static const std::regex track_name("track_([A-Za-z][A-Za-z0-9_]*)_k([0-9]+)");
+  static const std::regex column_name("li_([A-Za-z][A-Za-z0-9_]*)_b([0-9]+)_s([0-9]+)");
   static const std::regex var_line("var ([A-Za-z_][A-Za-z0-9_]*) (-?[0-9]+)");
   std::map<std::string, std::vector<Placed>> placed;
   std::map<std::string, std::vector<int>> pads, tracks;
+  std::map<std::pair<std::string, int>, std::set<int>> claimed;  // (net, boundary) to the segments set to 1
   int width = -1;
   bool optimal = false, objective = false, any = false;
   std::set<std::string> seen;
@@ -151,8 +161,14 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
         width = *value;
       } else if (*value != 0 && *value != 1 &&
                  (std::regex_match(name, device_name) || std::regex_match(name, pad_name) ||
-                  std::regex_match(name, track_name))) {
+                  std::regex_match(name, track_name) || std::regex_match(name, column_name))) {
         faults.push_back(at + name + " is not 0 or 1");
+      } else if (std::regex_match(name, part, column_name)) {
+        const auto boundary = bounded(part[2]), segment = bounded(part[3]);
+        if (!boundary || !segment || *segment >= tpl::kSegments)
+          faults.push_back(at + name + " names no segment of a contact column");
+        else if (*value == 1)
+          claimed[{net_of(part[1]), *boundary}].insert(*segment);
       } else if (*value == 1 && std::regex_match(name, part, device_name)) {
         const auto tier = bounded(part[2]), column = bounded(part[3]);
         if (!tier || !column) {
@@ -282,31 +298,45 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   }
   if (!faults.empty()) return report;
 
-  // li1: contact columns, pads
+  // li1: contact columns by segment, pads
+  // A column covers its tiers' segments, its net's track's segments (every column
+  // of a net with a track takes a via on it) and the channel under its net's own
+  // pad, filled to one run. A supply column runs on to its rail through the outer
+  // segment, which the model counts as covered.
   std::vector<Shape> li;
-  std::map<std::pair<std::string, int>, std::pair<int, int>> column_tiers;  // (net, boundary) to tier range
-  for (const auto& [key, net] : terminal) {
-    auto [it, fresh] = column_tiers.emplace(std::make_pair(net, key.second), std::make_pair(key.first, key.first));
-    if (!fresh) it->second = {std::min(it->second.first, key.first), std::max(it->second.second, key.first)};
-  }
-  for (const auto& [key, range] : column_tiers) {
+  std::map<std::pair<std::string, int>, std::set<int>> column_tiers;  // (net, boundary) to tiers
+  for (const auto& [key, net] : terminal) column_tiers[{net, key.second}].insert(key.first);
+  for (const auto& [key, tiers] : column_tiers) {
     const auto& [net, boundary] = key;
+    std::set<int> segments;
+    for (int tier : tiers) segments.insert(tpl::segment_of_tier(tier));
+    if (net == "VGND") segments.insert(0);
+    if (net == "VPWR") segments.insert(tpl::kSegments - 1);
+    if (track_of.count(net))
+      for (const tpl::SignalTrack& signal : tpl::kSignalTracks)
+        if (signal.track == track_of[net])
+          for (int segment = signal.segment_low; segment <= signal.segment_high; ++segment) segments.insert(segment);
+    if (pad_of.count(net) && pad_of[net] == 2 * boundary) segments.insert(tpl::kChannelSegment);
+    const int lowest = *segments.begin(), highest = *segments.rbegin();
+    for (int segment = lowest; segment <= highest; ++segment) segments.insert(segment);
+
     const Coord x = tpl::boundary_x(boundary);
-    Coord y0 = tpl::kTiers[range.first].li_bottom, y1 = tpl::kTiers[range.second].li_top;
+    Coord y0 = tpl::kColumnSegments[lowest].bottom, y1 = tpl::kColumnSegments[highest].top;
     if (net == "VGND") y0 = tpl::kGroundViaY;
     if (net == "VPWR") y1 = tpl::kPowerViaY;
-    if (pad_of.count(net) && pad_of[net] == 2 * boundary) {
-      y0 = std::min(y0, tpl::kChannelY);
-      y1 = std::max(y1, tpl::kChannelY);
-    }
-    const bool inner = range.first <= 2 && range.second >= 1;
-    if (track_of.count(net) && track_of[net] == tpl::kChannelTrack && inner) {
-      y0 = std::min(y0, tpl::kChannelY - tpl::kContactHalf);
-      y1 = std::max(y1, tpl::kChannelY + tpl::kContactHalf);
-    }
-    li.push_back({{x - tpl::kContactHalf, y0, x + tpl::kContactHalf, y1}, net,
-                  "li1 of " + net + " at column edge " + std::to_string(boundary)});
+    const std::string what = "li1 of " + net + " at column edge " + std::to_string(boundary);
+    li.push_back({{x - tpl::kContactHalf, y0, x + tpl::kContactHalf, y1}, net, what});
+
+    // The model's claim for this column
+    const auto claim = claimed.find(key);
+    const std::set<int> claims = claim == claimed.end() ? std::set<int>() : claim->second;
+    if (claims != segments)
+      faults.push_back(what + ": the solution claims " + listed(claims) + ", the rule draws " + listed(segments));
   }
+  for (const auto& [key, segments] : claimed)
+    if (!column_tiers.count(key))
+      faults.push_back("li1 claimed for " + key.first + " at column edge " + std::to_string(key.second) + " in " +
+                       listed(segments) + ", where " + key.first + " has no contact column");
   for (const auto& [net, p] : pad_of) {
     const Coord x = tpl::kHalfSite * p;
     li.push_back({{x + tpl::kContactPad.x0, tpl::kContactPad.y0, x + tpl::kContactPad.x1, tpl::kContactPad.y1}, net,
@@ -409,7 +439,7 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
       continue;
     }
     std::set<int> positions;
-    for (const auto& [key, range] : column_tiers)
+    for (const auto& [key, tiers] : column_tiers)
       if (key.first == net) positions.insert(2 * key.second);
     if (pad_of.count(net)) positions.insert(pad_of[net]);
     if (positions.empty()) {
@@ -433,6 +463,34 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
                      tpl::kPowerViaY + tpl::kContactHalf}, "VPWR", "power via"});
   }
   spacing(metal, rules["m1.2"], "m1.2", faults);
+
+  // Pin access: a via landing on each input pad keeps m1.2 from other nets' met1.
+  // On the half-site grid this refuses a wire end one half site from the pad and
+  // passes one at two, as the model's form does; test_check runs every pad
+  // position of one cell against both. Directions come from the CDL's *.PININFO
+  // line. A cell read without one has none, and its pads are not held to this rule.
+  for (const auto& [net, p] : pad_of) {
+    if (cell.directions.empty() || !cell.is_port(net)) continue;
+    const auto direction = cell.directions.find(net);
+    if (direction == cell.directions.end()) {
+      faults.push_back("pin access: port " + net + " has no direction");
+      continue;
+    }
+    if (direction->second != cdl::Direction::input) continue;
+    const Coord x = tpl::kHalfSite * p;
+    const Rect landing{x - tpl::kTrackEnd, tpl::kChannelY - tpl::kTrackHalf, x + tpl::kTrackEnd,
+                       tpl::kChannelY + tpl::kTrackHalf};
+    const std::string pad = "a via landing on the pad of " + net + " at half site " + std::to_string(p);
+    for (const Shape& wire : metal) {
+      if (wire.net == net) continue;
+      if (geom::overlaps_or_touches(landing, wire.box))
+        faults.push_back("pin access: " + pad + " touches " + wire.what);
+      else if (geom::spacing(landing, wire.box) < rules["m1.2"])
+        faults.push_back("pin access: " + pad + " and " + wire.what + " are " +
+                         std::to_string(geom::spacing(landing, wire.box)) + " units apart, rule m1.2 " +
+                         std::to_string(rules["m1.2"]));
+    }
+  }
 
   // Width: every shape inside the cell by half its spacing rule, and no wider than needed
   const auto inside = [&](const std::vector<Shape>& shapes, Coord rule, const char* name, int& needed) {

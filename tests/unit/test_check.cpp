@@ -35,10 +35,10 @@ std::string read_text(const std::string& path) {
 
 std::string legal() { return read_text(kSolution); }
 
-// The legal solution with some variables set; a name it lacks is appended.
-std::string legal_with(const std::map<std::string, int>& values) {
+// A solution with some variables set; a name it lacks is appended.
+std::string with_values(const std::string& solution, const std::map<std::string, int>& values) {
   std::map<std::string, int> left = values;
-  std::istringstream in(legal());
+  std::istringstream in(solution);
   std::ostringstream out;
   std::string line;
   while (std::getline(in, line)) {
@@ -55,6 +55,8 @@ std::string legal_with(const std::map<std::string, int>& values) {
   for (const auto& [name, value] : left) out << "var " << name << ' ' << value << '\n';
   return out.str();
 }
+
+std::string legal_with(const std::map<std::string, int>& values) { return with_values(legal(), values); }
 
 std::vector<std::string> faults(const std::string& solution, const geom::Rules& rules = geom::Rules::kit()) {
   return check::check_text(inverter(), solution, rules).faults;
@@ -236,6 +238,7 @@ void unreadable_solutions_fail() {
   CHECK(mentions(faults(legal_with({{"x_MN0_t0_c1_f0", 2}})), "x_MN0_t0_c1_f0 is not 0 or 1"));
   CHECK(mentions(faults(legal_with({{"pad_A_p2", 2}})), "pad_A_p2 is not 0 or 1"));
   CHECK(mentions(faults(legal_with({{"track_Y_k0", -1}})), "track_Y_k0 is not 0 or 1"));
+  CHECK(mentions(faults(legal_with({{"li_Y_b2_s2", 2}})), "li_Y_b2_s2 is not 0 or 1"));
   CHECK(!faults("").empty());
   CHECK(mentions(faults(""), "no variables"));
 }
@@ -312,11 +315,13 @@ void pad_on_a_gate_net_column() {
   const auto joined = check::check_file(cell, "tests/cases/check/inv_pfet_diode_pad_on_column.sol", rules).faults;
   CHECK(joined.empty());
   print(joined);
-  // Pad beside that column
-  // Only the column under the pad runs into the channel, so MP2's Y column stays in tier 3.
+  // Pad beside that column, which is claimed in tier 3 alone
+  // Y's track 6 takes a via on every Y column, so the rule draws MP2's column down through
+  // tier 2 to the channel. The via lands and Y is one piece, and only the claim is refused.
   const auto apart = check::check_file(cell, "tests/cases/check/inv_pfet_diode_pad_beside.sol", rules).faults;
-  CHECK(mentions(apart, "via of Y at (1.755, 2.125)-(1.925, 2.295) um lands on no li1"));
-  CHECK(mentions(apart, "net Y is open: 2 pieces"));
+  CHECK(mentions(apart,
+                 "li1 of Y at column edge 4: the solution claims segments {4}, the rule draws segments {2, 3, 4}"));
+  CHECK(apart.size() == 1);
 }
 
 void device_names_with_underscores() {
@@ -344,6 +349,190 @@ void nets_sharing_a_symbol_fail() {
   const cdl::Cell cell = cdl::parse(netlist, "pair.cdl");
   CHECK(mentions(check::check_text(cell, legal(), geom::Rules::kit()).faults,
                  "nets n1# and n1_hash share the variable name n1_hash"));
+}
+
+// Supply ports as *.PININFO gives them
+void add_supplies(std::map<std::string, cdl::Direction>& directions) {
+  for (const std::string& supply : cdl::supply_ports()) directions[supply] = cdl::Direction::bidirectional;
+}
+
+// Cells of the model's answers
+const cdl::Cell& bare_tg() {
+  static const cdl::Cell cell = [] {
+    cdl::Cell read = cdl::read("tests/cases/check/bare_tg.cdl");
+    // The directions of its *.PININFO line, which the reader takes as a comment
+    read.directions = {{"A", cdl::Direction::input},
+                       {"P", cdl::Direction::input},
+                       {"PB", cdl::Direction::input},
+                       {"Y", cdl::Direction::output}};
+    add_supplies(read.directions);
+    return read;
+  }();
+  return cell;
+}
+
+const cdl::Cell& tg_inverter() {
+  static const cdl::Cell cell = cdl::read("tests/cases/place/case_tg_inverter.cdl");
+  return cell;
+}
+
+std::vector<std::string> bare_tg_faults(const std::map<std::string, int>& values) {
+  const std::string solution = with_values(read_text("tests/cases/check/bare_tg.sol"), values);
+  return check::check_text(bare_tg(), solution, geom::Rules::kit()).faults;
+}
+
+std::vector<std::string> tg_inverter_faults(const std::map<std::string, int>& values) {
+  const std::string solution = with_values(read_text("tests/cases/check/case_tg_inverter_7.sol"), values);
+  return check::check_text(tg_inverter(), solution, geom::Rules::kit()).faults;
+}
+
+void model_answers_with_pass_through_pass() {
+  // TG with its inverter at 7 sites
+  // Y's column on edge 3 stands in tier 1 and runs through the channel and tier 2 to its via on track 8.
+  const auto inverter = tg_inverter_faults({});
+  CHECK(inverter.empty());
+  print(inverter);
+  // Bare TG at 5 sites
+  // A's column on edge 3 stands in tier 2 and runs through the channel and tier 1 to its via on track 4.
+  const auto bare = bare_tg_faults({});
+  CHECK(bare.empty());
+  print(bare);
+}
+
+void pass_through_meets_the_facing_column() {
+  // MN0 of the TG with its inverter flipped, A on track 10, the claims as the rule draws them
+  // Y then stands on edge 2 in tier 1 and passes into tier 2 to its track 8, where A stands on edge 2.
+  const auto found = tg_inverter_faults({{"x_MN0_t1_c2_f0", 0},
+                                         {"x_MN0_t1_c2_f1", 1},
+                                         {"track_A_k0", 0},
+                                         {"track_A_k10", 1},
+                                         {"li_A_b2_s1", 0},
+                                         {"li_A_b2_s2", 0},
+                                         {"li_A_b2_s4", 1},
+                                         {"li_A_b3_s1", 1},
+                                         {"li_A_b3_s2", 1},
+                                         {"li_A_b3_s3", 1},
+                                         {"li_A_b3_s4", 1},
+                                         {"li_Y_b2_s1", 1},
+                                         {"li_Y_b2_s2", 1},
+                                         {"li_Y_b2_s3", 1},
+                                         {"li_Y_b3_s1", 0},
+                                         {"li_Y_b3_s2", 0},
+                                         {"li_Y_b3_s3", 0}});
+  CHECK(mentions(found, "short: li1 of A at column edge 2 touches li1 of Y at column edge 2"));
+  CHECK(!mentions(found, "the solution claims"));
+}
+
+void claims_differ_from_the_rule() {
+  // A's column on edge 1 claimed through the channel into tier 2
+  // A is on track 4 and has no pad there, so the rule draws tier 1 alone.
+  CHECK(mentions(bare_tg_faults({{"li_A_b1_s2", 1}, {"li_A_b1_s3", 1}}),
+                 "li1 of A at column edge 1: the solution claims segments {1, 2, 3}, the rule draws segments {1}"));
+  // A's column on edge 3 claimed in tier 2 alone
+  // Its via on track 4 needs the pass-through, and the claim leaves it out.
+  CHECK(mentions(bare_tg_faults({{"li_A_b3_s1", 0}, {"li_A_b3_s2", 0}}),
+                 "li1 of A at column edge 3: the solution claims segments {3}, the rule draws segments {1, 2, 3}"));
+  // No li_ lines at all
+  std::string bare = read_text("tests/cases/check/bare_tg.sol"), unclaimed;
+  std::istringstream in(bare);
+  for (std::string line; std::getline(in, line);)
+    if (line.rfind("var li_", 0) != 0) unclaimed += line + "\n";
+  const auto found = check::check_text(bare_tg(), unclaimed, geom::Rules::kit()).faults;
+  CHECK(mentions(found,
+                 "li1 of Y at column edge 2: the solution claims no segment, the rule draws segments {1, 2, 3}"));
+  CHECK(found.size() == 3);
+}
+
+void claims_without_a_column_fail() {
+  // Y on edge 4
+  CHECK(mentions(bare_tg_faults({{"li_Y_b4_s1", 1}}),
+                 "li1 claimed for Y at column edge 4 in segments {1}, where Y has no contact column"));
+  // A net the cell lacks
+  CHECK(mentions(bare_tg_faults({{"li_B_b1_s0", 1}}),
+                 "li1 claimed for B at column edge 1 in segments {0}, where B has no contact column"));
+  // A 0 where the model has a variable but the net no column is no claim
+  CHECK(bare_tg_faults({{"li_Y_b4_s1", 0}}).empty());
+}
+
+void garbled_claims_fail() {
+  CHECK(mentions(bare_tg_faults({{"li_A_b1_s1", 2}}), "li_A_b1_s1 is not 0 or 1"));
+  CHECK(mentions(bare_tg_faults({{"li_A_b1_s1", -1}}), "li_A_b1_s1 is not 0 or 1"));
+  // Segment 5, one past the last
+  CHECK(mentions(bare_tg_faults({{"li_A_b1_s5", 1}}), "li_A_b1_s5 names no segment of a contact column"));
+  CHECK(mentions(bare_tg_faults({{"li_A_b1_s5", 0}}), "li_A_b1_s5 names no segment of a contact column"));
+  // Edge past the bound
+  CHECK(mentions(bare_tg_faults({{"li_A_b1048577_s1", 1}}), "li_A_b1048577_s1 names no segment of a contact column"));
+}
+
+// inv_pfet_diode with A an input and Y an output. Y's track 6 runs from half site 4 to 8.
+cdl::Cell diode_with_directions(const std::map<std::string, cdl::Direction>& directions) {
+  cdl::Cell cell = cdl::read("tests/cases/check/inv_pfet_diode.cdl");
+  cell.directions = directions;
+  return cell;
+}
+
+std::map<std::string, cdl::Direction> diode_directions() {
+  std::map<std::string, cdl::Direction> directions{{"A", cdl::Direction::input}, {"Y", cdl::Direction::output}};
+  add_supplies(directions);
+  return directions;
+}
+
+std::vector<std::string> diode_faults(const std::map<std::string, int>& values,
+                                      const geom::Rules& rules = geom::Rules::kit()) {
+  static const cdl::Cell cell = diode_with_directions(diode_directions());
+  const std::string solution = with_values(read_text("tests/cases/check/inv_pfet_diode_pad_on_column.sol"), values);
+  return check::check_text(cell, solution, rules).faults;
+}
+
+void pin_access_of_an_input_pad() {
+  // Pad of A at half site 2, two from Y's track: the landing is 34 units from it
+  const auto at_distance = diode_faults({});
+  CHECK(at_distance.empty());
+  print(at_distance);
+  CHECK(diode_faults({}, geom::Rules::kit().with("m1.2", 34)).empty());
+  CHECK(mentions(diode_faults({}, geom::Rules::kit().with("m1.2", 35)),
+                 "pin access: a via landing on the pad of A at half site 2 and track 6 of Y are 34 units apart, "
+                 "rule m1.2 35"));
+  // Pad of A at half site 3, one inside
+  // li.3 refuses the pad next to Y's column on edge 2 as well.
+  CHECK(mentions(diode_faults({{"pad_A_p2", 0}, {"pad_A_p3", 1}}),
+                 "pin access: a via landing on the pad of A at half site 3 touches track 6 of Y"));
+
+  // The geometric form against the model's at every pad position of the cell:
+  // Y's met1 from lo = 4 to hi = 8 keeps access when hi <= p - 2 or lo >= p + 2.
+  // Pads at 9 and 10 stand right of the end of Y's met1, the other order.
+  for (int p = 2; p <= 10; ++p) {
+    const auto found = diode_faults({{"pad_A_p2", p == 2 ? 1 : 0}, {"pad_A_p" + std::to_string(p), 1}});
+    const bool access = 8 <= p - 2 || 4 >= p + 2;
+    if (mentions(found, "pin access:") == access) FAIL("pin access at half site " + std::to_string(p));
+  }
+
+  // An output's pad is not held to pin access
+  cdl::Cell both_outputs = diode_with_directions(diode_directions());
+  both_outputs.directions["A"] = cdl::Direction::output;
+  const std::string near = with_values(read_text("tests/cases/check/inv_pfet_diode_pad_on_column.sol"),
+                                       {{"pad_A_p2", 0}, {"pad_A_p3", 1}});
+  CHECK(!mentions(check::check_text(both_outputs, near, geom::Rules::kit()).faults, "pin access:"));
+}
+
+void pin_access_needs_every_direction() {
+  // A missing from the directions
+  cdl::Cell cell = diode_with_directions(diode_directions());
+  cell.directions.erase("A");
+  const std::string solution = "tests/cases/check/inv_pfet_diode_pad_on_column.sol";
+  const auto found = check::check_file(cell, solution, geom::Rules::kit()).faults;
+  CHECK(mentions(found, "pin access: port A has no direction"));
+}
+
+void track_over_an_input_pad() {
+  // The TG with its inverter, P an input
+  // The model held no pin access rule, and PB's track 6 runs over P's pad at half site 8.
+  cdl::Cell cell = tg_inverter();
+  cell.directions = {{"A", cdl::Direction::input}, {"P", cdl::Direction::input}, {"Y", cdl::Direction::output}};
+  add_supplies(cell.directions);
+  const auto found = check::check_file(cell, "tests/cases/check/case_tg_inverter_7.sol", geom::Rules::kit()).faults;
+  CHECK(mentions(found, "pin access: a via landing on the pad of P at half site 8 touches track 6 of PB"));
+  CHECK(found.size() == 1);
 }
 
 }  // namespace
@@ -376,5 +565,13 @@ int main() {
   device_names_with_underscores();
   numbers_out_of_range_fail();
   nets_sharing_a_symbol_fail();
+  model_answers_with_pass_through_pass();
+  pass_through_meets_the_facing_column();
+  claims_differ_from_the_rule();
+  claims_without_a_column_fail();
+  garbled_claims_fail();
+  pin_access_of_an_input_pad();
+  pin_access_needs_every_direction();
+  track_over_an_input_pad();
   return unit::finish();
 }

@@ -8,3 +8,12 @@ var x_MP0_t2_c1_f0 1
 var x_MP1_t3_c1_f0 1
 var pad_A_p2 1
 var pad_B_p6 1
+var li_n1_b1_s0 1
+var li_n1_b1_s1 1
+var li_VGND_b2_s0 1
+var li_Y_b2_s1 1
+var li_Y_b2_s2 1
+var li_Y_b2_s3 1
+var li_Y_b2_s4 1
+var li_VPWR_b1_s3 1
+var li_VPWR_b1_s4 1

@@ -10,3 +10,16 @@ var x_MP2_t3_c4_f0 1
 var pad_A_p7 1
 var pad_Y_p10 1
 var track_Y_k6 1
+var li_VGND_b1_s0 1
+var li_VGND_b1_s1 1
+var li_VPWR_b1_s3 1
+var li_VPWR_b1_s4 1
+var li_Y_b2_s0 1
+var li_Y_b2_s1 1
+var li_Y_b2_s2 1
+var li_Y_b2_s3 1
+var li_Y_b2_s4 1
+var li_VPWR_b4_s4 1
+var li_Y_b5_s2 1
+var li_Y_b5_s3 1
+var li_Y_b5_s4 1

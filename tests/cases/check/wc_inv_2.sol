@@ -1,4 +1,5 @@
 # Written from z3's answer to the model of cells/wc_inv_2.cdl (weft model, then z3 -smt2), every variable kept.
+# The li_ lines of its three contact columns were added by hand when the model gained li1 segments.
 status optimal
 objective 3
 var L_A 2
@@ -22,6 +23,21 @@ var cross_Y_b4 0
 var cross_Y_b5 0
 var hi_A 2
 var hi_Y 4
+var li_VGND_b1_s0 1
+var li_VGND_b1_s1 1
+var li_VGND_b1_s2 0
+var li_VGND_b1_s3 0
+var li_VGND_b1_s4 0
+var li_VPWR_b1_s0 0
+var li_VPWR_b1_s1 0
+var li_VPWR_b1_s2 0
+var li_VPWR_b1_s3 1
+var li_VPWR_b1_s4 1
+var li_Y_b2_s0 1
+var li_Y_b2_s1 1
+var li_Y_b2_s2 1
+var li_Y_b2_s3 1
+var li_Y_b2_s4 1
 var lo_A 2
 var lo_Y 4
 var occ_t0_c1 1
