@@ -110,8 +110,8 @@ of its tiers, those of its net's met1 track and the channel under its net's own 
 may pass through the channel or a tier where its net has no terminal. The model's ``li_`` claim for each
 column must name the same segments, and a claim for a net at an edge where it has no column is refused. For
 each input pad, the checker places a via landing on the channel track and refuses any other net's met1 that
-touches it or comes closer than m1.2. Pin directions come from the CDL's ``*.PININFO`` line, so a cell read
-without directions is not held to pin access.
+touches it or comes closer than m1.2. Pin directions come from the CDL's ``*.PININFO`` line, and a port
+whose pad has no direction is refused.
 
 Results
 -------

@@ -468,9 +468,9 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   // On the half-site grid this refuses a wire end one half site from the pad and
   // passes one at two, as the model's form does; test_check runs every pad
   // position of one cell against both. Directions come from the CDL's *.PININFO
-  // line. A cell read without one has none, and its pads are not held to this rule.
+  // line, and a port pad without one is a fault.
   for (const auto& [net, p] : pad_of) {
-    if (cell.directions.empty() || !cell.is_port(net)) continue;
+    if (!cell.is_port(net)) continue;
     const auto direction = cell.directions.find(net);
     if (direction == cell.directions.end()) {
       faults.push_back("pin access: port " + net + " has no direction");

@@ -358,16 +358,7 @@ void add_supplies(std::map<std::string, cdl::Direction>& directions) {
 
 // Cells of the model's answers
 const cdl::Cell& bare_tg() {
-  static const cdl::Cell cell = [] {
-    cdl::Cell read = cdl::read("tests/cases/check/bare_tg.cdl");
-    // The directions of its *.PININFO line, which the reader takes as a comment
-    read.directions = {{"A", cdl::Direction::input},
-                       {"P", cdl::Direction::input},
-                       {"PB", cdl::Direction::input},
-                       {"Y", cdl::Direction::output}};
-    add_supplies(read.directions);
-    return read;
-  }();
+  static const cdl::Cell cell = cdl::read("tests/cases/place/case_tg.cdl");
   return cell;
 }
 
@@ -377,12 +368,12 @@ const cdl::Cell& tg_inverter() {
 }
 
 std::vector<std::string> bare_tg_faults(const std::map<std::string, int>& values) {
-  const std::string solution = with_values(read_text("tests/cases/check/bare_tg.sol"), values);
+  const std::string solution = with_values(read_text("tests/cases/check/case_tg.sol"), values);
   return check::check_text(bare_tg(), solution, geom::Rules::kit()).faults;
 }
 
 std::vector<std::string> tg_inverter_faults(const std::map<std::string, int>& values) {
-  const std::string solution = with_values(read_text("tests/cases/check/case_tg_inverter_7.sol"), values);
+  const std::string solution = with_values(read_text("tests/cases/check/case_tg_inverter.sol"), values);
   return check::check_text(tg_inverter(), solution, geom::Rules::kit()).faults;
 }
 
@@ -433,7 +424,7 @@ void claims_differ_from_the_rule() {
   CHECK(mentions(bare_tg_faults({{"li_A_b3_s1", 0}, {"li_A_b3_s2", 0}}),
                  "li1 of A at column edge 3: the solution claims segments {3}, the rule draws segments {1, 2, 3}"));
   // No li_ lines at all
-  std::string bare = read_text("tests/cases/check/bare_tg.sol"), unclaimed;
+  std::string bare = read_text("tests/cases/check/case_tg.sol"), unclaimed;
   std::istringstream in(bare);
   for (std::string line; std::getline(in, line);)
     if (line.rfind("var li_", 0) != 0) unclaimed += line + "\n";
@@ -525,14 +516,12 @@ void pin_access_needs_every_direction() {
 }
 
 void track_over_an_input_pad() {
-  // The TG with its inverter, P an input
-  // The model held no pin access rule, and PB's track 6 runs over P's pad at half site 8.
-  cdl::Cell cell = tg_inverter();
-  cell.directions = {{"A", cdl::Direction::input}, {"P", cdl::Direction::input}, {"Y", cdl::Direction::output}};
-  add_supplies(cell.directions);
-  const auto found = check::check_file(cell, "tests/cases/check/case_tg_inverter_7.sol", geom::Rules::kit()).faults;
+  // The TG with its inverter, P's pad moved back under PB's track 6
+  // The model placed it there before it held the pin-access rule.
+  const auto found = tg_inverter_faults({{"pad_P_p12", 0}, {"pad_P_p8", 1}});
   CHECK(mentions(found, "pin access: a via landing on the pad of P at half site 8 touches track 6 of PB"));
   CHECK(found.size() == 1);
+  print(found);
 }
 
 }  // namespace

@@ -1,5 +1,5 @@
-# tests/cases/check/bare_tg.cdl put through weft model with a search bound of 5 sites (4 has no placement) and runner/wc_solve.py --solver ortools. The reader takes *.PININFO as a comment, so the model held no pin access rule.
-# wc_solve solution: solver ortools, seed 1, limit 2000000, used conflicts 316 of 2000000 a level, branches 4254, 11 of 11 levels
+# tests/cases/place/case_tg.cdl put through scripts/place.sh, which found no placement at 4 sites and this one at 5.
+# wc_solve solution: solver ortools, seed 1, limit 2000000, used conflicts 388 of 2000000 a level, branches 5469, 11 of 11 levels
 status optimal
 objective 5 2 15 6 3 0 6 2 0 0 0
 var L_P 2
@@ -149,6 +149,12 @@ var u_Y_p2 0
 var u_Y_p4 1
 var u_Y_p6 0
 var u_Y_p8 0
+var w_PB_A 0
+var w_PB_P 0
+var w_PB_Y 0
+var w_P_A 0
+var w_P_PB 1
+var w_P_Y 0
 var width 5
 var x_MN0_t0_c1_f0 0
 var x_MN0_t0_c1_f1 0

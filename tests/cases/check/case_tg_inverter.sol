@@ -1,10 +1,10 @@
-# tests/cases/place/case_tg_inverter.cdl put through weft model with a search bound of 7 sites and runner/wc_solve.py --solver ortools.
-# wc_solve solution: solver ortools, seed 1, limit 2000000, used conflicts 370 of 2000000 a level, branches 7876, 13 of 13 levels
+# tests/cases/place/case_tg_inverter.cdl put through scripts/place.sh, which found no placement at 4 to 6 sites and this one at 7.
+# wc_solve solution: solver ortools, seed 1, limit 2000000, used conflicts 323 of 2000000 a level, branches 5646, 13 of 13 levels
 status optimal
-objective 7 4 33 12 1 19 6 6 0 0 4 3 0
+objective 7 4 34 12 1 19 6 10 0 0 4 3 0
 var L_P 5
 var L_PB 2
-var R_P 11
+var R_P 12
 var R_PB 3
 var adj_t0_c1 0
 var adj_t0_c2 0
@@ -23,7 +23,7 @@ var adj_t3_c2 0
 var adj_t3_c3 0
 var adj_t3_c4 0
 var hi_A 4
-var hi_P 8
+var hi_P 12
 var hi_PB 10
 var hi_Y 6
 var li_A_b1_s0 0
@@ -177,7 +177,7 @@ var li_Y_b6_s2 0
 var li_Y_b6_s3 0
 var li_Y_b6_s4 0
 var lo_A 4
-var lo_P 8
+var lo_P 12
 var lo_PB 2
 var lo_Y 2
 var o_P_PB 0
@@ -214,14 +214,14 @@ var pad_PB_p8 0
 var pad_PB_p9 0
 var pad_P_p10 0
 var pad_P_p11 0
-var pad_P_p12 0
+var pad_P_p12 1
 var pad_P_p2 0
 var pad_P_p3 0
 var pad_P_p4 0
 var pad_P_p5 0
 var pad_P_p6 0
 var pad_P_p7 0
-var pad_P_p8 1
+var pad_P_p8 0
 var pad_P_p9 0
 var q_A_P 0
 var q_A_PB 0
@@ -280,14 +280,14 @@ var u_PB_p8 0
 var u_PB_p9 0
 var u_P_p10 0
 var u_P_p11 0
-var u_P_p12 0
+var u_P_p12 1
 var u_P_p2 0
 var u_P_p3 0
 var u_P_p4 0
 var u_P_p5 0
 var u_P_p6 0
 var u_P_p7 0
-var u_P_p8 1
+var u_P_p8 0
 var u_P_p9 0
 var u_Y_p10 0
 var u_Y_p12 0
@@ -295,6 +295,9 @@ var u_Y_p2 1
 var u_Y_p4 0
 var u_Y_p6 1
 var u_Y_p8 0
+var w_P_A 0
+var w_P_PB 0
+var w_P_Y 0
 var width 7
 var x_MN0_t0_c1_f0 0
 var x_MN0_t0_c1_f1 0
