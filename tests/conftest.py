@@ -6,7 +6,7 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECISION = re.compile(r"(x_|pad_|track_)\w+|width")
+DECISION = re.compile(r"(x_|pad_|track_|li_)\w+|width")
 
 
 def read_solution(path):
@@ -33,3 +33,19 @@ def decisions(values):
 @pytest.fixture(scope="session")
 def root():
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def placed_widths():
+    """Widths of the placed test cells, printed at the end of the run."""
+    return WIDTHS
+
+
+WIDTHS = {}
+
+
+def pytest_terminal_summary(terminalreporter):
+    if WIDTHS:
+        terminalreporter.section("placed widths")
+        for cell, sites in sorted(WIDTHS.items()):
+            terminalreporter.write_line(f"{cell}: {sites} sites")

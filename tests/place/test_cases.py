@@ -1,4 +1,5 @@
-"""Placer test cells beyond the library: the pipe places, proves and draws them."""
+"""Placer test cells beyond the library: the widening loop places them, the checker proves them, and the
+writer draws them. Each width is printed at the end of the run."""
 
 import os
 import subprocess
@@ -6,36 +7,64 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, read_solution
 
 CASES = ROOT / "tests/cases/place"
+
+# Widths in sites that each case must meet: the bare TG at 5 with both pads clear (design review W3), the
+# cmux at 7 or fewer (design review W5)
+WIDEST = {
+    "case_nand2": 5,
+    "case_nand3": 6,
+    "case_buffer_extracted_names": 6,
+    "case_tg": 5,
+    "case_cmux": 7,
+    "case_tg_inverter": 7,
+    "case_mux2i": 11,
+}
 
 
 def place(cell, folder):
     subprocess.run(["make", "-s", "build/bin/weft"], cwd=ROOT, check=True)
-    wc = str(ROOT / "build/bin/weft")
+    weft = str(ROOT / "build/bin/weft")
     cdl = str(CASES / f"{cell}.cdl")
-    solution = str(folder / f"{cell}.sol")
-    environment = {**os.environ, "WEFT": wc, "PYTHON": sys.executable}
+    solution = folder / f"{cell}.sol"
+    environment = {**os.environ, "WEFT": weft, "PYTHON": sys.executable}
     solve = subprocess.run([str(ROOT / "scripts/place.sh"), cdl, str(folder)], capture_output=True, text=True,
                            env=environment)
     assert solve.returncode == 0, solve.stdout + solve.stderr
     mag = folder / f"{cell}.mag"
-    subprocess.run([wc, "layout", cdl, solution, str(mag)], check=True)
-    check = subprocess.run([wc, "check", cdl, solution], capture_output=True, text=True)
-    return check, mag
+    subprocess.run([weft, "layout", cdl, str(solution), str(mag)], check=True)
+    check = subprocess.run([weft, "check", cdl, str(solution)], capture_output=True, text=True)
+    return check, mag, read_solution(solution)[1]
 
 
-@pytest.mark.parametrize("cell", ["case_nand2", "case_nand3", "case_buffer_extracted_names"])
-def test_stack_is_placed_and_proved(cell, tmp_path):
-    check, mag = place(cell, tmp_path)
+@pytest.mark.parametrize("cell", list(WIDEST))
+def test_case_is_placed_and_proved(cell, tmp_path, placed_widths):
+    check, mag, values = place(cell, tmp_path)
     assert check.returncode == 0, check.stdout
     assert "placement proved" in check.stdout
     assert "<< metal1 >>" in mag.read_text()
+    placed_widths[cell] = values["width"]
+    assert values["width"] <= WIDEST[cell]
 
 
-@pytest.mark.xfail(strict=True, reason="the loop places it at 7 sites, but the checker does not take the li1 "
-                                       "pass-through yet and refuses it (via of Y lands on no li1, net Y is open)")
-def test_gate_with_its_inverter_is_placed(tmp_path):
-    check, _ = place("case_tg_inverter", tmp_path)
+def test_gate_pads_are_clear(tmp_path):
+    _, _, values = place("case_tg", tmp_path)
+    assert values["width"] == 5
+    pads = {net: position for net in ("P", "PB") for position in range(40) if values.get(f"pad_{net}_p{position}")}
+    assert set(pads) == {"P", "PB"}
+    # No other net's met1 on the channel track within two half sites of either pad
+    for net, position in pads.items():
+        for other in ("A", "Y", "P", "PB"):
+            if other == net or not values.get(f"track_{other}_k6"):
+                continue
+            assert values[f"hi_{other}"] <= position - 2 or values[f"lo_{other}"] >= position + 2
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the inner net YB of the non-inverting mux reaches its pad only "
+                                       "on the channel track, and the bars of A0, A1 and S cannot all leave its span "
+                                       "to keep pin access (signoff/pending, brief:place:mux2_pin_access)")
+def test_mux_with_output_inverter_is_placed(tmp_path):
+    check, _, _ = place("case_mux2", tmp_path)
     assert check.returncode == 0

@@ -1,5 +1,5 @@
 * Test case for the placer: a static two-input mux, Y = S ? A1 : A0, from a select inverter, an AOI22 and an output inverter.
-.subckt case_mux2_static A0 A1 S Y VGND VNB VPB VPWR
+.subckt case_mux2 A0 A1 S Y VGND VNB VPB VPWR
 *.PININFO A0:I A1:I S:I Y:O VGND:B VNB:B VPB:B VPWR:B
 MN0 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MP0 SB S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
