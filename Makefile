@@ -12,7 +12,6 @@ CELLS := $(PLACED) $(DRAWN)
 
 WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
-HEADERS := $(wildcard src/*/*.hpp src/*/*/*.hpp)
 
 .PHONY: all cells layouts lef test views signoff clean
 .DELETE_ON_ERROR:
@@ -21,10 +20,19 @@ HEADERS := $(wildcard src/*/*.hpp src/*/*/*.hpp)
 
 all: cells signoff
 
-# Generator, built with plain relative paths so a copied tree rebuilds itself
-$(WEFT): $(SOURCES) $(HEADERS)
+# Generator, one object a source, built with plain relative paths so a copied
+# tree rebuilds itself and a patched copy rebuilds only what the patch touched
+OBJECTS := $(patsubst src/%.cpp,build/obj/%.o,$(SOURCES))
+
+build/obj/%.o: src/%.cpp
 	@mkdir -p $(dir $@)
-	$(CXX) -std=c++17 -O2 -Wall -Wextra -Isrc -o $@ $(SOURCES)
+	$(CXX) -std=c++17 -O2 -Wall -Wextra -Isrc -MMD -MP -c -o $@ $<
+
+$(WEFT): $(OBJECTS)
+	@mkdir -p $(dir $@)
+	$(CXX) -o $@ $(OBJECTS)
+
+-include $(OBJECTS:.o=.d)
 
 # Placement by CP-SAT in the widening loop, which leaves the models of the placing bound
 build/place/%.sol: cells/%.cdl $(WEFT) runner/wc_solve.py scripts/place.sh

@@ -1,4 +1,5 @@
-"""The planted spacing fault: its relaxed optimum is strictly lower, and the checker refuses it."""
+"""Planted placer faults: the relaxed optimum of the spacing fault is strictly lower, and the checker refuses
+the answers of each fault."""
 
 import shutil
 import subprocess
@@ -8,11 +9,14 @@ import pytest
 from conftest import ROOT, read_solution
 
 SOURCES = ["Makefile", "src", "cells", "runner", "scripts", "tests/faults"]
+BUILT = ["build/obj", "build/bin"]
 
 
 def copy_tree(target):
+    # The built objects come along, so a patched copy recompiles only the file its patch touches
+    subprocess.run(["make", "-s", "build/bin/weft"], cwd=ROOT, check=True)
     target.mkdir()
-    for item in SOURCES:
+    for item in SOURCES + BUILT:
         source = ROOT / item
         if source.is_dir():
             shutil.copytree(source, target / item)
@@ -67,3 +71,30 @@ def test_checker_refuses_the_relaxed_placement(trees):
     refused = check(planted, "wc_inv_2")
     assert refused.returncode == 1
     assert "li.3" in refused.stdout and "placement refused" in refused.stdout
+
+
+# Faults of the wiring rules, planted in a copy and placed on the transmission-gate cases
+WIRING = {
+    "drop_segment_exclusivity": ("case_tg", "short between A and Y"),
+    "drop_pin_access": ("case_tg_inverter", "pin access: a via landing on the pad of P"),
+}
+
+
+def place_case(tree, cell):
+    cdl = f"tests/cases/place/{cell}.cdl"
+    (tree / "build/place").mkdir(parents=True, exist_ok=True)
+    subprocess.run(["make", "-s", "build/bin/weft"], cwd=tree, check=True, capture_output=True)
+    subprocess.run(["scripts/place.sh", cdl, "build/place"], cwd=tree, check=True, capture_output=True)
+    return subprocess.run(["build/bin/weft", "check", cdl, f"build/place/{cell}.sol"], cwd=tree, capture_output=True,
+                          text=True)
+
+
+@pytest.mark.parametrize("fault", list(WIRING))
+def test_checker_refuses_a_wiring_fault(fault, tmp_path):
+    cell, message = WIRING[fault]
+    tree = copy_tree(tmp_path / "planted")
+    shutil.copytree(ROOT / "tests/cases/place", tree / "tests/cases/place")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", f"tests/faults/{fault}.patch"], cwd=tree, check=True)
+    refused = place_case(tree, cell)
+    assert refused.returncode == 1
+    assert message in refused.stdout and "placement refused" in refused.stdout
