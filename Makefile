@@ -13,7 +13,7 @@ CELLS := $(PLACED) $(DRAWN)
 WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 
-.PHONY: all cells layouts lef test views signoff clean
+.PHONY: all cells layouts lef test views drawings signoff clean
 .DELETE_ON_ERROR:
 # Keep the models and answers that pattern rules make on the way
 .SECONDARY:
@@ -72,6 +72,21 @@ cells: layouts lef $(addprefix build/place/,$(addsuffix .proved,$(PLACED)))
 views: cells
 	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) mag/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
+
+# Drawing of the cmux case in doc/design.rst, made by this rule and committed
+KLAYOUT ?= klayout
+LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+doc/case_cmux.png: tests/cases/place/case_cmux.cdl $(WEFT) runner/wc_solve.py scripts/place.sh scripts/mag2gds.tcl \
+                   scripts/draw_cell.py
+	@mkdir -p build/doc
+	WEFT=$(WEFT) PYTHON=$(PYTHON) scripts/place.sh $< build/doc
+	$(WEFT) layout $< build/doc/case_cmux.sol build/doc/case_cmux.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/mag2gds.tcl case_cmux build/doc build/doc/case_cmux.gds \
+	  </dev/null >build/doc/case_cmux.out 2>&1 || { cat build/doc/case_cmux.out; exit 1; }
+	$(KLAYOUT) -zz -r scripts/draw_cell.py -rd gds=build/doc/case_cmux.gds -rd png=$@ -rd lyp=$(LAYER_COLOURS)
+
+drawings: doc/case_cmux.png
 
 # Tests: ctest in a plain and a sanitized build, then pytest for the runner, the solvers and the faults
 build/cmake/CMakeCache.txt: CMakeLists.txt

@@ -2,7 +2,8 @@ The cell generator
 ==================
 
 This note explains how we turn a hand-written CDL into a layout that signs off. It covers the cell template,
-the placer model, the runner, the checker and the layout writer, as built for wc_inv_2 and wc_tap.
+the wiring inside a cell, the placer model, the widening loop, the runner, the checker and the layout
+writer, as built for wc_inv_2 and wc_tap and for the placer test cells in tests/cases/place.
 
 Cell template
 -------------
@@ -49,45 +50,88 @@ its column. Every gate net gets one poly contact in the channel row, with a poly
 columns. A net whose contact columns sit in more than one place gets a met1 track. Only the even tracks 2 to
 14 carry signals, so the vias of two tracks never meet.
 
+Each CDL names the direction of every port on a ``*.PININFO`` line, as the kit's CDL does (I input, O
+output, B bidirectional). We mark the supplies B, where the kit marks them I, because their LEF pins are
+INOUT. The layout writer labels each pin with its direction, and the model and the checker take the input
+pins from it.
+
+Wiring inside a cell
+--------------------
+
+A contact column's li1 runs along its site edge through five segments: the li1 bands of tiers 0 and 1, the
+channel track's via, and the bands of tiers 2 and 3. A column covers one run of segments, from its lowest to
+its highest, and one site edge holds at most one net in each segment. The run holds the segments of the
+column's tiers, the segments that reach its net's met1 track (every column of a net with a track carries a
+via on it), and the channel segment where its net's own poly contact stands on it. So a column may pass
+through the channel, and through a tier where its net has no terminal, wherever no other net stands at that
+edge. A column that reaches the channel counts as a channel crossing for the pad spacing (li.3).
+
+Before this rule a column left its half only where the same net stood opposite, so the channel track was the
+only track that an nfet contact and a pfet contact could share. A transmission gate whose n and p contacts
+do not line up put every such net on that track beside its gate pads, and a bare TG found no placement.
+
+Every input pin keeps its access. No other net's met1 comes within two half sites of an input's poly
+contact pad, so that a slice wire or a router can land a via on it. On the grid this is the least distance
+at which a via landing on the pad keeps m1.2 from another wire's end, and ``weft audit`` holds it so. A
+diffusion input has no such rule; its pin is its li1 and its own met1 track.
+
+The template has no doglegs, a net's change of track by a vertical met1 run at one of its own columns. The
+architecture allows them only where a case shows a gain under the pin-access rule. No case that places
+needs one. The one case that fails, the non-inverting mux below, might place with one, and we have not built
+it.
+
+The drawing shows case_cmux, Y = P ? CI : A, at 6 sites. Its nfets stand in tier 1 and its pfets in tier 2. CI
+changes sides between the rows, so its column at the third site edge stands in tier 2 and passes down through
+the channel and tiers 1 and 0 to its via on track 2. A's column at the fifth edge passes up from tier 1 to
+track 8 in the same way. The pads of P and PB sit at the first and fourth site edges, and no met1 runs on the
+channel track, so both stay open from above. ``make drawings`` writes it from the placement that the widening
+loop gives (Magic's GDS, then KLayout's ``-zz`` run of scripts/draw_cell.py with the kit's layer colours).
+
+.. image:: case_cmux.png
+   :alt: case_cmux at 6 sites
+
 Placer model
 ------------
 
-``weft model`` writes one integer linear model from the CDL, as SMT-LIB2 for z3 and in OR-Tools' LP form. Its
-decision variables are each device's tier, column and flip, the position of each gate net's poly contact,
-and each signal net's track. Its constraints keep one device a slot, one net a shared contact column, the
-diffusion break, the outer-tier alignment, one net a contact column between its ends, the supply columns
-clear down to their rails, li1 spacing between a poly contact and other nets' columns that cross the
-channel (li.3), poly spacing between gate nets (poly.2), and met1 spacing between wires on one track
-(m1.2). Each constraint carries a name that starts with its family, such as ``padspace_`` or ``break_``, and
-each family is one function of the model's builder in src/place/model.cpp. The builder calls them in a fixed
-order, because the order of variables and rows fixes the written model and so the work each solver does.
+``weft model`` writes one integer linear model from the CDL within a search bound on the width, as SMT-LIB2
+for z3 and in OR-Tools' LP form. Its decision variables are each device's tier, column and flip, the segments
+of each contact column, the position of each gate net's poly contact, and each signal net's track. Its
+constraints keep one device a slot, one net a shared contact column, the diffusion break, the outer-tier
+alignment, one run of segments a column and one net a segment, the supply columns clear down to their rails,
+li1 spacing between a poly contact and other nets' columns in the channel (li.3), poly spacing between gate
+nets (poly.2), met1 spacing between wires on one track (m1.2), a wire over two positions at least (m1.6) and
+the pin access of input pads. Each constraint carries a name that starts with its family, such as
+``padspace_`` or ``lione_``, and each family is one function of the model's builder in src/place/model.cpp.
+The builder calls them in a fixed order, because the order of variables and rows fixes the written model and
+so the work each solver does.
 
 Net names go into variable names. Neither the LP reader nor SMT-LIB's plain symbols take ``#``, which Magic's
 extraction writes into net names, so the model writes it as ``_hash`` and refuses a cell in which two nets
 would meet in one name. The checker undoes the same encoding with its own code and refuses such a cell too.
 
-The objective ranks width first, then diffusion islands, then wire length (met1 spans and poly bars), and
-ends in a tie-break that orders the placements of the devices in CDL order, then the contact positions and
-the tracks. Both solvers minimise these levels one after the other: z3 takes them as lexicographic
-objectives, and the LP carries the first as its objective and each later one as a row named ``level_K``
-whose bound never binds, which the runner minimises in turn while it holds the levels before at their
-optimum. No weights are needed, so the objective does not grow with the cell, and both solvers report the
-same vector of level values.
+The objective ranks width first, then diffusion islands, then wire length (met1 spans, poly bars and li1
+segments), and ends in a tie-break that orders the placements of the devices in CDL order, then the contact
+positions and the tracks. Both solvers minimise these levels one after the other: z3 takes them as
+lexicographic objectives, and the LP carries the first as its objective and each later one as a row named
+``level_K`` whose bound never binds, which the runner minimises in turn while it holds the levels before at
+their optimum. No weights are needed, so the objective does not grow with the cell, and both solvers report
+the same vector of level values. Because li1 segments count as wire, each column of the answer covers just
+the run that the rule above draws.
 
-The model has two known limits. The checker does not yet take the li1 pass-through that the model allows,
-so it refuses the transmission gate with the inverter that makes its PB, which the loop places at 7 sites
-(tests/cases/place/case_tg_inverter.cdl, a strict xfail in tests/place/test_cases.py). z3 is slow on cells with several gate nets: the two-input NAND of
-tests/cases/place took about 3.5 minutes where CP-SAT took 2 seconds. Both limits are on signoff/pending.
+The width bound is a search bound, not a rule. ``weft bound`` computes the least width that the device
+columns and gate pads allow. A column holds at most two devices of a kind, both with one gate net, and the
+pads need three half sites between them inside the cell, so the bound is the larger of the column count plus
+two and the width that holds the pads, and at least 3 sites.
 
 Runner and checker
 ------------------
 
 runner/wc_solve.py feeds one model to one solver with seed 1, one thread and a count limit (z3's rlimit of
-50,000,000, or 2,000,000 CP-SAT conflicts for each level). It writes a solution file only for a proven optimum and exits 0.
-A model with no solution exits 2. When the model has a ``width`` variable the runner then reports "no placement
-within N sites", with N the upper bound of ``width``, and otherwise that the model is infeasible. Unknown, a
-limit reached or an answer it cannot read exits 3, and a solver it cannot run exits 4. The solution file's
-header names the work the solver used.
+50,000,000, or 2,000,000 CP-SAT conflicts for each level). It writes a solution file only for a proven optimum
+and exits 0. A model with no solution exits 2. When the model has a ``width`` variable the runner then reports
+"no placement within N sites", with N the upper bound of ``width``, and otherwise that the model is
+infeasible. Unknown, a limit reached or an answer it cannot read exits 3, and a solver it cannot run exits 4.
+The solution file's header names the work the solver used.
 
 scripts/place.sh places one cell. It starts at ``weft bound``, writes the model at that bound and runs the
 runner with CP-SAT. On exit 2 it widens the bound by one site and tries again, up to a stated number of
@@ -95,12 +139,17 @@ steps (8 unless given). Each attempt prints the runner's report line. When the s
 refused with a message that names the last bound, the steps and the lower bound, and no solution is left.
 Any other exit of the runner stops the loop with that code. ``make`` builds a placed cell's layout from this
 loop's answer, and ``build/place/CELL.z3.sol`` runs z3 on the SMT-LIB model that the loop left at the
-placing bound as a cross-check.
+placing bound as a cross-check. z3 cross-checks every cell whose model at its placing bound has fewer than
+500 constraints, and must return the same levels and the same placement. That holds wc_inv_2 today. z3
+took 120 s on case_nand2 (1,295 constraints) and gave no answer in 15 minutes on case_tg (993), in
+one-off runs on the commit that adds this note, so the cells above the size are a listed miss on
+signoff/pending (brief:place:z3_time). tests/place/test_solvers.py holds each placer test case above the
+size at its lower bound, where its model is smallest.
 
 The checker (``weft check``, src/check) shares no code with the model. It reads the CDL and the solution,
 rebuilds the diffusion, li1, poly and met1 shapes from the template, and proves that each device stands once
 in a slot of its kind, that shared diffusion joins one net, that the shapes meet difftap.3, li.3, poly.2,
-poly.4, licon.14 and m1.2, that every via lands on its own net, that each net is one piece with no short,
+poly.4, licon.14, m1.2 and m1.6, that every via lands on its own net, that each net is one piece with no short,
 and that the claimed width is the least the shapes need. A number above 2^20 in the solution is refused, so
 a wrapped or overlong value never reaches the geometry. ``make cells`` writes the layout first and then
 runs the checker, whose refusal fails the target.
@@ -149,12 +198,80 @@ wide, and puts the contact of A one half site left of the gate, clear of the Y c
 channel. On one tier a half it would take 4 sites (tests/place/test_tiers.py). Both solvers return this
 placement, and no other placement reaches the same optimum (tests/place/test_solvers.py).
 
-The placer test cells in tests/cases/place check the parts that wc_inv_2 leaves unused: a two-input and a
-three-input NAND, with series stacks, three gate nets and met1 tracks, are placed by CP-SAT and proved by the
-checker in ``make test``. So is a buffer whose inner net carries a name as Magic's extraction writes it
-(``a_38_n19#``), which takes a pad and the channel track. Their layouts also passed signoff's drc, lvs, lef and abutment checks beside
-wc_tap in a one-off configuration outside this repository, on the commit that adds these cases; CI does not
-repeat that run.
+The placer test cells in tests/cases/place check the parts that wc_inv_2 leaves unused. In ``make test``
+the widening loop places each one with CP-SAT, the checker proves it, and tests/place/test_cases.py prints
+its width. The widths below come from that run on the commit that adds this note. A site is 2.5024 um2 here,
+twice the kit's, because our rows are 5.44 um tall, so the last column compares areas with the kit cell of
+the same function where there is one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Devices
+     - Lower bound (sites)
+     - Sites
+     - Area against the kit
+   * - case_nand2, two-input NAND
+     - 4
+     - 4
+     - 5
+     - 3.3 times nand2_1
+   * - case_nand3, three-input NAND
+     - 6
+     - 5
+     - 6
+     - 3.0 times nand3_1
+   * - case_buffer_extracted_names, a buffer whose inner net is named ``a_38_n19#``
+     - 4
+     - 4
+     - 6
+     - 4.0 times buf_1
+   * - case_tg, a bare TG with P and PB as ports
+     - 2
+     - 4
+     - 5
+     -
+   * - case_cmux, Y = P ? CI : A
+     - 4
+     - 4
+     - 6
+     -
+   * - case_tg_inverter, a TG with the inverter that makes its PB
+     - 4
+     - 4
+     - 7
+     -
+   * - case_mux2i, inverting static mux with its select inverter
+     - 10
+     - 8
+     - 11
+     - 2.75 times mux2i_1
+   * - case_mux2, static mux with its select and output inverters
+     - 12
+     - 8
+     - none within 16
+     -
+
+The bare TG finds no placement at 4 sites, so it takes one widening step (tests/place/test_widening.py),
+and it comes out at 5 with neither pad under another net's met1. case_mux2 is a strict xfail with its
+pending row (brief:place:mux2_pin_access). Its inner net YB drives the output inverter's gates, so it has a
+pad, and no column of YB can stand beside that pad, because every device with a YB terminal has an input
+gate in the inner tier next to it. YB therefore meets its pad only on the channel track, and that wire spans
+YB's drains, which stand beside gates of A0, A1 and S. The input pads must keep two half sites off it, so
+their poly bars must run out of YB's span, and the bars of two nets may not overlap. In one-off probes on the
+commit that adds this note, the cell placed at 16 sites with the pin access of A0 or of A1 left out, and
+found no placement within 18 sites with that of S left out. A dogleg would let YB leave the channel track
+beside its pad. The inverting mux has no such inner net and places at 11 sites.
+
+The layouts of case_tg, case_cmux, case_tg_inverter, case_mux2i, case_nand2 and the buffer also went through
+signoff's drc, lvs, pex, lef and original checks beside wc_tap and wc_inv_2 in a one-off configuration
+outside this repository, on the commit that adds this note, and passed. CI does not repeat that run. Its
+abutment check failed on nsdm.1, nsdm.2, psdm.1 and psdm.2 where two rows meet. There a cell's implant,
+which runs to its top or bottom edge, touches another cell's at one corner only, while wc_tap's opposite
+implant fills the other two quarters. The pair that CI checks, wc_inv_2 and wc_tap, does not meet that
+arrangement, and the cmux alone beside them does. We have not changed the implants yet, and the defect
+stands on signoff/pending (brief:abutment:implant_corners).
 
 Planted faults
 --------------
@@ -172,3 +289,12 @@ Planted faults
    * - poly contact under the input pad of wc_inv_2 removed
      - tests/faults/no_input_contact.patch
      - lvs
+   * - the rule of one net a li1 segment dropped from the model
+     - tests/faults/drop_segment_exclusivity.patch
+     - the checker on case_tg (a short between A and Y), in tests/faults/test_faults.py
+   * - the pin-access rule dropped from the model
+     - tests/faults/drop_pin_access.patch
+     - the checker on case_tg_inverter (PB's channel track over the pad of P), in tests/faults/test_faults.py
+
+The two wiring faults leave wc_inv_2 as it is, so signoff's fault runs on the library do not see them, and
+only the placer test cases carry them.

@@ -144,14 +144,21 @@ Second review (W1 to W5)
      - breaks CI, blocks the XNOR and XOR
      - Layouts from CP-SAT, z3 as a cross-check below a stated model size, and a bound that starts at a
        computed lower bound.
-     - Not covered yet. Layouts are still built from z3's answer, and brief:place:z3_time stands on
-       signoff/pending. The solver agreement test covers wc_inv_2 only.
+     - Layouts come from CP-SAT through scripts/place.sh, which starts at ``weft bound`` and widens one site
+       a step (tests/place/test_widening.py: the bare TG places after one step, a cell out of steps is
+       refused). z3 cross-checks models below 500 constraints, which is wc_inv_2 today
+       (tests/place/test_solvers.py). The placer test cases are above that size and stand on signoff/pending
+       as brief:place:z3_time.
    * - W3
      - With met1 doglegs the narrowest bare TG hides its P pad under A's met1, so no wire can reach P or PB.
      - blocks the slices and the routed block
      - A pin-access rule in the model, the checker and the layout writer: no other net's met1 within two half
        sites of an input pad. Doglegs only under it.
-     - Not covered yet. The generator draws no doglegs and has no pin-access rule yet.
+     - The model and the checker each hold the rule (tests/unit/test_model.cpp, and tests/unit/test_check.cpp
+       with a wire one half site inside the distance refused and one at it passing). The bare TG comes out
+       at 5 sites with both pads clear (tests/place/test_cases.py), and the model without the rule is a
+       planted fault that the checker refuses (tests/faults/drop_pin_access.patch). The layout writer draws
+       only the tracks of the answer, and we build no doglegs.
    * - W4
      - A TG cell leaks from one data input through the off gate into the other driver, which a supply sense
        does not see.
@@ -164,5 +171,6 @@ Second review (W1 to W5)
        least 20 sites and the block at least 450 um2.
      - wrong estimate, costs time
      - Pass-through li1 for the cmux, doglegs only where a case shows a gain, and the estimate restated.
-     - Not covered yet. The cmux case's width will cover it. The restated estimate stands in row S3, and
-       block_area is on signoff/pending.
+     - With pass-through li1 the cmux case places at 6 sites and none fits at 4 or 5
+       (tests/place/test_cases.py). No case that places needs a dogleg. The restated estimate stands in row
+       S3, and block_area is on signoff/pending.

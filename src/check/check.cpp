@@ -463,6 +463,12 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
                      tpl::kPowerViaY + tpl::kContactHalf}, "VPWR", "power via"});
   }
   spacing(metal, rules["m1.2"], "m1.2", faults);
+  for (const Shape& wire : metal) {
+    const long long area = static_cast<long long>(wire.box.width()) * wire.box.height();
+    if (area < rules["m1.6"])
+      faults.push_back("m1.6: " + wire.what + " covers " + std::to_string(area) + " square units, rule " +
+                       std::to_string(rules["m1.6"]));
+  }
 
   // Pin access: a via landing on each input pad keeps m1.2 from other nets' met1.
   // On the half-site grid this refuses a wire end one half site from the pad and

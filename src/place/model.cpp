@@ -475,6 +475,8 @@ void Builder::route_tracks() {
     }
     model_.constrain("trackone_" + name, one, '=', 1);
     model_.constrain("tracknone_" + name, {{1, high}, {-1, low}, {big_, none}}, '<', big_);
+    // A wire spans two positions at least, or its area falls below m1.6
+    model_.constrain("trackspan_" + name, {{1, high}, {-1, low}, {1, none}}, '>', 1);
 
     for (int position = 0; position <= positions_; ++position) {
       const bool on_boundary = position % 2 == 0;

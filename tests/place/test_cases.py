@@ -36,7 +36,12 @@ def place(cell, folder):
     mag = folder / f"{cell}.mag"
     subprocess.run([weft, "layout", cdl, str(solution), str(mag)], check=True)
     check = subprocess.run([weft, "check", cdl, str(solution)], capture_output=True, text=True)
-    return check, mag, read_solution(solution)[1]
+    values = read_solution(solution)[1]
+    # The loop proved the bound one site narrower empty, unless it placed at the lower bound
+    narrower = f"no placement within {values['width'] - 1} sites"
+    lower = int(subprocess.run([weft, "bound", cdl], capture_output=True, text=True, check=True).stdout)
+    assert values["width"] == lower or narrower in solve.stderr, solve.stderr
+    return check, mag, values
 
 
 @pytest.mark.parametrize("cell", list(WIDEST))

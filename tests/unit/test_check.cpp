@@ -105,16 +105,29 @@ void shared_diffusion_joins_one_net() {
 
 void two_nets_on_one_track() {
   // Track 6 with the pad at half site 2: the wires end 34 units apart, m1.2 holds
+  // Each wire holds one via, so m1.6 is set aside here and tested in wire_area.
+  const geom::Rules one_via = geom::Rules::kit().with("m1.6", 0);
   const std::string apart =
       legal_with({{"track_A_k0", 0}, {"track_A_k6", 1}, {"track_Y_k0", 0}, {"track_Y_k6", 1}});
-  CHECK(faults(apart).empty());
-  CHECK(faults(apart, geom::Rules::kit().with("m1.2", 34)).empty());
-  CHECK(mentions(faults(apart, geom::Rules::kit().with("m1.2", 35)), "m1.2: track 6 of A and track 6 of Y"));
+  CHECK(faults(apart, one_via).empty());
+  CHECK(faults(apart, one_via.with("m1.2", 34)).empty());
+  CHECK(mentions(faults(apart, one_via.with("m1.2", 35)), "m1.2: track 6 of A and track 6 of Y"));
 
   // Track 6 with the pad at half site 3: the spans overlap and the wires short
   const auto overlapping = faults(legal_with(
       {{"pad_A_p2", 0}, {"pad_A_p3", 1}, {"track_A_k0", 0}, {"track_A_k6", 1}, {"track_Y_k0", 0}, {"track_Y_k6", 1}}));
   CHECK(mentions(overlapping, "short: track 6 of A touches track 6 of Y"));
+}
+
+void wire_area() {
+  // Y on track 6 with its one via: 58 by 46 units
+  const std::string single = legal_with({{"track_Y_k0", 0}, {"track_Y_k6", 1}});
+  const geom::Coord area = 2 * tpl::kTrackEnd * 2 * tpl::kTrackHalf;
+  CHECK(area == 2668);
+  CHECK(faults(single, geom::Rules::kit().with("m1.6", area)).empty());
+  CHECK(mentions(faults(single, geom::Rules::kit().with("m1.6", area + 1)),
+                 "m1.6: track 6 of Y covers 2668 square units, rule 2669"));
+  CHECK(mentions(faults(single), "m1.6: track 6 of Y"));
 }
 
 void gate_net_needs_one_poly_contact() {
@@ -532,6 +545,7 @@ int main() {
   device_wider_than_its_tier();
   shared_diffusion_joins_one_net();
   two_nets_on_one_track();
+  wire_area();
   gate_net_needs_one_poly_contact();
   poly_contact_on_a_net_without_gates();
   net_on_two_tracks();

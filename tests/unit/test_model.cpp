@@ -27,7 +27,7 @@ void inverter_model() {
     CHECK(model.find(name) >= 0);
   // An nfet has no variable in a pfet tier
   CHECK(model.find("x_MN0_t2_c1_f0") < 0);
-  for (const char* family : {"one_", "padspace_", "break_", "share_", "ontrack_", "trackone_", "lione_", "lirun_", "reach_"})
+  for (const char* family : {"one_", "padspace_", "break_", "share_", "ontrack_", "trackone_", "trackspan_", "lione_", "lirun_", "reach_"})
     CHECK(count_named(model, family) > 0);
 
   const std::string smt2 = model.smt2();

@@ -5,9 +5,12 @@ pass-transistor (TG) and modified gate-diffusion-input (mGDI) cells are drawn as
 tall with 16 horizontal tracks of 0.34 um, that tile by abutment. Each cell comes as a hand-written CDL schematic, a
 Magic layout generated from it and a LEF abstract; Liberty, Verilog and datasheets follow as the library grows.
 
-We generate every layout with our own C++17 generator, the command `build/bin/weft`. It reads the CDL, writes a
-placement model for z3 (SMT-LIB2) and OR-Tools (LP), reads the solver's answer through a thin Python runner, proves
-the placement with a checker that shares no code with the model, and writes the .mag file. Magic writes the LEF.
+We generate every layout with our own C++17 generator, the command `build/bin/weft`. It reads the CDL with its
+`*.PININFO` pin directions and writes a placement model within a search bound on the width, as SMT-LIB2 for z3 and
+LP for OR-Tools. scripts/place.sh solves it with CP-SAT through a thin Python runner and widens the bound one site
+at a time until a placement fits. A checker that shares no code with the model proves the placement, and the
+generator writes the .mag file. Magic writes the LEF. z3 solves the same model again as a cross-check for cells
+below a stated model size.
 
 ## Cells built so far
 
@@ -31,7 +34,8 @@ make          # every cell and view, then a whole sign-off run
 make test     # unit tests (ctest, plain and sanitized, and pytest) and the template audit
 ```
 
-`make cells` builds the layouts, the placement proofs and the LEF files without signing off.
+`make cells` builds the layouts, the placement proofs and the LEF files without signing off. `make drawings`
+redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout.
 
 The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
 originality and the specification's rows. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
@@ -64,7 +68,7 @@ fails.
 | src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
 | src/check | the placement checker |
 | runner/ | wc_solve.py, the solver runner |
-| scripts/ | place.sh, the widening loop that places a cell, and mag2lef.tcl, Magic's LEF writer |
+| scripts/ | place.sh, the widening loop that places a cell, mag2lef.tcl and mag2gds.tcl for Magic, and draw_cell.py, KLayout's drawing of a cell |
 | verilog/ | functional Verilog models |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
