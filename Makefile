@@ -60,7 +60,7 @@ build/place/%.proved: cells/%.cdl build/place/%.sol build/mag/%.mag $(WEFT)
 	$(WEFT) check $< build/place/$*.sol
 	@touch $@
 
-build/lef/%.lef: build/mag/%.mag scripts/mag2lef.tcl
+build/lef/%.lef: build/mag/%.mag scripts/mag2lef.tcl scripts/magic_cell.tcl
 	@mkdir -p build/lef
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/mag2lef.tcl $* build/mag $@ </dev/null >build/lef/$*.out 2>&1 \
 	  || { cat build/lef/$*.out; exit 1; }
@@ -78,7 +78,7 @@ KLAYOUT ?= klayout
 LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 doc/case_cmux.png: tests/cases/place/case_cmux.cdl $(WEFT) runner/wc_solve.py scripts/place.sh scripts/mag2gds.tcl \
-                   scripts/draw_cell.py
+                   scripts/magic_cell.tcl scripts/draw_cell.py
 	@mkdir -p build/doc
 	WEFT=$(WEFT) PYTHON=$(PYTHON) scripts/place.sh $< build/doc
 	$(WEFT) layout $< build/doc/case_cmux.sol build/doc/case_cmux.mag

@@ -68,7 +68,7 @@ fails.
 | src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
 | src/check | the placement checker |
 | runner/ | wc_solve.py, the solver runner |
-| scripts/ | place.sh, the widening loop that places a cell, mag2lef.tcl and mag2gds.tcl for Magic, and draw_cell.py, KLayout's drawing of a cell |
+| scripts/ | place.sh, the widening loop that places a cell, mag2lef.tcl and mag2gds.tcl for Magic with the steps they share in magic_cell.tcl, and draw_cell.py, KLayout's drawing of a cell |
 | verilog/ | functional Verilog models |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
