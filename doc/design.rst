@@ -141,8 +141,8 @@ Any other exit of the runner stops the loop with that code. ``make`` builds a pl
 loop's answer, and ``build/place/CELL.z3.sol`` runs z3 on the SMT-LIB model that the loop left at the
 placing bound as a cross-check. z3 cross-checks every cell whose model at its placing bound has fewer than
 500 constraints, and must return the same levels and the same placement. That holds wc_inv_2 today. z3
-took 120 s on case_nand2 (1,295 constraints) and gave no answer in 15 minutes on case_tg (993), in
-one-off runs on the commit that adds this note, so the cells above the size are a listed miss on
+took 120 s on case_nand2 and gave no answer in 15 minutes on case_tg, in one-off runs on commit 355daba of
+this change, whose models had no pin-access rows yet, so the cells above the size are a listed miss on
 signoff/pending (brief:place:z3_time). tests/place/test_solvers.py holds each placer test case above the
 size at its lower bound, where its model is smallest.
 
@@ -165,8 +165,8 @@ whose pad has no direction is refused.
 Results
 -------
 
-The figures below come from ``make cells`` and ``signoff run signoff/carry.toml`` in .ci/run on the commit
-that adds this note.
+The figures below come from ``make test``, ``make cells`` and ``signoff run signoff/carry.toml`` in .ci/run
+on the commit that adds this note. The model is the one at the placing bound of 3 sites.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +182,9 @@ that adds this note.
      - 4
      - 3
      - 7.5072
-     - 189 variables, 699 constraints
-     - rlimit-count 277,646
-     - 5 conflicts over 10 levels
+     - 99 variables, 344 constraints
+     - rlimit-count 292,856
+     - 2 conflicts over 10 levels
    * - wc_tap
      - 0
      - 1
@@ -260,7 +260,7 @@ pad, and no column of YB can stand beside that pad, because every device with a 
 gate in the inner tier next to it. YB therefore meets its pad only on the channel track, and that wire spans
 YB's drains, which stand beside gates of A0, A1 and S. The input pads must keep two half sites off it, so
 their poly bars must run out of YB's span, and the bars of two nets may not overlap. In one-off probes on the
-commit that adds this note, the cell placed at 16 sites with the pin access of A0 or of A1 left out, and
+commit e05edcb of this change, the cell placed at 16 sites with the pin access of A0 or of A1 left out, and
 found no placement within 18 sites with that of S left out. A dogleg would let YB leave the channel track
 beside its pad. The inverting mux has no such inner net and places at 11 sites.
 

@@ -68,8 +68,8 @@ def test_gate_pads_are_clear(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the inner net YB of the non-inverting mux reaches its pad only "
-                                       "on the channel track, and the bars of A0, A1 and S cannot all leave its span "
-                                       "to keep pin access (signoff/pending, brief:place:mux2_pin_access)")
+                                       "on the channel track, beside the gates of A0, A1 and S, whose pads must keep "
+                                       "pin access (signoff/pending, brief:place:mux2_pin_access)")
 def test_mux_with_output_inverter_is_placed(tmp_path):
     check, _, _ = place("case_mux2", tmp_path)
     assert check.returncode == 0

@@ -9,9 +9,9 @@ import pytest
 
 from conftest import ROOT, decisions, read_solution
 
-# Constraints in the model at the placing bound below which z3 cross-checks a cell. At 342 constraints
-# wc_inv_2 took z3 6 s. case_nand2 at 1,295 took 120 s, and case_tg at 993 gave no answer in 15 minutes
-# (one-off runs on the commit that set this size), so every cell above it is a listed miss
+# Constraints in the model at the placing bound below which z3 cross-checks a cell. z3 took 6 s on wc_inv_2
+# and 120 s on case_nand2, and gave no answer in 15 minutes on case_tg (one-off runs on commit 355daba,
+# whose models had no pin-access rows yet), so every cell above the size is a listed miss
 # (signoff/pending, brief:place:z3_time).
 CROSS_CHECK_SIZE = 500
 
