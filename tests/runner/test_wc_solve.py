@@ -103,26 +103,20 @@ def test_both_solvers_write_the_same_body(tmp_path):
 # Models with no solution
 
 
+# A model without a width variable is plainly infeasible; one with it names its bound
 @pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
-def test_infeasible_model_exits_2(tmp_path, solver, suffix):
+@pytest.mark.parametrize("case, message, other", [
+    ("placement3_infeasible", "model {model} is infeasible", "no placement"),
+    ("placement3_no_room", "no placement within 2 sites in model {model}", "is infeasible"),
+])
+def test_model_without_solution_exits_2(tmp_path, solver, suffix, case, message, other):
     out = tmp_path / "placement3.sol"
     out.write_text("stale solution\n")
-    model = CASES / f"placement3_infeasible.{suffix}"
+    model = CASES / f"{case}.{suffix}"
     result = run("--solver", solver, "--model", model, "--out", out)
     assert result.returncode == wc_solve.EXIT_NO_PLACEMENT == 2, result.stderr
-    assert f"model {model} is infeasible" in result.stderr
-    assert "no placement" not in result.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
-def test_no_placement_names_the_width_bound(tmp_path, solver, suffix):
-    out = tmp_path / "placement3.sol"
-    out.write_text("stale solution\n")
-    model = CASES / f"placement3_no_room.{suffix}"
-    result = run("--solver", solver, "--model", model, "--out", out)
-    assert result.returncode == wc_solve.EXIT_NO_PLACEMENT == 2, result.stderr
-    assert f"no placement within 2 sites in model {model}" in result.stderr
+    assert message.format(model=model) in result.stderr
+    assert other not in result.stderr
     assert "status infeasible" in result.stdout
     assert not out.exists()
 
