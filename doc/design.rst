@@ -260,13 +260,13 @@ pad, and no column of YB can stand beside that pad, because every device with a 
 gate in the inner tier next to it. YB therefore meets its pad only on the channel track, and that wire spans
 YB's drains, which stand beside gates of A0, A1 and S. The input pads must keep two half sites off it, so
 their poly bars must run out of YB's span, and the bars of two nets may not overlap. In one-off probes on the
-commit e05edcb of this change, the cell placed at 16 sites with the pin access of A0 or of A1 left out, and
+commit 9735046 of this change, the cell placed at 16 sites with the pin access of A0 or of A1 left out, and
 found no placement within 18 sites with that of S left out. A dogleg would let YB leave the channel track
 beside its pad. The inverting mux has no such inner net and places at 11 sites.
 
 The layouts of case_tg, case_cmux, case_tg_inverter, case_mux2i, case_nand2 and the buffer also went through
 signoff's drc, lvs, pex, lef and original checks beside wc_tap and wc_inv_2 in a one-off configuration
-outside this repository, on the commit that adds this note, and passed. CI does not repeat that run. Its
+outside this repository, on commit 50e6aa0 of this change, and passed. CI does not repeat that run. Its
 abutment check failed on nsdm.1, nsdm.2, psdm.1 and psdm.2 where two rows meet. There a cell's implant,
 which runs to its top or bottom edge, touches another cell's at one corner only, while wc_tap's opposite
 implant fills the other two quarters. The pair that CI checks, wc_inv_2 and wc_tap, does not meet that
