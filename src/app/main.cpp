@@ -25,10 +25,12 @@ int usage() {
   return 2;
 }
 
-// A search bound in sites, a whole number of at most three digits
+// A search bound in sites, a whole number up to the generator's widest
 int sites_of(const std::string& text) {
-  if (text.empty() || text.size() > 3 || text.find_first_not_of("0123456789") != std::string::npos)
-    throw std::runtime_error("the search bound '" + text + "' is not a whole number of sites below 1000");
+  const std::string most = std::to_string(wc::place::kMostSites);
+  if (text.empty() || text.size() > most.size() || text.find_first_not_of("0123456789") != std::string::npos ||
+      std::stoi(text) > wc::place::kMostSites)
+    throw std::runtime_error("the search bound '" + text + "' is not a whole number of sites up to " + most);
   return std::stoi(text);
 }
 

@@ -71,8 +71,7 @@ Shape shape_of(const cdl::Cell& cell, int sites) {
   for (const std::string& net : shape.gate_nets) {
     if (cdl::is_supply(net)) throw cdl::Error(cell.file, 0, "a gate tied to " + net + " is not drawn by this template");
     if (!contains(shape.signal_nets, net)) shape.signal_nets.push_back(net);
-    const auto direction = cell.directions.find(net);
-    if (direction != cell.directions.end() && direction->second == cdl::Direction::input) shape.input_gates.push_back(net);
+    if (cell.is_port(net) && cell.direction(net) == cdl::Direction::input) shape.input_gates.push_back(net);
   }
   return shape;
 }

@@ -28,6 +28,9 @@ Shape shape_of(const cdl::Cell& cell, int sites);
 // Narrowest width that the device columns and gate pads allow, in sites
 int lower_bound(const cdl::Cell& cell);
 
+// Widest search bound and claimed width that the generator takes, in sites
+inline constexpr int kMostSites = 999;
+
 // Tiers a device may take: 0 and 1 for nfets, 2 and 3 for pfets.
 std::vector<int> tiers_of(const cdl::Device& device);
 

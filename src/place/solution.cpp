@@ -60,7 +60,7 @@ Placement decode(const cdl::Cell& cell, const Solution& solution) {
   };
   // Every device and pad of a legal answer stands inside its width
   const long long width = value(kWidthVariable);
-  if (width < 3 || width > 999) throw std::runtime_error("width " + std::to_string(width) + " is out of range");
+  if (width < 3 || width > kMostSites) throw std::runtime_error("width " + std::to_string(width) + " is out of range");
   placement.width = static_cast<int>(width);
   const Shape shape = shape_of(cell, placement.width);
   for (const cdl::Device& device : cell.devices) {

@@ -122,3 +122,11 @@ def test_bad_steps_are_a_usage_error(tmp_path, steps):
     result = place(CASES / "case_tg.cdl", tmp_path, steps)
     assert result.returncode == 4
     assert "usage:" in result.stderr and "default 8" in result.stderr
+
+
+@pytest.mark.parametrize("sites", ["1000", "3x", "-4"])
+def test_model_refuses_a_garbled_bound(tmp_path, sites):
+    result = subprocess.run([str(WEFT), "model", str(CASES / "case_tg.cdl"), str(tmp_path / "m.smt2"),
+                             str(tmp_path / "m.lp"), sites], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert f"the search bound '{sites}' is not a whole number of sites up to 999" in result.stderr

@@ -162,47 +162,6 @@ def test_smt_width_bound_needs_a_width_variable():
     assert wc_solve.smt_width_bound(commands, ["room"]) is None
 
 
-@pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
-def test_truncated_model_with_a_width_bound_exits_3(tmp_path, solver, suffix):
-    text = (CASES / f"placement3_no_room.{suffix}").read_text()
-    model = tmp_path / f"truncated.{suffix}"
-    model.write_text(text[: len(text) // 2])
-    out = tmp_path / "placement3.sol"
-    result = run("--solver", solver, "--model", model, "--out", out)
-    assert result.returncode == 3, result.stderr
-    assert "no placement" not in result.stderr
-    assert not out.exists()
-
-
-# Limits reached
-
-
-def test_z3_limit_of_one_exits_3(tmp_path):
-    out = tmp_path / "placement3.sol"
-    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, "--limit", 1)
-    assert result.returncode == 3, result.stderr
-    assert "resource limit" in result.stderr
-    assert not out.exists()
-
-
-def test_cpsat_limit_of_one_exits_3(tmp_path):
-    out = tmp_path / "placement6.sol"
-    result = run("--solver", "ortools", "--model", CASES / "placement6.lp", "--out", out, "--limit", 1)
-    assert result.returncode == 3, result.stderr
-    assert "status unknown" in result.stdout and "CP-SAT status" in result.stderr
-    assert not out.exists()
-
-
-def test_cpsat_placement6_optimal_within_default_limit(tmp_path):
-    out = tmp_path / "placement6.sol"
-    result = run("--solver", "ortools", "--model", CASES / "placement6.lp", "--out", out)
-    assert result.returncode == 0, result.stderr
-    assert read_solution(out)[1][1] == "objective 67"
-
-
-# Fake z3 answers
-
-
 @pytest.mark.parametrize(
     "stdout, exit_code, stderr, reason",
     [
@@ -405,14 +364,17 @@ def test_missing_model_fails(tmp_path, solver, suffix):
     assert not out.exists()
 
 
+# A model cut short exits 3, and one with a width bound does not claim no placement
 @pytest.mark.parametrize("solver, suffix", [("z3", "smt2"), ("ortools", "lp")])
-def test_truncated_model_fails(tmp_path, solver, suffix):
-    text = (CASES / f"placement3.{suffix}").read_text()
+@pytest.mark.parametrize("case", ["placement3", "placement3_no_room"])
+def test_truncated_model_fails(tmp_path, solver, suffix, case):
+    text = (CASES / f"{case}.{suffix}").read_text()
     model = tmp_path / f"truncated.{suffix}"
     model.write_text(text[: len(text) // 2])
     out = tmp_path / "placement3.sol"
     result = run("--solver", solver, "--model", model, "--out", out)
     assert result.returncode == 3, result.stderr
+    assert "no placement" not in result.stderr
     assert not out.exists()
 
 

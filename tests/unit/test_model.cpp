@@ -150,6 +150,10 @@ void pin_access_only_for_input_gates() {
   const place::LinearModel one = place::build(cdl::parse(inner, "gate.cdl"), 5);
   CHECK(count_named(one, "access_a_PB_") == 0);
   CHECK(count_named(one, "access_a_P_") == 3);
+  // A gate port without a direction is refused, not left without access
+  cdl::Cell unknown = cdl::parse(kGate, "gate.cdl");
+  unknown.directions.erase("P");
+  EXPECT_THROWS(place::build(unknown, 5), "gate.cdl:0: port P of gate has no direction");
 }
 
 void columns_cover_segments() {
