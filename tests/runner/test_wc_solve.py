@@ -162,6 +162,35 @@ def test_smt_width_bound_needs_a_width_variable():
     assert wc_solve.smt_width_bound(commands, ["room"]) is None
 
 
+# Limits reached
+
+
+def test_z3_limit_of_one_exits_3(tmp_path):
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, "--limit", 1)
+    assert result.returncode == 3, result.stderr
+    assert "resource limit" in result.stderr
+    assert not out.exists()
+
+
+def test_cpsat_limit_of_one_exits_3(tmp_path):
+    out = tmp_path / "placement6.sol"
+    result = run("--solver", "ortools", "--model", CASES / "placement6.lp", "--out", out, "--limit", 1)
+    assert result.returncode == 3, result.stderr
+    assert "status unknown" in result.stdout and "CP-SAT status" in result.stderr
+    assert not out.exists()
+
+
+def test_cpsat_placement6_optimal_within_default_limit(tmp_path):
+    out = tmp_path / "placement6.sol"
+    result = run("--solver", "ortools", "--model", CASES / "placement6.lp", "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert read_solution(out)[1][1] == "objective 67"
+
+
+# Fake z3 answers
+
+
 @pytest.mark.parametrize(
     "stdout, exit_code, stderr, reason",
     [
