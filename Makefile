@@ -13,12 +13,12 @@ CELLS := $(PLACED) $(DRAWN)
 WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 
-.PHONY: all cells layouts lef test views drawings signoff clean
+.PHONY: all cells layouts lef sizing test views drawings signoff clean
 .DELETE_ON_ERROR:
 # Keep the models and answers that pattern rules make on the way
 .SECONDARY:
 
-all: cells signoff
+all: cells sizing signoff
 
 # Generator, one object a source, built with plain relative paths so a copied
 # tree rebuilds itself and a patched copy rebuilds only what the patch touched
@@ -69,9 +69,25 @@ lef: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
 
 cells: layouts lef $(addprefix build/place/,$(addsuffix .proved,$(PLACED)))
 
-views: cells
+# Carry path sizing by the logical-effort module, from the committed device figures
+build/le/carry_path.txt: le/carry.params le/devices.txt cells/wc_inv_2.cdl $(WEFT)
+	@mkdir -p build/le
+	$(WEFT) le le/carry.params $@
+
+# Device figures from the kit's models, one ngspice run in its own folder
+NGSPICE ?= ngspice
+build/le/devices.txt: le/devices.spice
+	@mkdir -p build/le/devices-run
+	cd build/le/devices-run && PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b $(CURDIR)/le/devices.spice >devices.out 2>&1 \
+	  || { cat devices.out; exit 1; }
+	grep -E '^(#|[a-z0-9_]+ = )' build/le/devices-run/devices.out >$@
+
+sizing: build/le/carry_path.txt build/le/devices.txt
+
+views: cells sizing
 	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) mag/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
+	cp build/le/carry_path.txt build/le/devices.txt le/
 
 # Drawing of the cmux case in doc/design.rst, made by this rule and committed
 KLAYOUT ?= klayout
@@ -105,7 +121,7 @@ test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT)
 	$(WEFT) audit
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells sizing
 	signoff run signoff/carry.toml
 
 clean:

@@ -54,7 +54,9 @@ First review (R1 to R8)
      - blocks wc_carry8
      - A driver slice with its own wc_tap and a non-inverting driver, and generator checks on inversions
        and tap distance.
-     - Not covered yet. The slice and block generators and their tests will cover it.
+     - The logical-effort module gives the driver the stage parity that makes CO leave true for every k it
+       tries (tests/unit/test_le.cpp, carry_path_of_the_block). The driver slice with its tap and the block
+       generator's count of inversions and tap distance are not built yet.
    * - R6
      - The locked row carry_delay_against_kit reads a bench named delay that the plan did not have.
      - blocks SIGNOFF PASS

@@ -7,6 +7,7 @@
 #include "cdl/cdl.hpp"
 #include "check/check.hpp"
 #include "geom/cell_template.hpp"
+#include "le/chain.hpp"
 #include "place/layout.hpp"
 #include "place/model.hpp"
 #include "place/solution.hpp"
@@ -21,7 +22,9 @@ int usage() {
                "  weft layout CELL.cdl SOLUTION MAG draw the placed cell\n"
                "  weft check CELL.cdl SOLUTION      prove the placement apart from the model\n"
                "  weft tap CELL.cdl MAG             draw the tap cell\n"
-               "  weft audit                        hold the template against the kit's rules\n";
+               "  weft audit                        hold the template against the kit's rules\n"
+               "  weft effort PARAMS CELL.cdl       print g and p of every input by the lecture's rules\n"
+               "  weft le PARAMS OUT                write the carry path's sizing\n";
   return 2;
 }
 
@@ -78,6 +81,27 @@ int main(int argc, char** argv) {
       for (const std::string& line : problems) std::cout << "template: " << line << '\n';
       std::cout << "template: " << (problems.empty() ? "every distance meets its rule" : "rule broken") << '\n';
       return problems.empty() ? 0 : 1;
+    }
+    if (command == "effort" && args.size() == 3) {
+      const wc::le::CarryInputs inputs = wc::le::read_inputs(args[1]);
+      const wc::cdl::Cell cell = wc::cdl::read(args[2]);
+      const wc::cdl::Cell driver = wc::cdl::read(inputs.inverter_file);
+      std::cout << "# " << cell.name << ": g and p of each input, by output edge, normalised to tau "
+                << inputs.devices.tau() << " ps; a driven input has " << driver.name << " at its pin\n";
+      for (const wc::le::Effort& effort : wc::le::efforts(cell, inputs.devices, driver))
+        std::cout << effort.input << " " << effort.output << (effort.driven ? " driven" : " gate") << " g_rise "
+                  << effort.logical_effort[wc::le::rise] << " g_fall " << effort.logical_effort[wc::le::fall]
+                  << " p_rise " << effort.parasitic_delay[wc::le::rise] << " p_fall "
+                  << effort.parasitic_delay[wc::le::fall] << " g " << effort.mean_logical_effort() << " p "
+                  << effort.mean_parasitic_delay() << '\n';
+      return 0;
+    }
+    if (command == "le" && args.size() == 3) {
+      const wc::le::CarryInputs inputs = wc::le::read_inputs(args[1]);
+      const wc::le::CarryPath path = wc::le::size_carry_path(inputs, wc::cdl::read(inputs.inverter_file));
+      wc::geom::write_file(args[2], wc::le::describe(inputs, path, "weft le " + args[1] + " OUT"));
+      std::cout << "carry path: k = " << path.interval << ", driver of " << path.driver.stages << " stages\n";
+      return 0;
     }
   } catch (const std::exception& e) {
     std::cerr << "weft " << command << ": " << e.what() << '\n';

@@ -1,0 +1,221 @@
+Sizing the carry path
+=====================
+
+This note explains how we size the carry path of wc_carry8 by the method of the lecture "Path delay
+optimization", and what the sizing gives today. The logical-effort module in src/le computes g and p of every
+cell input from its CDL widths, sizes paths backward from their load, chooses the tapered buffer's stage
+count, and picks k, the number of transmission-gate (TG) stages between restoring inverters, from an Elmore
+model of the chain. ``weft effort le/carry.params CELL.cdl`` prints g and p of a cell. ``weft le
+le/carry.params OUT`` writes the carry path's sizing, which ``make views`` commits as le/carry_path.txt for
+the slice descriptions to read. Sign-off holds both le/carry_path.txt and le/devices.txt equal to a fresh
+build.
+
+Device figures
+--------------
+
+The lecture turns widths into resistances and capacitances with two device figures, and takes a pfet twice
+as resistive as an nfet of the same width. We take both from the kit's tt models instead. le/devices.spice
+runs one ngspice deck on a 1 um wide nfet_01v8 and pfet_01v8 (L = 0.15 um, 0.28 um of diffusion on each
+side, as our template draws it) at 25 C and 1.8 V. ``make build/le/devices.txt`` runs it in its own folder,
+and every figure below comes from the le/devices.txt that it wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - nfet
+     - pfet
+     - How
+   * - Effective resistance (kohm um)
+     - 2.790
+     - 7.377
+     - mean of V/I at Vds = 1.8 V and 0.9 V with the gate on
+   * - Gate capacitance (fF/um)
+     - 1.257
+     - 1.096
+     - gate charge over a full swing, divided by 1.8 V
+   * - Drain capacitance (fF/um)
+     - 0.726
+     - 0.509
+     - drain charge over a full swing with the device off
+
+The width ratio for equal resistance, which the lecture calls the mobility ratio and takes as 2, is the
+ratio of these resistances, 2.644. The reference inverter has an nfet of 1 um and a pfet of 2.644 um. Its
+p_inv is 0.499, and the delay unit tau, ln 2 times R C of that inverter driving a copy of itself, is 8.04 ps.
+
+The same deck checks tau against a second simulation. A fanout-of-four stage driven by a 1 ps edge takes
+1.10 times tau (4 + p_inv). In a chain of fanout-of-four stages, where each input edge is as slow as the
+stage before makes it, the stage takes 1.78 times the hand figure. The step-input resistance leaves out the
+input slew, so absolute delays from these figures are low by that much in a real chain. Every resistance of
+the chain scales alike, so the choice of k does not rest on it. The fit of d = gh + p from characterisation
+replaces these figures once it exists.
+
+g and p of a cell
+-----------------
+
+We follow the lecture's rules ("Logic gate propagation delay model", "Deciding on resistances/scaling",
+"Parasitic capacitances"). For each output edge, the module walks every conducting path from the output to
+the rail that the edge pulls to, or to an input pin, and sums the resistances of its devices. Devices of one
+kind and one gate between the same two nets are fingers and add their widths. An nfet and a pfet between the
+same two signal nets form a TG and count in parallel. Parallel devices on different gates count one at a
+time, so the worst path is the one with the greatest resistance. For an input, only paths that the input
+switches count. Then g = R C_in / (R C)_inv and p = R C_out / (R C)_inv, where C_out is everything on the
+output node. A cell whose pull-up and pull-down differ gets g and p for each edge, and the path sizing takes
+their mean.
+
+A TG data input is quoted for the composite stage "wc_inv_2 driving through the TG", as the lecture treats a
+non-inverting gate ("Model for a non-inverting gate"). The input capacitance is that of wc_inv_2, the path
+resistance adds the inverter's, and p adds the inverter charging its own drain and the data node. A TG's
+select inputs see the data input's driver at the far end of the path. An input that reaches the output only
+through a stage inside the cell, as in the lecture's AND gate, gets the inner stage's delay into its fixed
+load added to p.
+
+The unit tests hold the module to the lecture's figures with its devices (pfet twice the nfet's resistance,
+p_inv = 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lecture section
+     - Case
+     - Figures the test holds
+   * - Solution 1 complex gate 1
+     - tests/cases/le/complex_gate_1_solution_1.cdl
+     - g of c1, c2, p1, p2 = 8/3, 5/3, 8/3, 7/3; p = 4
+   * - Solution 2 complex gate 1
+     - tests/cases/le/complex_gate_1_solution_2.cdl
+     - g = 10/3, 6/3, 10/3, 5/3; p = 5
+   * - Model for a non-inverting gate
+     - tests/cases/le/and4.cdl
+     - g = 1/2 and p = 9 for every input
+   * - The tapered buffer
+     - three stages, H = 64
+     - h = 4, D = 15
+   * - Clock tree task from latest exam
+     - three NAND2 stages branching to four
+     - f_opt = 32/3, D = 38, C_in 2C and 4C
+   * - Improve delay by adding one inverter stage
+     - the same with an inverter first
+     - f_opt = 5.9, D = 30.6, C_in 5.9C, 6.5C and 7.2C
+
+The lecture's schematic of complex gate 1 is a figure that its text copy leaves out, so the test cases use a
+network, Y = !(p2 | c2 & (c1 | p1)), that gives every g and p each solution states.
+
+wc_inv_2 by hand
+----------------
+
+datasheets/wc_inv_2.hand carries the hand calculation that the cell's datasheet will set beside the fitted
+figures, and the unit test ``inverter_by_hand`` holds the module to it within 0.1 %. The pull-up of two
+1.0 um pfets has 3.689 kohm and the pull-down of two 0.65 um nfets 2.146 kohm. C_in is 3.827 fF and C_out
+1.962 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output edge
+     - g
+     - p
+   * - rise
+     - 1.217
+     - 0.624
+   * - fall
+     - 0.708
+     - 0.363
+   * - mean
+     - 0.963
+     - 0.494
+
+The pfet is narrower than the width ratio asks, so the rising edge is the slow one.
+
+Path sizing and the tapered buffer
+----------------------------------
+
+``size_path`` takes the stages' g, p and branching efforts with the path's input and load capacitance. It
+forms F = GHB, f_opt = F^(1/N) and D = N f_opt + P, finds the sizes backward from the load, and checks that
+the first stage's effort comes out at f_opt ("Approach for delay optimization"). It refuses an empty path, a
+g or a capacitance that is not positive, a p below 0, a b below 1 and H below 1.
+
+``optimum_taper`` solves ln h = (p_inv + h) / h by bisection ("The tapered buffer"). It gives e for
+p_inv = 0, 3.59 for p_inv = 1 and 3.18 for our p_inv. ``taper`` tries every stage count from 1 to 16, of the
+parity asked for, for H from 1 to 10^6, and takes the least delay. Delays within a part in 10^9 count as a
+tie, and a tie goes to fewer stages, which take less area.
+
+The carry chain
+---------------
+
+A group of the chain is a restoring inverter driving the carry through k carry-select TGs to the next
+inverter's input. Each carry node holds the TG output sides of the cmux before it (both of its TGs), the TG
+input side of the cmux after it, and the sum cell's load. The last node of a group holds the next inverter's
+input instead of the sum cell. The inverter drives with the mean of its two edges' resistances, and a TG
+conducts through both of its devices in parallel. The Elmore delay of the ladder, times ln 2, is the group's
+50 % delay. The first group starts at an outside wc_inv_2 on CI, and the carry-out driver's first stage
+restores the last group.
+
+le/carry.params states the inputs. Each TG of the cmux has one finger of each wc_inv_2 device (nfet
+0.65 um, pfet 1.0 um). Until wc_xor2_tg is drawn, we take the sum cell to hang one TG data input and the
+inverter that makes the carry's complement on each carry node. The carry-out load is 20 fF, the next block's
+carry-in with its wire.
+
+The hand calculation for one group of k = 2 runs as follows. One TG side is 0.65 x 0.7255 + 1.0 x 0.5094
+= 0.981 fF, and the sum cell adds 0.981 + 3.827 = 4.808 fF. The nodes hold 1.962 + 0.981 + 4.808 = 7.751 fF
+at the inverter's output, 3 x 0.981 + 4.808 = 7.751 fF between the two TGs, and 2 x 0.981 + 3.827 = 5.789 fF
+at the next inverter. The inverter drives with (3.689 + 2.146) / 2 = 2.917 kohm and each TG conducts with
+1 / (0.65 / 2.790 + 1.0 / 7.377) = 2.714 kohm. The Elmore sum is 2.917 x 21.29 + 2.714 x 13.54 + 2.714 x 5.789
+= 114.57 ps, so the group takes 79.4 ps, 39.7 ps a bit. The unit test ``chain_group_against_doc`` holds the
+module to 114.57 ps within 0.1 %.
+
+Every restoring inverter flips the carry's sense, and CO must leave true, so the driver's stage count takes
+the parity that makes the count of inversions from CI to CO even. ``weft le`` tries every k from 8 down to 1
+with its driver and picks the least total, a tie going to the larger k, which needs fewer inverters. These are
+the candidates in le/carry_path.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - Chain (ps)
+     - Driver stages
+     - Driver (ps)
+     - Total (ps)
+   * - 8
+     - 632.4
+     - 2
+     - 43.3
+     - 675.8
+   * - 4
+     - 410.9
+     - 1
+     - 44.4
+     - 455.3
+   * - 3
+     - 349.7
+     - 2
+     - 43.3
+     - 393.0
+   * - 2
+     - 317.7
+     - 1
+     - 44.4
+     - 362.1
+   * - 1
+     - 306.2
+     - 1
+     - 44.4
+     - 350.6
+
+The module picks k = 1. Every slice but bit 7 holds a restoring inverter after its cmux, the slices alternate
+between true and complement carry, starting true at bit 0, and the driver is a single wc_inv_2. The seven
+restoring inverters and the driver make eight inversions, so CO leaves true. The plan's non-inverting driver
+holds for an even count of restoring inverters, such as k = 3, and the module gives two stages there.
+
+The margin over k = 2 is 3 %, well inside the error of this model, and it rests on the sum cell's load. In a
+one-off run of ``weft le`` with the sum cell's inverter left out (sum_inverter_inputs 0), on the commit
+that added this note, k = 2 won (271.4 ps against
+288.7 ps for k = 1). The TG chain bench, which simulates k = 1 to 4, and the fit from characterisation will
+settle the choice, and the XOR's design in the next issue fixes the load.
+
+Open items
+----------
+
+The pending list carries what this sizing still lacks. R and C come from the hand calculation, not yet from
+the fit, the sum cell's load is assumed until wc_xor2_tg exists, and the chain bench is not built.

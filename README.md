@@ -34,7 +34,10 @@ make          # every cell and view, then a whole sign-off run
 make test     # unit tests (ctest, plain and sanitized, and pytest) and the template audit
 ```
 
-`make cells` builds the layouts, the placement proofs and the LEF files without signing off. `make drawings`
+`make cells` builds the layouts, the placement proofs and the LEF files without signing off. `make sizing` runs the
+device deck le/devices.spice and sizes the carry path with `build/bin/weft le`, and `make views` copies the layouts,
+the LEF files, le/devices.txt and le/carry_path.txt into the repository. `build/bin/weft effort le/carry.params
+CELL.cdl` prints g and p of each input of a cell. `make drawings`
 redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout.
 
 The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
@@ -51,11 +54,11 @@ everything that failed is on signoff/pending.
 | Debian | make, patch, rsync | 4.4.1-2, 2.8-2, 3.5.0 |
 | PyPI | ortools | 9.15.6755 |
 | PyPI | pytest | 9.2.0 |
-| machine | Magic, netgen, KLayout, ngspice, signoff | Magic 8.3.629, netgen 1.5.321 |
+| machine | Magic, netgen, KLayout, ngspice, signoff | Magic 8.3.629, netgen 1.5.321, ngspice 45 |
 | machine | sky130A under PDK_ROOT | |
 
-.ci/run installs the Debian and PyPI packages, builds from source, runs `make test`, builds the cells, runs
-`signoff run signoff/carry.toml` whole, prints signoff/pending and the time of each stage, and fails when sign-off
+.ci/run installs the Debian and PyPI packages, builds from source, runs `make test`, builds the cells and the carry
+path's sizing, runs `signoff run signoff/carry.toml` whole, prints signoff/pending and the time of each stage, and fails when sign-off
 fails.
 
 ## Layout of the repository
@@ -67,9 +70,12 @@ fails.
 | src/cdl | the CDL reader |
 | src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
 | src/check | the placement checker |
+| src/le | the logical-effort module: g and p from CDL widths, path sizing, the tapered buffer and the carry chain's k |
+| le/ | the carry path's inputs (carry.params), the device deck and its figures (devices.spice, devices.txt) and the generated sizing (carry_path.txt) |
+| datasheets/ | hand calculations that the datasheets will take, wc_inv_2.hand so far |
 | runner/ | wc_solve.py, the solver runner |
 | scripts/ | place.sh, the widening loop that places a cell, mag2lef.tcl and mag2gds.tcl for Magic with the steps they share in magic_cell.tcl, and draw_cell.py, KLayout's drawing of a cell |
 | verilog/ | functional Verilog models |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the generator's design (design.rst) and the table of design-review findings (design_review.rst) |
+| doc/ | the generator's design (design.rst), the carry path's sizing (logical_effort.rst) and the table of design-review findings (design_review.rst) |
