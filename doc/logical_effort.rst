@@ -58,8 +58,8 @@ We follow the lecture's rules ("Logic gate propagation delay model", "Deciding o
 the rail that the edge pulls to, or to an input pin, and sums the resistances of its devices. Devices of one
 kind and one gate between the same two nets are fingers and add their widths. An nfet and a pfet between the
 same two signal nets form a TG and count in parallel. Parallel devices on different gates count one at a
-time, so the worst path is the one with the greatest resistance. For an input, only paths that the input
-switches count. Then g = R C_in / (R C)_inv and p = R C_out / (R C)_inv, where C_out is everything on the
+time. For an input, only the paths that it switches count, and the worst of them is the one with the
+greatest delay at a fanout of four. Then g = R C_in / (R C)_inv and p = R C_out / (R C)_inv, where C_out is everything on the
 output node. A cell whose pull-up and pull-down differ gets g and p for each edge, and the path sizing takes
 their mean.
 
@@ -166,8 +166,8 @@ module to 114.57 ps within 0.1 %.
 
 Every restoring inverter flips the carry's sense, and CO must leave true, so the driver's stage count takes
 the parity that makes the count of inversions from CI to CO even. ``weft le`` tries every k from 8 down to 1
-with its driver and picks the least total, a tie going to the larger k, which needs fewer inverters. These are
-the candidates in le/carry_path.txt.
+with its driver and picks the least total, a tie going to the larger k, which needs fewer inverters.
+le/carry_path.txt lists every candidate, and the table gives five of them.
 
 .. list-table::
    :header-rows: 1

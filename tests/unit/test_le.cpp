@@ -121,6 +121,19 @@ void unequal_edges() {
   CHECK(near(effort.mean_logical_effort(), (1.1 + 3.3 / 3.9) / 2, 1e-9));
 }
 
+// The worst of two pull-down paths of A, 1 + 1/1.0 or 1 + 1/0.5, in both device orders:
+// g = 3 x C_in 2.0 / 3 = 2 where the better path would give 4/3; p = 3 x C_out / 3
+void worst_path_in_both_orders() {
+  for (const char* name : {"worst_path_b_first", "worst_path_c_first"}) {
+    const le::Effort effort = effort_of(lecture_efforts(name), "A");
+    CHECK(near(effort.logical_effort[le::fall], 2, 1e-9));
+    // Output: nfet 1.0, pfets 1.0 and 2.0
+    CHECK(near(effort.parasitic_delay[le::fall], 3 * 4.0 / 3, 1e-9));
+    // The pull-up of A alone: R 2 / 1.0
+    CHECK(near(effort.logical_effort[le::rise], 2 * 2.0 / 3, 1e-9));
+  }
+}
+
 void tapered_buffer() {
   // ln h = (p_inv + h) / h: e for p_inv = 0, and 3.59 for p_inv = 1
   CHECK(near(le::optimum_taper(0), std::exp(1.0), 1e-9));
@@ -381,6 +394,7 @@ int main() {
   non_inverting_gate();
   pass_gate_composite();
   unequal_edges();
+  worst_path_in_both_orders();
   tapered_buffer();
   limits();
   path_limit();

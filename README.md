@@ -58,8 +58,8 @@ everything that failed is on signoff/pending.
 | machine | sky130A under PDK_ROOT | |
 
 .ci/run installs the Debian and PyPI packages, builds from source, runs `make test`, builds the cells and the carry
-path's sizing, runs `signoff run signoff/carry.toml` whole, prints signoff/pending and the time of each stage, and fails when sign-off
-fails.
+path's sizing, runs `signoff run signoff/carry.toml` whole, prints signoff/pending and the time of each stage, and
+fails when sign-off fails.
 
 ## Layout of the repository
 
