@@ -99,13 +99,11 @@ class Network {
 
   // Capacitance of a net inside the cell: diffusion terminals and gates, fF
   double capacitance(const std::string& net) const {
-    double total = 0;
+    double total = gate_capacitance(net);
     for (const cdl::Device& device : cell_.devices) {
-      const bool n = device.kind == cdl::Kind::nfet;
-      const double width = microns(device.width);
       const int terminals = (device.drain == net) + (device.source == net);
-      total += terminals * width * (n ? devices_.nfet_drain : devices_.pfet_drain);
-      if (device.gate == net) total += width * (n ? devices_.nfet_gate : devices_.pfet_gate);
+      total += terminals * microns(device.width) *
+               (device.kind == cdl::Kind::nfet ? devices_.nfet_drain : devices_.pfet_drain);
     }
     return total;
   }
