@@ -84,10 +84,13 @@ build/le/devices.txt: le/devices.spice
 
 sizing: build/le/carry_path.txt build/le/devices.txt
 
+# The sizing reads the committed device figures, so it is made again after they are copied
 views: cells sizing
 	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) mag/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
-	cp build/le/carry_path.txt build/le/devices.txt le/
+	cp build/le/devices.txt le/
+	$(MAKE) build/le/carry_path.txt
+	cp build/le/carry_path.txt le/
 
 # Drawing of the cmux case in doc/design.rst, made by this rule and committed
 KLAYOUT ?= klayout

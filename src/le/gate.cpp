@@ -190,7 +190,7 @@ class Analysis {
       const double resistance = upstream[0];
       // Elmore terms of the nodes at a pass gate, summed from the output outward;
       // the input charges only the nodes between the output and where it acts
-      std::vector<double> charged(count + 1, 0);
+      std::vector<double> charged(count, 0);
       for (std::size_t i = 1; i < count; ++i) {
         const bool pass_node = path.links[i]->pass_pair() || path.links[i - 1]->pass_pair();
         charged[i] = charged[i - 1] + (pass_node ? upstream[i] * network_.capacitance(path.nets[i]) : 0);
@@ -198,22 +198,21 @@ class Analysis {
       // The input as the data that the path passes, with its driver
       if (terminal == input_) {
         const double pin = driver_.resistance[edge] * (driver_.output + network_.capacitance(terminal));
-        consider(resistance, (count > 1 ? charged[count - 1] : 0) + pin);
+        consider(resistance, charged[count - 1] + pin);
       }
       for (std::size_t i = 0; i < count; ++i)
         for (const Gate& gate : path.links[i]->gates) {
           const Edge turn_on = gate.kind == cdl::Kind::nfet ? rise : fall;
-          const double between = i > 0 ? charged[i] : 0;
           if (gate.net == input_) {
             // The input as a gate on the path, with the driver charging it first where the pin is driven
             const double pin =
                 driven_ ? driver_.resistance[turn_on] * (driver_.output + network_.capacitance(input_)) : 0;
-            consider(resistance, between + pin);
+            consider(resistance, charged[i] + pin);
           } else if (!network_.cell().is_port(gate.net) && !visiting.count(gate.net)) {
             // The input through a stage inside the cell that drives this gate
             const Arrival inner = arrival(gate.net, turn_on, 0, visiting);
             if (inner.found)
-              consider(resistance, between + inner.fixed + inner.resistance * network_.capacitance(gate.net));
+              consider(resistance, charged[i] + inner.fixed + inner.resistance * network_.capacitance(gate.net));
           }
         }
     }
