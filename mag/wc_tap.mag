@@ -39,6 +39,6 @@ string FIXED_BBOX 0 0 92 1088
 string LEFclass CORE WELLTAP
 string LEFsite wc_bit
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 669 92 963
-string MASKHINTS_PSDM 0 115 92 409
+string MASKHINTS_NSDM 0 0 92 115 0 669 92 963
+string MASKHINTS_PSDM 0 115 92 409 0 963 92 1088
 << end >>

@@ -107,6 +107,9 @@ constexpr int kPadToColumn = 2;        // li.3 between a pad and another net's c
 constexpr int kTrackSeparation = 2;    // m1.2 between two wires on one track
 constexpr int kPinAccess = 2;          // m1.2 between a via landing on an input pad and another net's wire
 
+// nsdm and psdm reach 0.125 um past the diffusion or tap that they implant.
+constexpr Coord kImplantEnclosure = 25;
+
 // Diffusion must stay half of difftap.3 inside the cell sides.
 constexpr Coord kSideMargin = 27;
 

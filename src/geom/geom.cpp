@@ -79,6 +79,10 @@ const Rules& Rules::kit() {
         {"m1.4", microns(0.03), "met1 enclosure of mcon"},
         {"m1.5", microns(0.06), "met1 enclosure of mcon in one direction"},
         {"m1.6", 3320, "met1 area in square units (0.083 um2)"},
+        {"nsdm.1", microns(0.38), "nsdm spacing"},
+        {"nsdm.2", microns(0.38), "nsdm width"},
+        {"psdm.1", microns(0.38), "psdm spacing"},
+        {"psdm.2", microns(0.38), "psdm width"},
         {"nwell.1", microns(0.84), "n-well width"},
         {"nwell.2a", microns(1.27), "n-well spacing"},
     };
@@ -108,15 +112,38 @@ void MagCell::paint(const std::string& layer, const Rect& box) {
   layers_[layer].push_back(box);
 }
 
+namespace {
+
+const std::string kMaskHints = "MASKHINTS_";
+
+// Rectangles sorted, without repeats, so a rebuild writes the same text
+std::vector<Rect> in_order(const std::vector<Rect>& boxes) {
+  std::vector<Rect> sorted = boxes;
+  std::sort(sorted.begin(), sorted.end());
+  sorted.erase(std::unique(sorted.begin(), sorted.end()), sorted.end());
+  return sorted;
+}
+
+}  // namespace
+
+void MagCell::property(const std::string& key, const std::string& value) {
+  if (key.compare(0, kMaskHints.size(), kMaskHints) == 0)
+    throw std::invalid_argument("property " + key + " of " + name_ + " is written from its mask hints");
+  properties_[key] = value;
+}
+
+void MagCell::mask_hint(const std::string& mask, const Rect& box) {
+  if (mask != mask::nsdm && mask != mask::psdm) throw std::invalid_argument("no implant mask " + mask);
+  if (!box.valid()) throw std::invalid_argument("empty rectangle on mask " + mask + " in " + name_);
+  mask_hints_[mask].push_back(box);
+}
+
 std::string MagCell::text() const {
   std::ostringstream out;
   out << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n";
   for (const auto& [layer, boxes] : layers_) {
-    std::vector<Rect> sorted = boxes;
-    std::sort(sorted.begin(), sorted.end());
-    sorted.erase(std::unique(sorted.begin(), sorted.end()), sorted.end());
     out << "<< " << layer << " >>\n";
-    for (const Rect& r : sorted) out << "rect " << r.x0 << ' ' << r.y0 << ' ' << r.x1 << ' ' << r.y1 << '\n';
+    for (const Rect& r : in_order(boxes)) out << "rect " << r.x0 << ' ' << r.y0 << ' ' << r.x1 << ' ' << r.y1 << '\n';
   }
   if (!labels_.empty()) {
     out << "<< labels >>\n";
@@ -131,8 +158,19 @@ std::string MagCell::text() const {
       }
     }
   }
+  // Mask hints: four values a rectangle, as Magic reads them
+  std::map<std::string, std::string> properties = properties_;
+  for (const auto& [mask, boxes] : mask_hints_) {
+    std::string value;
+    for (const Rect& r : in_order(boxes)) {
+      if (!value.empty()) value += ' ';
+      value += std::to_string(r.x0) + ' ' + std::to_string(r.y0) + ' ' + std::to_string(r.x1) + ' ' +
+               std::to_string(r.y1);
+    }
+    properties[kMaskHints + mask] = value;
+  }
   out << "<< properties >>\n";
-  for (const auto& [key, value] : properties_) out << "string " << key << ' ' << value << '\n';
+  for (const auto& [key, value] : properties) out << "string " << key << ' ' << value << '\n';
   out << "<< end >>\n";
   return out.str();
 }

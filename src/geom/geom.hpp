@@ -40,6 +40,13 @@ inline constexpr const char* nwell = "nwell";
 inline constexpr const char* pwell = "pwell";
 }  // namespace layer
 
+// Implant masks that a .mag carries as MASKHINTS_ properties. Magic derives
+// nsdm and psdm from the diffusions and adds these rectangles to them in the GDS.
+namespace mask {
+inline constexpr const char* nsdm = "NSDM";
+inline constexpr const char* psdm = "PSDM";
+}  // namespace mask
+
 struct Rect {
   Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;
   Coord width() const { return x1 - x0; }
@@ -61,7 +68,8 @@ struct Rule {
 };
 
 // The kit's rules that the template and the placer use. Names follow the
-// SKY130 periphery rules as Magic's sky130A tech file quotes them.
+// SKY130 periphery rules as Magic's sky130A tech file or, for the
+// implants, the kit's KLayout deck quotes them.
 class Rules {
  public:
   static const Rules& kit();
@@ -90,10 +98,13 @@ class MagCell {
   explicit MagCell(std::string name) : name_(std::move(name)) {}
   void paint(const std::string& layer, const Rect& box);
   void label(const Label& label) { labels_.push_back(label); }
-  void property(const std::string& key, const std::string& value) { properties_[key] = value; }
+  // Refuses a MASKHINTS_ key, whose rectangles come from mask_hint.
+  void property(const std::string& key, const std::string& value);
+  void mask_hint(const std::string& mask, const Rect& box);
   const std::string& name() const { return name_; }
   const std::map<std::string, std::vector<Rect>>& layers() const { return layers_; }
   const std::vector<Label>& labels() const { return labels_; }
+  const std::map<std::string, std::vector<Rect>>& mask_hints() const { return mask_hints_; }
   // Writes .mag text; the timestamp is fixed so a rebuild is byte-equal.
   std::string text() const;
 
@@ -102,6 +113,7 @@ class MagCell {
   std::map<std::string, std::vector<Rect>> layers_;
   std::vector<Label> labels_;
   std::map<std::string, std::string> properties_;
+  std::map<std::string, std::vector<Rect>> mask_hints_;
 };
 
 void write_file(const std::string& path, const std::string& text);

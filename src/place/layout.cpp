@@ -67,11 +67,10 @@ void draw_frame(geom::MagCell& mag, const cdl::Cell& cell, int sites) {
   mag.property("LEFclass", "CORE");
   mag.property("LEFsite", "wc_bit");
   mag.property("LEFsymmetry", "X Y");
-  // Implants run to both sides so abutted cells keep nsdm.1 and psdm.1
-  const std::string across = "0 ";
-  mag.property("MASKHINTS_NSDM", across + "0 " + std::to_string(width) + " " + std::to_string(tpl::kTiers[1].top + 25));
-  mag.property("MASKHINTS_PSDM", across + std::to_string(tpl::kTiers[2].bottom - 25) + " " + std::to_string(width) + " " +
-                                     std::to_string(tpl::kHeight));
+  // Implants span the width, nsdm from the ground edge and psdm to the power
+  // edge, so abutted cells and the rows that share a rail keep nsdm.1 and psdm.1
+  mag.mask_hint(geom::mask::nsdm, {0, 0, width, tpl::kTiers[1].top + tpl::kImplantEnclosure});
+  mag.mask_hint(geom::mask::psdm, {0, tpl::kTiers[2].bottom - tpl::kImplantEnclosure, width, tpl::kHeight});
 }
 
 geom::MagCell draw(const cdl::Cell& cell, const Placement& placement) {

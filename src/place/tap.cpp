@@ -60,7 +60,12 @@ geom::MagCell draw_tap(const cdl::Cell& cell) {
   mag.paint(layer::locali, {0, tpl::kHeight - half, width, tpl::kHeight + half});
   mag.paint(layer::viali, {x - half, -half, x + half, half});
   mag.paint(layer::viali, {x - half, tpl::kHeight - half, x + half, tpl::kHeight + half});
-  mag.paint(layer::pwell, {0, ground_tie.bottom - 25, width, ground_tie.bottom + strip + 25});
+  // Each tie's implant, which the p-well marker follows
+  const Rect ground_tie_implant{0, ground_tie.bottom - tpl::kImplantEnclosure, width,
+                                ground_tie.bottom + strip + tpl::kImplantEnclosure};
+  const Rect power_tie_implant{0, power_tie.bottom - tpl::kImplantEnclosure, width,
+                               power_tie.bottom + strip + tpl::kImplantEnclosure};
+  mag.paint(layer::pwell, ground_tie_implant);
 
   mag.label({layer::metal1, ground, "VGND", port_of(cell, "VGND"), "ground", port_class(cell, "VGND"), true});
   mag.label({layer::metal1, power, "VPWR", port_of(cell, "VPWR"), "power", port_class(cell, "VPWR"), true});
@@ -69,11 +74,14 @@ geom::MagCell draw_tap(const cdl::Cell& cell) {
   mag.property("LEFclass", "CORE WELLTAP");
   mag.property("LEFsite", "wc_bit");
   mag.property("LEFsymmetry", "X Y");
-  // Implants run to both sides so abutted cells keep nsdm.1 and psdm.1
-  mag.property("MASKHINTS_PSDM", "0 " + std::to_string(ground_tie.bottom - 25) + " " + std::to_string(width) + " " +
-                                     std::to_string(ground_tie.bottom + strip + 25));
-  mag.property("MASKHINTS_NSDM", "0 " + std::to_string(power_tie.bottom - 25) + " " + std::to_string(width) + " " +
-                                     std::to_string(power_tie.bottom + strip + 25));
+  // Implants span the width. The row cells' implant runs from each edge to
+  // the tie's (nsdm at the ground edge, psdm at the power edge), so two rows
+  // that share a rail meet in one strip of one implant wherever a tap stands
+  // in either row, and no two cells' implants touch at a corner only.
+  mag.mask_hint(geom::mask::psdm, ground_tie_implant);
+  mag.mask_hint(geom::mask::nsdm, {0, 0, width, ground_tie_implant.y0});
+  mag.mask_hint(geom::mask::nsdm, power_tie_implant);
+  mag.mask_hint(geom::mask::psdm, {0, power_tie_implant.y1, width, tpl::kHeight});
   return mag;
 }
 

@@ -47,6 +47,22 @@ void mag_text_is_byte_stable() {
   CHECK(sample(true).text() == expected);
 }
 
+void mask_hints_are_one_property_a_mask() {
+  MagCell cell("sample");
+  cell.mask_hint(mask::nsdm, {0, 669, 92, 963});
+  cell.mask_hint(mask::nsdm, {0, 0, 92, 115});
+  cell.mask_hint(mask::psdm, {0, 115, 92, 409});
+  cell.property("LEFsite", "wc_bit");
+  const std::string expected =
+      "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n<< properties >>\nstring LEFsite wc_bit\n"
+      "string MASKHINTS_NSDM 0 0 92 115 0 669 92 963\nstring MASKHINTS_PSDM 0 115 92 409\n<< end >>\n";
+  CHECK(cell.text() == expected);
+  CHECK(cell.mask_hints().at(mask::nsdm).size() == 2);
+  EXPECT_THROWS(cell.property("MASKHINTS_NSDM", "0 0 92 115"), "written from its mask hints");
+  EXPECT_THROWS(cell.mask_hint("NWELL", {0, 0, 92, 115}), "no implant mask NWELL");
+  EXPECT_THROWS(cell.mask_hint(mask::psdm, {0, 115, 92, 115}), "empty rectangle on mask PSDM");
+}
+
 void microns_keeps_the_grid() {
   CHECK(microns(0.17) == 34);
   CHECK(microns(0.005) == 1);
@@ -111,6 +127,7 @@ void microns_refuses_non_numbers() {
 
 int main() {
   mag_text_is_byte_stable();
+  mask_hints_are_one_property_a_mask();
   microns_keeps_the_grid();
   spacing_edge_to_edge();
   rules_name_their_kit_rule();
