@@ -16,6 +16,34 @@ The n-well runs from 2.25 um to 0.19 um past the top edge and 0.19 um past both 
 Each half holds two device tiers. A device is drawn against its tier's edge next to the channel between the
 halves, so a narrower device leaves its slack at the outer side.
 
+Implants meet along every rail. A row cell's nsdm runs from its ground edge and its psdm to its power edge,
+across its whole width, so two rows that share a rail meet in one strip of one implant. wc_tap's ties need
+the opposite implants, so the tap draws the row cells' implant from each edge up to its tie. Magic derives
+nsdm and psdm from the diffusions, and the writer adds these rectangles as the MASKHINTS_NSDM and
+MASKHINTS_PSDM properties, which Magic puts into the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - nsdm (um)
+     - psdm (um)
+   * - row cell
+     - 0 to 1.975
+     - 2.44 to 5.44
+   * - wc_tap
+     - 0 to 0.575 (edge strip), 3.345 to 4.815 (n-tie)
+     - 0.575 to 2.045 (p-tie), 4.815 to 5.44 (edge strip)
+
+Each tie's implant reaches 0.125 um past its tap diffusion, and each edge strip meets it with no gap and no
+overlap. Both strips are wider than the 0.38 um of nsdm.2 and psdm.2. Without them, a row cell whose end
+stands at a tap touched a cell of the row across the rail at one corner only, with the tap's bare strip in
+the other quarters, and the kit's KLayout deck reported nsdm.1 and nsdm.2 at the ground rail and psdm.1 and
+psdm.2 at the power rail. The kit reaches the same end with a 0.38 um strip of one implant centred on each
+rail in every cell, taps included. That works because its cells run past their edges, and ours stop at them,
+so copying the strip alone would only move the fault. tests/unit/test_tap.cpp holds the tap's strips to
+this table's arrangement.
+
 .. list-table::
    :header-rows: 1
 
@@ -266,12 +294,43 @@ beside its pad. The inverting mux has no such inner net and places at 11 sites.
 
 The layouts of case_tg, case_cmux, case_tg_inverter, case_mux2i, case_nand2 and the buffer also went through
 signoff's drc, lvs, pex, lef and original checks beside wc_tap and wc_inv_2 in a one-off configuration
-outside this repository, on commit 50e6aa0 of this change, and passed. CI does not repeat that run. Its
-abutment check failed on nsdm.1, nsdm.2, psdm.1 and psdm.2 where two rows meet. There a cell's implant,
-which runs to its top or bottom edge, touches another cell's at one corner only, while wc_tap's opposite
-implant fills the other two quarters. The pair that CI checks, wc_inv_2 and wc_tap, does not meet that
-arrangement, and the cmux alone beside them does. We have not changed the implants yet, and the defect
-stands on signoff/pending (brief:abutment:implant_corners).
+outside this repository, on commit 50e6aa0, and passed. CI does not repeat that run. Its abutment check
+failed where two rows meet, which led to the tap's edge strips (Cell template, above).
+
+We ran four one-off probes on copies outside this repository, of commit fde9207 before the repair and of
+commit 6319ceb after it. The first two are ``signoff run COPY --only CHECKS`` on a copy of
+signoff/carry.toml that adds test cases as row cells, each with a ``[[cell]]`` entry naming its CDL in
+tests/cases/place. The widening loop, ``weft layout`` and scripts/mag2lef.tcl built their views. The other
+two place three rows that share both rails and turn the middle row (MX) through every site offset of a
+pattern with taps in runs of one to three sites between the cells. They check each array with the kit's
+deck: ``klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=array.gds -rd
+feol=true -rd beol=true``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probe
+     - Before (fde9207)
+     - After (6319ceb)
+   * - case_cmux beside wc_inv_2 and wc_tap, ``--only abutment,drc``
+     - drc passes, abutment fails on 2 nsdm.1 and 2 nsdm.2, first where two case_cmux meet a wc_tap at a
+       ground rail
+     - ``SIGNOFF PARTIAL carry (not signed off): 2 passed``, drc 3 of 3 and abutment 1 of 1
+   * - the seven placeable test cases beside wc_inv_2 and wc_tap, ``--only abutment,drc,lvs,lef``
+     - drc, lvs and lef pass, abutment fails on 2 nsdm.1, 2 nsdm.2, 4 psdm.1 and 4 psdm.2
+     - ``SIGNOFF PARTIAL carry (not signed off): 4 passed``
+   * - three-row arrays of wc_inv_2, case_cmux and wc_tap, 39 offsets of a 39-site pattern, kit's deck
+     - 480 errors, 120 each of nsdm.1, nsdm.2, psdm.1 and psdm.2
+     - no errors
+   * - three-row arrays of wc_inv_2 and wc_tap alone, 15 offsets of a 15-site pattern, kit's deck
+     - 120 errors, 30 each of nsdm.1, nsdm.2, psdm.1 and psdm.2
+     - no errors
+
+The last row shows that our own pair had the fault too. signoff's abutment check of wc_inv_2 and wc_tap,
+which CI runs, passed on commit fde9207 all the same, so its array does not hold that arrangement. The
+guard in CI comes with wc_cmux_tg, whose abutment beside wc_tap failed in the first probe. Until that cell
+is in the library, the unit test of the tap's strips stands alone, and the row
+brief:abutment:implant_corners stays on signoff/pending.
 
 Planted faults
 --------------

@@ -2,8 +2,8 @@ Design-review findings
 ======================
 
 This table carries the findings of the design review held on the first plan, the cases of a second
-reading of the plan and the specification, and the findings of the second review on wiring inside a cell,
-slice area and leakage. Each row gives the failing case in short, how much it costs, the
+reading of the plan and the specification, the findings of the second review on wiring inside a cell,
+slice area and leakage, and a finding of a probe after the wiring repair. Each row gives the failing case in short, how much it costs, the
 fix we adopted, and the test or run that covers it. A row that no test covers yet names the part that will.
 
 First review (R1 to R8)
@@ -176,3 +176,30 @@ Second review (W1 to W5)
      - With pass-through li1 the cmux case places at 6 sites and none fits at 4 or 5
        (tests/place/test_cases.py). No case that places needs a dogleg. The restated estimate stands in row
        S3, and block_area is on signoff/pending.
+
+Probe finding after the wiring repair (T1)
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - wc_tap left both edge strips without implant, while a row cell's nsdm runs to its ground edge and its
+       psdm to its power edge. Where a tap in one row stands at the end of a cell in the row across a shared
+       rail, two cells' implants meet at one corner: nsdm.1 and nsdm.2 in signoff's abutment with case_cmux,
+       and psdm.1 and psdm.2 as well in arrays of every row offset under the kit's KLayout deck.
+     - blocks every TG cell's abutment
+     - The tap draws the row cells' implant from each edge to its tie, nsdm from the ground edge to its
+       p-tie's psdm and psdm from its n-tie's nsdm to the power edge.
+     - tests/unit/test_tap.cpp holds the strips at the edges, each at least nsdm.2 or psdm.2 wide and
+       meeting its tie's implant with no gap and no overlap. One-off runs on commit 6319ceb passed signoff's
+       abutment and drc with the placer test cases as row cells, and the every-offset arrays gave no errors
+       (doc/design.rst, Results). CI does not meet the arrangement until wc_cmux_tg is a library cell, and
+       its abutment beside wc_tap will guard the fix. The row brief:abutment:implant_corners stays on
+       signoff/pending until then.
