@@ -40,12 +40,6 @@ struct Groups {
   void join(int a, int b) { parent[find(a)] = find(b); }
 };
 
-bool contains(const Rect& outer, const Rect& inner) {
-  return outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && inner.x1 <= outer.x1 && inner.y1 <= outer.y1;
-}
-
-bool overlap(const Rect& a, const Rect& b) { return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1; }
-
 std::string where(const Rect& r) {
   std::ostringstream out;
   out << "(" << r.x0 / 200.0 << ", " << r.y0 / 200.0 << ")-(" << r.x1 / 200.0 << ", " << r.y1 / 200.0 << ") um";
@@ -259,8 +253,8 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
       if (p.tier == t) row.push_back(p.diffusion);
     std::sort(row.begin(), row.end(), [](const Rect& a, const Rect& b) { return a.x0 < b.x0; });
     for (const Rect& r : row)
-      if (!islands.empty() && islands.back().y0 <= r.y1 && r.y0 <= islands.back().y1 && overlap(islands.back(), r) &&
-          tpl::kTiers[t].bottom <= islands.back().y0 && islands.back().y1 <= tpl::kTiers[t].top)
+      if (!islands.empty() && islands.back().y0 <= r.y1 && r.y0 <= islands.back().y1 &&
+          geom::overlaps(islands.back(), r) && tpl::kTiers[t].bottom <= islands.back().y0 && islands.back().y1 <= tpl::kTiers[t].top)
         islands.back() = {islands.back().x0, std::min(islands.back().y0, r.y0), std::max(islands.back().x1, r.x1),
                           std::max(islands.back().y1, r.y1)};
       else
@@ -270,7 +264,7 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   for (const Rect& r : islands) diffusion.push_back({r, "", "diffusion " + where(r)});
   for (std::size_t i = 0; i < islands.size(); ++i)
     for (std::size_t k = i + 1; k < islands.size(); ++k)
-      if (!overlap(islands[i], islands[k]) && geom::spacing(islands[i], islands[k]) < rules["difftap.3"])
+      if (!geom::overlaps(islands[i], islands[k]) && geom::spacing(islands[i], islands[k]) < rules["difftap.3"])
         faults.push_back("difftap.3: " + diffusion[i].what + " and " + diffusion[k].what + " are " +
                          std::to_string(geom::spacing(islands[i], islands[k])) + " units apart");
 
@@ -398,7 +392,7 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
     std::set<int> tiers;
     if (s.what.rfind("gate poly", 0) == 0)
       for (const Placed& d : devices)
-        if (d.device->gate == s.net && tpl::gate_x(d.column) - tpl::kGateHalf == s.box.x0 && overlap(s.box, d.diffusion)) {
+        if (d.device->gate == s.net && tpl::gate_x(d.column) - tpl::kGateHalf == s.box.x0 && geom::overlaps(s.box, d.diffusion)) {
           gates.push_back({d.diffusion.y0, d.diffusion.y1});
           tiers.insert(d.tier);
         }
@@ -414,7 +408,7 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
     for (const Placed& d : devices) {
       const Rect& r = piece.box;
       const bool flush = (d.diffusion.y1 == r.y0 || d.diffusion.y0 == r.y1) && piece.tiers.count(d.tier);
-      if (overlap(r, d.diffusion))
+      if (geom::overlaps(r, d.diffusion))
         faults.push_back("short: poly at " + where(r) + " crosses the diffusion of " + d.device->name);
       else if (!flush && geom::spacing(r, d.diffusion) < rules["poly.4"])
         faults.push_back("poly.4: poly at " + where(r) + " is too near the diffusion of " + d.device->name);
@@ -528,14 +522,14 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   for (const Shape& via : vias) {
     int lower = -1, upper = -1;
     for (std::size_t i = 0; i < all.size(); ++i) {
-      if (kind[i] == 'p' || !overlap(all[i].box, via.box)) continue;
+      if (kind[i] == 'p' || !geom::overlaps(all[i].box, via.box)) continue;
       // A via joins whatever it lands on, so one on another net's shape is a short
       if (all[i].net != via.net) {
         faults.push_back("short: " + via.what + " at " + where(via.box) + " lands on " + all[i].what);
         continue;
       }
-      if (kind[i] == 'l' && contains(all[i].box, via.box)) lower = static_cast<int>(i);
-      if (kind[i] == 'm' && contains(all[i].box, via.box)) upper = static_cast<int>(i);
+      if (kind[i] == 'l' && geom::contains(all[i].box, via.box)) lower = static_cast<int>(i);
+      if (kind[i] == 'm' && geom::contains(all[i].box, via.box)) upper = static_cast<int>(i);
     }
     if (lower < 0 || upper < 0)
       faults.push_back(via.what + " at " + where(via.box) + " lands on no " + (lower < 0 ? "li1" : "met1"));
@@ -548,8 +542,8 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
                        tpl::kHalfSite * p + tpl::kPolyContact.x1, tpl::kPolyContact.y1};
     int lower = -1, upper = -1;
     for (std::size_t i = 0; i < all.size(); ++i) {
-      if (kind[i] == 'p' && contains(all[i].box, contact)) lower = static_cast<int>(i);
-      if (kind[i] == 'l' && contains(all[i].box, contact)) upper = static_cast<int>(i);
+      if (kind[i] == 'p' && geom::contains(all[i].box, contact)) lower = static_cast<int>(i);
+      if (kind[i] == 'l' && geom::contains(all[i].box, contact)) upper = static_cast<int>(i);
     }
     if (lower < 0 || upper < 0) faults.push_back("poly contact of " + net + " misses its poly or pad");
     else groups.join(lower, upper);

@@ -59,6 +59,10 @@ struct Rect {
 // Edge-to-edge distance, 0 when the rectangles touch or overlap.
 Coord spacing(const Rect& a, const Rect& b);
 bool overlaps_or_touches(const Rect& a, const Rect& b);
+// Overlap of positive area; rectangles that only touch do not overlap.
+bool overlaps(const Rect& a, const Rect& b);
+// True when inner lies wholly within outer, edges included.
+bool contains(const Rect& outer, const Rect& inner);
 
 // One value of the kit's design rules, in database units, with its rule name.
 struct Rule {

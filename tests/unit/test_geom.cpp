@@ -85,6 +85,14 @@ void spacing_edge_to_edge() {
   CHECK(spacing(far, a) == 41);
   CHECK(overlaps_or_touches(a, {10, 10, 20, 20}));
   CHECK(!overlaps_or_touches(a, {11, 0, 20, 10}));
+  // Touching is not overlapping; one unit more is
+  CHECK(!overlaps(a, {10, 0, 20, 10}));
+  CHECK(overlaps(a, {9, 0, 20, 10}));
+  CHECK(overlaps({9, 0, 20, 10}, a));
+  CHECK(contains(a, a));
+  CHECK(contains(a, {2, 2, 8, 8}));
+  CHECK(!contains(a, {2, 2, 11, 8}));
+  CHECK(!contains({2, 2, 8, 8}, a));
 }
 
 void rules_name_their_kit_rule() {

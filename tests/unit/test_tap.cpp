@@ -22,17 +22,13 @@ const std::vector<Rect>& hints(const geom::MagCell& mag, const std::string& mask
   return found == mag.mask_hints().end() ? kNone : found->second;
 }
 
-bool inside(const Rect& inner, const Rect& outer) {
-  return inner.x0 >= outer.x0 && inner.y0 >= outer.y0 && inner.x1 <= outer.x1 && inner.y1 <= outer.y1;
-}
-
 // The one implant rectangle that holds a tie's diffusion, or an empty one
 Rect implant_of(const geom::MagCell& mag, const std::string& mask, const std::string& diffusion) {
   const std::vector<Rect>& ties = mag.layers().at(diffusion);
   Rect holding;
   int count = 0;
   for (const Rect& implant : hints(mag, mask))
-    if (inside(ties.front(), implant)) {
+    if (geom::contains(implant, ties.front())) {
       holding = implant;
       ++count;
     }
@@ -71,7 +67,7 @@ void edge_strips_meet_the_ties() {
   // No nsdm and psdm overlap anywhere in the tap
   for (const Rect& n : hints(tap, geom::mask::nsdm))
     for (const Rect& p : hints(tap, geom::mask::psdm))
-      CHECK(n.y1 <= p.y0 || p.y1 <= n.y0 || n.x1 <= p.x0 || p.x1 <= n.x0);
+      CHECK(!geom::overlaps(n, p));
 }
 
 void row_cells_run_to_the_rails() {
@@ -94,7 +90,8 @@ void missing_or_garbled_tap_is_refused() {
   EXPECT_THROWS(place::draw_tap(cdl::parse(with_device, "tap.cdl")), "tap.cdl: the tap holds no devices");
   EXPECT_THROWS(place::draw_tap(cdl::parse("* tap\n.subckt wc_tap VGND\n*.PININFO VGND:B\n.ends\n", "tap.cdl")),
                 "tap.cdl:2: missing port VPWR");
-  EXPECT_THROWS(cdl::parse("* tap\n.subckt wc_tap VGND VPWR\n*.PININFO VGND:B VPWR:B\n", "tap.cdl"), "tap.cdl");
+  EXPECT_THROWS(cdl::parse("* tap\n.subckt wc_tap VGND VPWR\n*.PININFO VGND:B VPWR:B\n", "tap.cdl"),
+                "tap.cdl:3: missing .ends");
 }
 
 }  // namespace
