@@ -37,7 +37,8 @@ struct Cell {
   Direction direction(const std::string& port) const;
 };
 
-// Error that names the file and line of the fault.
+// Error that names the file and line of the fault. Line 0 stands for the
+// file as a whole, for a fault of the cell rather than of one line.
 class Error : public std::runtime_error {
  public:
   Error(const std::string& file, int line, const std::string& what);

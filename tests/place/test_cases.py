@@ -12,10 +12,14 @@ from conftest import ROOT, read_solution
 CASES = ROOT / "tests/cases/place"
 
 # Widths in sites that each case must meet: the bare TG at 5 with both pads clear (design review W3), the
-# cmux at 7 or fewer (design review W5)
+# cmux at 7 or fewer (design review W5). A device narrower than its neighbours shares no diffusion with them,
+# because the step would stand beside its gate's end cap (poly.4), so the narrow NAND3 cases are wider.
 WIDEST = {
     "case_nand2": 5,
     "case_nand3": 6,
+    "case_nand3_narrow": 9,
+    "case_nand3_narrow_pfet": 7,
+    "case_inv_nand2": 6,
     "case_buffer_extracted_names": 6,
     "case_tg": 5,
     "case_cmux": 7,

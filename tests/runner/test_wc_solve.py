@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import textwrap
@@ -285,6 +286,27 @@ def test_z3_gets_seed_limit_and_one_thread(tmp_path):
     ]
 
 
+def test_z3_work_is_read_back(tmp_path):
+    # The statistics block's rlimit-count reaches the report line and the solution's header
+    out = tmp_path / "placement3.sol"
+    fake = fake_z3(tmp_path, "sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES) + STATISTICS)
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, "--limit", 9000,
+                 env_extra={"WC_Z3": str(fake)})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.rstrip().endswith("objective 5, rlimit-count 6348 of 9000"), result.stdout
+    assert read_solution(out)[0].endswith(", limit 9000, used rlimit-count 6348 of 9000")
+
+
+def test_z3_work_is_a_positive_count(tmp_path):
+    out = tmp_path / "placement3.sol"
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out)
+    assert result.returncode == 0, result.stderr
+    limit = wc_solve.DEFAULT_LIMITS["z3"]
+    found = re.search(rf"objective 5, rlimit-count (\d+) of {limit}$", result.stdout.rstrip())
+    assert found and int(found.group(1)) > 0, result.stdout
+    assert read_solution(out)[0].endswith(f"used rlimit-count {found.group(1)} of {limit}")
+
+
 def test_z3_negative_values_are_read():
     answer = "sat\n(objectives\n (x (- 4))\n)\n((x (- 4))\n (y 0))\n" + STATISTICS
     outcome = wc_solve.read_z3_answer(answer, ["x", "y"], 100)
@@ -292,6 +314,35 @@ def test_z3_negative_values_are_read():
 
 
 # CP-SAT answer checks
+
+
+def test_cpsat_branches_are_summed_over_levels(tmp_path, monkeypatch):
+    # placement6 with two later levels, each bounded as the LP writer bounds them
+    lines = []
+    for line in (CASES / "placement6.lp").read_text().splitlines():
+        if line.startswith("0 <= slot_t1_0"):
+            lines += ["level_2: " + " + ".join(f"column_t{tier}" for tier in range(1, 7)) + " >= -31;",
+                      "level_3:  - column_t1 >= -6;"]
+        lines.append(line)
+    model = tmp_path / "levels.lp"
+    model.write_text("\n".join(lines) + "\n")
+
+    # Record each level's solver as the runner makes it
+    from ortools.sat.python import cp_model
+    made = []
+
+    class RecordingSolver(cp_model.CpSolver):
+        def __init__(self):
+            super().__init__()
+            made.append(self)
+
+    monkeypatch.setattr(cp_model, "CpSolver", RecordingSolver)
+    outcome = wc_solve.solve_with_cpsat(model, 1, wc_solve.DEFAULT_LIMITS["ortools"])
+    assert outcome.status == "optimal" and outcome.objective == (67, 15, -2)
+    assert len(made) == 3
+    total = sum(solver.num_branches for solver in made)
+    assert total > 0
+    assert f", branches {total}, 3 of 3 levels" in outcome.work, outcome.work
 
 
 def test_cpsat_half_value_is_unreadable():

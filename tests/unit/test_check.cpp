@@ -204,6 +204,25 @@ void two_gate_nets_in_one_column() {
                    "poly crossing another gate's diffusion is never recorded as a short");
 }
 
+// A device narrower than its tier's full width, checked against the
+// full-width NAND3's placement: the narrow gate's end cap stands on field
+// beside the wider diffusion of both neighbours, on the nfet and pfet side
+void narrow_device_beside_wider_ones() {
+  const std::string solution = "tests/cases/check/case_nand3.sol";
+  const auto& kit = geom::Rules::kit();
+  const auto full = check::check_file(cdl::read("tests/cases/place/case_nand3.cdl"), solution, kit).faults;
+  CHECK(full.empty());
+  print(full);
+  const auto nfet = check::check_file(cdl::read("tests/cases/place/case_nand3_narrow.cdl"), solution, kit).faults;
+  CHECK(nfet.size() == 2);
+  CHECK(mentions(nfet, "poly.4: poly at (1.535, 1.3)-(1.685, 1.43) um is too near the diffusion of MN0"));
+  CHECK(mentions(nfet, "poly.4: poly at (1.535, 1.3)-(1.685, 1.43) um is too near the diffusion of MN2"));
+  const auto pfet = check::check_file(cdl::read("tests/cases/place/case_nand3_narrow_pfet.cdl"), solution, kit).faults;
+  CHECK(pfet.size() == 2);
+  CHECK(mentions(pfet, "poly.4: poly at (1.535, 3.205)-(1.685, 3.335) um is too near the diffusion of MP0"));
+  CHECK(mentions(pfet, "poly.4: poly at (1.535, 3.205)-(1.685, 3.335) um is too near the diffusion of MP2"));
+}
+
 void shape_near_the_left_side() {
   // Pad of A at 1
   // Its poly head starts 13 units from the side, under half of poly.2, while its li1 pad clears li.3.
@@ -553,6 +572,7 @@ int main() {
   rules_at_the_smallest_gap();
   poly_spacing_at_the_smallest_gap();
   two_gate_nets_in_one_column();
+  narrow_device_beside_wider_ones();
   shape_near_the_left_side();
   pad_on_the_output_column();
   open_output_net();

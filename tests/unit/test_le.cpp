@@ -251,11 +251,27 @@ void elmore_ladder() {
   CHECK(near(le::elmore({2, 1}, {3, 4}), 2 * 7 + 4, 1e-12));
   EXPECT_THROWS(le::elmore({1}, {1, 2}), "one capacitance for each resistance");
   EXPECT_THROWS(le::elmore({0, 1}, {1, 2}), "node 0 has R 0");
+  EXPECT_THROWS(le::elmore({1, 2}, {3, -0.25}), "node 1 has R 2 and C -0.25");
+  // Nodes below 1 fF, and an empty node, are legal: R 2 sees 0.5 + 0.25, R 3 sees 0.25
+  double small = -1, empty = -1;
+  std::string outcome;
+  CHECK(!unit::throws([&] { small = le::elmore({2, 3}, {0.5, 0.25}); empty = le::elmore({2, 3}, {0, 0.25}); }, "",
+                      outcome));
+  CHECK(near(small, 2.25, 1e-12));
+  CHECK(near(empty, 1.25, 1e-12));
   CHECK(le::restoring_count(8, 3) == 2);
   CHECK(le::restoring_count(8, 4) == 1);
   CHECK(le::restoring_count(8, 8) == 0);
   CHECK(le::restoring_count(8, 1) == 7);
   EXPECT_THROWS(le::restoring_count(8, 0), "at least 1");
+}
+
+// An inverter below 1 kOhm on both edges: nfet 1 kOhm um over 2 um, pfet 2 over 4
+void wide_inverter() {
+  const le::Inverter wide = le::inverter(cdl::read(kCases + "inverter_wide.cdl"), le::Devices::lecture());
+  CHECK(near(wide.resistance[le::rise], 0.5, 1e-12));
+  CHECK(near(wide.resistance[le::fall], 0.5, 1e-12));
+  CHECK(near(wide.input, 6, 1e-12));
 }
 
 // k = 3: inverters after bits 2 and 5, bits 3 to 5 complement, the driver restores bit 7
@@ -285,6 +301,11 @@ void carry_path_of_the_block() {
   }
   for (const le::Grouping& grouping : path.candidates)
     if (grouping.interval == path.interval) CHECK(grouping.total == least);
+  // Each total is its chain and its driver, both positive
+  for (const le::Grouping& grouping : path.candidates) {
+    CHECK(grouping.chain > 0 && grouping.driver > 0);
+    CHECK(near(grouping.total, grouping.chain + grouping.driver, 1e-9));
+  }
   CHECK((le::restoring_count(8, path.interval) + path.driver.stages) % 2 == 0);
   CHECK(near(path.driver_inputs.front(), path.inverter.input, 1e-12));
   // A load below the inverter's own input needs no driver and is refused
@@ -327,6 +348,7 @@ void input_files() {
   EXPECT_THROWS(le::read_devices(kCases + "devices_garbled.txt"), "devices_garbled.txt:4: expected 'name = value unit'");
   EXPECT_THROWS(le::read_devices(kCases + "devices_unit.txt"), "r_p must be in kOhm*um, not Ohm*um");
   EXPECT_THROWS(le::read_devices(kCases + "devices_derived.txt"), "width_ratio = 3 differs from 2");
+  EXPECT_THROWS(le::read_devices(kCases + "devices_twice.txt"), "devices_twice.txt:3: r_n given twice");
   const le::Devices devices = le::read_devices(kCases + "devices_lecture.txt");
   CHECK(near(devices.width_ratio(), 2, 1e-12));
   CHECK(near(devices.parasitic_inverter(), 1, 1e-12));
@@ -338,6 +360,12 @@ void input_files() {
   EXPECT_THROWS(le::efforts(cdl::parse(dangling, "d.cdl"), le::Devices::lecture(), cdl::read(kCases + "inverter.cdl")),
                 "d.cdl:5: device MN1 has drain and source on one net");
   EXPECT_THROWS(le::inverter(cdl::read(kCases + "pass_gate.cdl"), le::Devices::lecture()), "is not an inverter");
+  // An input that only pulls down; a fault of the whole cell names line 0
+  const std::string pull_down = ".subckt half A B Y VGND VNB VPB VPWR\n*.PININFO A:I B:I Y:O VGND:B VNB:B VPB:B VPWR:B\n"
+                                "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n"
+                                "MP0 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends\n";
+  EXPECT_THROWS(le::efforts(cdl::parse(pull_down, "half.cdl"), le::Devices::lecture(), cdl::read(kCases + "inverter.cdl")),
+                "half.cdl:0: input A reaches Y on no rise of the output");
 }
 
 // Figures "name = value unit" of a hand-calculation file
@@ -400,6 +428,7 @@ int main() {
   path_limit();
   least_delay_picks();
   elmore_ladder();
+  wide_inverter();
   slice_roles();
   carry_path_of_the_block();
   chain_group_by_hand();

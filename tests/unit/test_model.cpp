@@ -169,6 +169,24 @@ void columns_cover_segments() {
   CHECK(count_named(place::build(cdl::parse(kExtractedNames, "buffer.cdl"), 6), "padjoin_") > 0);
 }
 
+// An outer-tier device needs an inner-tier device of its gate net in its
+// column. The row's form is product output, so each coefficient is pinned.
+void alignment_row_as_written() {
+  const std::string text = ".subckt fingers A Y VGND VNB VPB VPWR\n"
+                           "*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B\n"
+                           "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                           "MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                           "MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                           ".ends\n";
+  const place::LinearModel model = place::build(cdl::parse(text, "fingers.cdl"), 3);
+  CHECK(model.lp().find("\nalign_MN0_c1: x_MN0_t0_c1_f0 + x_MN0_t0_c1_f1 - x_MN1_t1_c1_f0 - x_MN1_t1_c1_f1 <= 0;\n") !=
+        std::string::npos);
+  CHECK(model.smt2().find("(assert (! (<= (+ x_MN0_t0_c1_f0 x_MN0_t0_c1_f1 (* (- 1) x_MN1_t1_c1_f0) "
+                          "(* (- 1) x_MN1_t1_c1_f1)) 0) :named align_MN0_c1))") != std::string::npos);
+  // A lone pfet has no partner, so its outer tier is closed
+  CHECK(model.lp().find("\nalign_MP0_c1: x_MP0_t3_c1_f0 + x_MP0_t3_c1_f1 <= 0;\n") != std::string::npos);
+}
+
 }  // namespace
 
 int main() {
@@ -181,5 +199,6 @@ int main() {
   search_bound_below_the_lower_bound_is_refused();
   pin_access_only_for_input_gates();
   columns_cover_segments();
+  alignment_row_as_written();
   return unit::finish();
 }
