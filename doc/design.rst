@@ -68,10 +68,10 @@ this table's arrangement.
 
 Horizontally we work on a grid of half sites. A device in column j has its gate at the centre of site j and
 its two contact columns on the site edges j and j + 1. Two devices in neighbouring columns of one tier share
-their common contact column, and it must carry one net. They must also be of one width. Where a narrower
-device met a wider one, the step in the diffusion would stand beside the narrow gate's end cap, nearer than
-poly.4 allows, so a narrow device stands apart from wider neighbours. Islands of diffusion need two empty columns between
-them (difftap.3). The template's distances are held against the kit's rules by ``weft audit``, which
+their common contact column, and it must carry one net. They must also be of one width, because the step
+in the diffusion between a narrow and a wide device would stand beside the narrow gate's end cap, nearer
+than poly.4 allows. So a narrow device stands apart from wider neighbours. Islands of diffusion need two
+empty columns between them (difftap.3). The template's distances are held against the kit's rules by ``weft audit``, which
 ``make test`` runs; each distance there names its rule, and the audit also shows that each grid step we
 keep is the least that meets it.
 
@@ -301,10 +301,10 @@ the same function where there is one.
 The rows of case_nand3_narrow, case_nand3_narrow_pfet and case_inv_nand2 come from the same test on the
 commit that adds them. The two narrow cases are the only ones with a device below its tier's full width.
 With MN1 narrow, the stack of three nfets cannot share diffusion, and MN1 stands as its own island with a
-diffusion break on each side, so the cell takes 9 sites. With MP1 narrow, MP1 stands alone at one end of the
-pfet row, MP0 and MP2 share their diffusion, and the cell takes 7. The checker's test holds both narrow netlists against the full-width
-NAND3's placement and refuses each for poly.4 beside both neighbours. case_inv_nand2 has two outputs that
-share input A, and its placement must keep each output in one piece.
+diffusion break on each side, so the cell takes 9 sites. With MP1 narrow, MP1 stands alone at one end of
+the pfet row, MP0 and MP2 share their diffusion, and the cell takes 7. The checker's test holds both narrow
+netlists against the full-width NAND3's placement and refuses each for poly.4 beside both neighbours.
+case_inv_nand2 has two outputs that share input A, and its placement must keep each output in one piece.
 
 The bare TG finds no placement at 4 sites, so it takes one widening step (tests/place/test_widening.py),
 and it comes out at 5 with neither pad under another net's met1. case_mux2 is a strict xfail with its

@@ -89,6 +89,11 @@ def test_placement3_optimal(tmp_path, solver, suffix):
     assert header.startswith(f"# wc_solve solution: solver {solver}, seed 1, limit {limit}, used ")
     assert body[:2] == ["status optimal", "objective 5"]
     assert body[2:] == [f"var {name} {value}" for name, value in sorted(EXPECTED_PLACEMENT3.items())]
+    # z3's work is read back from its statistics block
+    if solver == "z3":
+        found = re.search(rf"objective 5, rlimit-count (\d+) of {limit}$", result.stdout.rstrip())
+        assert found and int(found.group(1)) > 0, result.stdout
+        assert header.endswith(f"used rlimit-count {found.group(1)} of {limit}")
 
 
 def test_both_solvers_write_the_same_body(tmp_path):
@@ -247,9 +252,14 @@ def test_fake_z3_full_answer_exits_0(tmp_path):
     # Control for the cases above: the same fake with a complete answer passes.
     out = tmp_path / "placement3.sol"
     fake = fake_z3(tmp_path, "sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES) + STATISTICS)
-    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, env_extra={"WC_Z3": str(fake)})
+    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, "--limit", 9000,
+                 env_extra={"WC_Z3": str(fake)})
     assert result.returncode == 0, result.stderr
-    assert read_solution(out)[1][2:] == [f"var {k} {v}" for k, v in sorted(EXPECTED_PLACEMENT3.items())]
+    header, body = read_solution(out)
+    assert body[2:] == [f"var {k} {v}" for k, v in sorted(EXPECTED_PLACEMENT3.items())]
+    # The statistics block's rlimit-count reaches the report line and the header
+    assert result.stdout.rstrip().endswith("objective 5, rlimit-count 6348 of 9000"), result.stdout
+    assert header.endswith(", limit 9000, used rlimit-count 6348 of 9000")
 
 
 def test_z3_lexicographic_objectives_are_all_written(tmp_path):
@@ -284,27 +294,6 @@ def test_z3_gets_seed_limit_and_one_thread(tmp_path):
         "-smt2", "-st", "rlimit=1234", "smt.random_seed=5", "sat.random_seed=5", "smt.threads=1", "sat.threads=1",
         str(model),
     ]
-
-
-def test_z3_work_is_read_back(tmp_path):
-    # The statistics block's rlimit-count reaches the report line and the solution's header
-    out = tmp_path / "placement3.sol"
-    fake = fake_z3(tmp_path, "sat\n" + OBJECTIVE + z3_values(PLACEMENT3_VALUES) + STATISTICS)
-    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out, "--limit", 9000,
-                 env_extra={"WC_Z3": str(fake)})
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.rstrip().endswith("objective 5, rlimit-count 6348 of 9000"), result.stdout
-    assert read_solution(out)[0].endswith(", limit 9000, used rlimit-count 6348 of 9000")
-
-
-def test_z3_work_is_a_positive_count(tmp_path):
-    out = tmp_path / "placement3.sol"
-    result = run("--solver", "z3", "--model", CASES / "placement3.smt2", "--out", out)
-    assert result.returncode == 0, result.stderr
-    limit = wc_solve.DEFAULT_LIMITS["z3"]
-    found = re.search(rf"objective 5, rlimit-count (\d+) of {limit}$", result.stdout.rstrip())
-    assert found and int(found.group(1)) > 0, result.stdout
-    assert read_solution(out)[0].endswith(f"used rlimit-count {found.group(1)} of {limit}")
 
 
 def test_z3_negative_values_are_read():
