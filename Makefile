@@ -13,7 +13,7 @@ CELLS := $(PLACED) $(DRAWN)
 WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 
-.PHONY: all cells layouts lef sizing test views drawings signoff clean
+.PHONY: all cells layouts lef sizing bench test views drawings signoff clean
 .DELETE_ON_ERROR:
 # Keep the models and answers that pattern rules make on the way
 .SECONDARY:
@@ -84,6 +84,28 @@ build/le/devices.txt: le/devices.spice
 
 sizing: build/le/carry_path.txt build/le/devices.txt
 
+# Chain bench: the carry chain for k = 1 to 4 on schematic netlists from le/carry.params,
+# one ngspice run a deck in its own folder, at the specification's corners
+CHAIN_K := 1 2 3 4
+CHAIN_CORNERS := tt ss
+CHAIN_CORNER_tt := tt 1.8 25
+CHAIN_CORNER_ss := ss 1.60 100
+CHAIN_RUNS = $(foreach k,$(CHAIN_K),build/bench/chain/$(1)/k$(k)/chain.out)
+
+build/bench/chain/%/chain.out: le/carry.params le/devices.txt cells/wc_inv_2.cdl $(WEFT)
+	@mkdir -p $(@D)
+	$(WEFT) chain-deck le/carry.params $(patsubst k%,%,$(notdir $*)) $(CHAIN_CORNER_$(patsubst %/,%,$(dir $*))) \
+	  $(@D)/chain.sp
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b chain.sp >chain.run 2>&1 || { cat chain.run; exit 1; }
+	mv $(@D)/chain.run $@
+
+$(foreach corner,$(CHAIN_CORNERS),$(eval build/bench/chain/$(corner).txt: $(call CHAIN_RUNS,$(corner))))
+
+build/bench/chain/%.txt: $(WEFT)
+	$(WEFT) chain-read $@ $(filter %.out,$^)
+
+bench: $(foreach corner,$(CHAIN_CORNERS),build/bench/chain/$(corner).txt)
+
 # The sizing reads the committed device figures, so it is made again after they are copied
 views: cells sizing
 	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) mag/
@@ -116,7 +138,8 @@ build/sanitize/CMakeCache.txt: CMakeLists.txt
 	@if [ -f $@ ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $@; then rm -rf build/sanitize; fi
 	cmake -S . -B build/sanitize -DCMAKE_BUILD_TYPE=Release -DWEFT_SANITIZE=ON >/dev/null
 
-test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT)
+# The chain bench's test reads the bench's figures and the fresh sizing
+test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT) bench build/le/carry_path.txt
 	cmake --build build/cmake -j2
 	cd build/cmake && ctest --output-on-failure
 	cmake --build build/sanitize -j2

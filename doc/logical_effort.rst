@@ -210,12 +210,88 @@ holds for an even count of restoring inverters, such as k = 3, and the module gi
 
 The margin over k = 2 is 3 %, well inside the error of this model, and it rests on the sum cell's load. In a
 one-off run of ``weft le`` with the sum cell's inverter left out (sum_inverter_inputs 0), on the commit
-that added this note, k = 2 won (271.4 ps against
-288.7 ps for k = 1). The TG chain bench, which simulates k = 1 to 4, and the fit from characterisation will
-settle the choice, and the XOR's design in the next issue fixes the load.
+that added this note, k = 2 won (271.4 ps against 288.7 ps for k = 1). The chain bench below agrees with the
+pick for the load that le/carry.params states. The XOR's design fixes that load, and the fit from
+characterisation replaces the hand figures.
+
+The chain bench
+---------------
+
+The chain bench simulates the chain that the module models, so that its delays are checked against a second
+simulation and not only against the hand calculation above. ``weft chain-deck le/carry.params K PROCESS VDD
+TEMP OUT`` (src/bench) writes one ngspice deck of the 8-bit chain for one k at one corner, from the same
+inputs as ``weft le``. Each bit holds its carry select as two TGs of the pass widths, the one passing the
+carry on and the one from A off (P = 1 in every bit, A held at 0 V), and the sum cell's load on its carry-in.
+We draw that load as an XOR with P = 1, one TG from the carry that is off and the carry's complement
+inverter driving the sum through a TG that is on. Every restoring inverter and driver stage has the devices
+of cells/wc_inv_2.cdl, the driver stages scaled to the sizes that the module gives for that k. Every device
+has 0.28 um of diffusion on each side, as le/devices.spice does. A wc_inv_2 drives CI from a 50 ps ramp, and
+CO carries the 20 fF load.
+
+The deck measures the 50 % delay from CI to CO for CI rising and for CI falling, and their mean. It also
+requires CO to settle within each 5 ns half period, and it prints "name = number" lines (k1_rise_ps and so
+on), as signoff reads a bench. ``make bench`` runs the decks for k = 1 to 4 at the specification's tt and ss
+corners, each in its own folder under build/bench/chain with one ngspice thread, and ``weft chain-read``
+collects each corner's figures and the k of least mean into build/bench/chain/tt.txt and ss.txt. A tie goes
+to the larger k, as in the module.
+
+The table holds the module's totals from le/carry_path.txt and the bench's delays from one run of ``make
+bench`` with ngspice 45, on the commit that added this section. The ratio is the bench's mean at tt over the
+module's total. The module has no figures at ss, because its device figures are those of tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - Module total (ps)
+     - Rise at tt (ps)
+     - Fall at tt (ps)
+     - Mean at tt (ps)
+     - Ratio at tt
+     - Mean at ss (ps)
+   * - 1
+     - 350.58
+     - 668.69
+     - 661.23
+     - 664.96
+     - 1.90
+     - 1376.18
+   * - 2
+     - 362.07
+     - 710.86
+     - 704.57
+     - 707.71
+     - 1.95
+     - 1536.16
+   * - 3
+     - 393.01
+     - 831.39
+     - 771.27
+     - 801.33
+     - 2.04
+     - 1779.52
+   * - 4
+     - 455.29
+     - 940.10
+     - 911.35
+     - 925.73
+     - 2.03
+     - 2121.53
+
+The bench ranks k = 1 to 4 as the module does at both corners, and its best k is the module's pick, k = 1,
+which leads k = 2 by 6 % at tt and 12 % at ss. The module's delays are about half the simulated ones. We
+measure from CI, the output of the driving wc_inv_2, while the module's first group also counts that
+inverter pulling CI, so the comparison if anything understates the gap. The ratio at k = 1 is close to the
+1.78 by which a fanout-of-four chain exceeds its hand figure in le/devices.txt, which points at the input
+slew that the step-input resistances leave out.
+
+tests/bench/test_chain.py holds the module's pick to the bench's best k at tt and at ss. It also asks that
+the module's total for k = 1 lie within 25 % of the bench's mean at tt. That case fails today and stays in as
+a strict expected failure, listed on signoff/pending, until the module's R and C come from simulation.
 
 Open items
 ----------
 
 The pending list carries what this sizing still lacks. R and C come from the hand calculation, not yet from
-the fit, the sum cell's load is assumed until wc_xor2_tg exists, and the chain bench is not built.
+the fit, so the module's delays are about half the chain bench's. The sum cell's load is assumed until
+wc_xor2_tg exists, and the chain bench runs on schematic netlists until the extracted cells and slices exist.

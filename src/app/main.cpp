@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "bench/chain.hpp"
 #include "cdl/cdl.hpp"
 #include "check/check.hpp"
 #include "geom/cell_template.hpp"
@@ -24,7 +25,10 @@ int usage() {
                "  weft tap CELL.cdl MAG             draw the tap cell\n"
                "  weft audit                        hold the template against the kit's rules\n"
                "  weft effort PARAMS CELL.cdl       print g and p of every input by the lecture's rules\n"
-               "  weft le PARAMS OUT                write the carry path's sizing\n";
+               "  weft le PARAMS OUT                write the carry path's sizing\n"
+               "  weft chain-deck PARAMS K PROCESS VDD TEMP OUT\n"
+               "                                    write the chain bench's deck of one k at one corner\n"
+               "  weft chain-read OUT LOG...        write each k's delays and the best k from the decks' logs\n";
   return 2;
 }
 
@@ -34,6 +38,13 @@ int sites_of(const std::string& text) {
   if (text.empty() || text.size() > most.size() || text.find_first_not_of("0123456789") != std::string::npos ||
       std::stoi(text) > wc::place::kMostSites)
     throw std::runtime_error("the search bound '" + text + "' is not a whole number of sites up to " + most);
+  return std::stoi(text);
+}
+
+// k of the chain bench, a whole number; the carry path refuses one outside 1 to bits
+int interval_of(const std::string& text) {
+  if (text.empty() || text.size() > 2 || text.find_first_not_of("0123456789") != std::string::npos)
+    throw std::runtime_error("k = '" + text + "' is not a whole number");
   return std::stoi(text);
 }
 
@@ -101,6 +112,31 @@ int main(int argc, char** argv) {
       const wc::le::CarryPath path = wc::le::size_carry_path(inputs, wc::cdl::read(inputs.inverter_file));
       wc::geom::write_file(args[2], wc::le::describe(inputs, path, "weft le " + args[1] + " OUT"));
       std::cout << "carry path: k = " << path.interval << ", driver of " << path.driver.stages << " stages\n";
+      return 0;
+    }
+    if (command == "chain-deck" && args.size() == 7) {
+      const wc::le::CarryInputs inputs = wc::le::read_inputs(args[1]);
+      const int interval = interval_of(args[2]);
+      const wc::bench::Corner corner = wc::bench::corner(args[3], args[4], args[5]);
+      const std::string deck =
+          wc::bench::chain_deck(inputs, wc::cdl::read(inputs.inverter_file), interval, corner,
+                                "weft chain-deck " + args[1] + " " + args[2] + " " + args[3] + " " + args[4] + " " +
+                                    args[5] + " OUT");
+      wc::geom::write_file(args[6], deck);
+      return 0;
+    }
+    if (command == "chain-read" && args.size() >= 3) {
+      std::vector<wc::bench::ChainDelay> delays;
+      std::string logs;
+      for (std::size_t i = 2; i < args.size(); ++i) {
+        delays.push_back(wc::bench::read_chain_log_file(args[i]));
+        logs += " " + args[i];
+      }
+      const std::string text = wc::bench::summary(
+          delays, "Chain bench, written by `weft chain-read OUT LOG...` (src/bench) from" + logs +
+                      ". CI to CO in ps for each k, and the k of least mean.");
+      wc::geom::write_file(args[1], text);
+      std::cout << text;
       return 0;
     }
   } catch (const std::exception& e) {

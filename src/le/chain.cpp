@@ -217,50 +217,84 @@ std::vector<Slice> slices(int bits, int interval) {
   return result;
 }
 
-CarryPath size_carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_cell) {
+namespace {
+
+// The inverter cell's figures, its one arc, and the driver's g and p
+struct InverterModel {
+  Inverter inverter;
+  Effort effort;
+};
+
+InverterModel inverter_model(const CarryInputs& inputs, const cdl::Cell& inverter_cell) {
   inputs.devices.validate();
-  CarryPath path;
-  path.inverter = inverter(inverter_cell, inputs.devices);
+  InverterModel model;
+  model.inverter = inverter(inverter_cell, inputs.devices);
   const std::vector<Effort> inverter_efforts = efforts(inverter_cell, inputs.devices, inverter_cell);
   if (inverter_efforts.size() != 1) throw cdl::Error(inverter_cell.file, 0, "the inverter needs one arc");
-  path.inverter_effort = inverter_efforts.front();
-  const double g = path.inverter_effort.mean_logical_effort();
-  const double p = path.inverter_effort.mean_parasitic_delay();
-  const double tau = inputs.devices.tau();
-  const double electrical = inputs.carry_out_load / path.inverter.input;
-  if (electrical < 1)
+  model.effort = inverter_efforts.front();
+  if (inputs.carry_out_load / model.inverter.input < 1)
     throw cdl::Error(inputs.file, 0, "the carry-out load is below the input of " + inverter_cell.name +
                                          ", so no driver is needed; state a larger load");
+  return model;
+}
+
+// The driver restores the last group, and CO must leave true
+Taper driver_for(const CarryInputs& inputs, const InverterModel& model, int interval) {
+  const Parity parity = restoring_count(inputs.bits, interval) % 2 == 0 ? Parity::even : Parity::odd;
+  return taper(inputs.carry_out_load / model.inverter.input, model.effort.mean_logical_effort(),
+               model.effort.mean_parasitic_delay(), parity);
+}
+
+// Slices, driver and driver sizes of one k
+void fill_path(const CarryInputs& inputs, const InverterModel& model, int interval, CarryPath& path) {
+  if (interval < 1 || interval > inputs.bits)
+    throw std::invalid_argument("carry chain: k = " + std::to_string(interval) + " is outside 1 to " +
+                                std::to_string(inputs.bits) + " for " + std::to_string(inputs.bits) + " bits");
+  path.interval = interval;
+  path.inverter = model.inverter;
+  path.inverter_effort = model.effort;
+  path.slices = slices(inputs.bits, interval);
+  const int restoring = restoring_count(inputs.bits, interval);
+  path.driver = driver_for(inputs, model, interval);
+  if ((restoring + path.driver.stages) % 2 != 0)
+    throw std::logic_error("carry chain: CO leaves complemented after " + std::to_string(restoring) +
+                           " restoring inverters and " + std::to_string(path.driver.stages) + " driver stages");
+  const Stage stage{model.effort.mean_logical_effort(), model.effort.mean_parasitic_delay(), 1};
+  const PathSizing sizing =
+      size_path(std::vector<Stage>(path.driver.stages, stage), model.inverter.input, inputs.carry_out_load);
+  path.driver_inputs = sizing.input_capacitances;
+}
+
+}  // namespace
+
+CarryPath carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_cell, int interval) {
+  CarryPath path;
+  fill_path(inputs, inverter_model(inputs, inverter_cell), interval, path);
+  return path;
+}
+
+CarryPath size_carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_cell) {
+  const InverterModel model = inverter_model(inputs, inverter_cell);
+  const double tau = inputs.devices.tau();
 
   // Every k, the most first, so a tie keeps fewer inverters
+  CarryPath path;
   std::vector<Candidate> candidates;
   for (int interval = inputs.bits; interval >= 1; --interval) {
     Grouping grouping;
     grouping.interval = interval;
     double time_constant = 0;
     for (int start = 0; start < inputs.bits; start += interval)
-      time_constant += group_time_constant(std::min(interval, inputs.bits - start), inputs, path.inverter);
+      time_constant += group_time_constant(std::min(interval, inputs.bits - start), inputs, model.inverter);
     grouping.chain = std::log(2.0) * time_constant;
-    // The driver restores the last group; CO must leave true
-    const Parity parity = restoring_count(inputs.bits, interval) % 2 == 0 ? Parity::even : Parity::odd;
-    const Taper driver = taper(electrical, g, p, parity);
+    const Taper driver = driver_for(inputs, model, interval);
     grouping.driver_stages = driver.stages;
     grouping.driver = driver.delay * tau;
     grouping.total = grouping.chain + grouping.driver;
     path.candidates.push_back(grouping);
     candidates.push_back({interval, grouping.total});
   }
-  path.interval = candidates[least_delay(candidates)].value;
-
-  path.slices = slices(inputs.bits, path.interval);
-  const int restoring = restoring_count(inputs.bits, path.interval);
-  path.driver = taper(electrical, g, p, restoring % 2 == 0 ? Parity::even : Parity::odd);
-  if ((restoring + path.driver.stages) % 2 != 0)
-    throw std::logic_error("carry chain: CO leaves complemented after " + std::to_string(restoring) +
-                           " restoring inverters and " + std::to_string(path.driver.stages) + " driver stages");
-  const PathSizing sizing =
-      size_path(std::vector<Stage>(path.driver.stages, Stage{g, p, 1}), path.inverter.input, inputs.carry_out_load);
-  path.driver_inputs = sizing.input_capacitances;
+  fill_path(inputs, model, candidates[least_delay(candidates)].value, path);
   return path;
 }
 
@@ -269,8 +303,9 @@ std::string describe(const CarryInputs& inputs, const CarryPath& path, const std
   std::ostringstream out;
   out << "# Carry path sizing, generated by `" << command << "` (src/le) and copied here by `make views`.\n"
       << "# Do not edit: change " << inputs.file << " and run it again.\n"
-      << "# Delays are 50 % figures in ps: Elmore time constants times ln 2 for the chain, the lecture's\n"
-      << "# d = g h + p times tau for the driver.\n"
+      << "# Delays are model figures, 50 % in ps: Elmore time constants times ln 2 for the chain, the\n"
+      << "# lecture's d = g h + p times tau for the driver. The chain bench's simulated delays stand beside\n"
+      << "# them in the table of \"Sizing the carry path\", section \"The chain bench\".\n"
       << "width_ratio " << fixed(d.width_ratio(), 3) << '\n'
       << "p_inv " << fixed(d.parasitic_inverter(), 3) << '\n'
       << "tau_ps " << fixed(d.tau(), 3) << '\n'

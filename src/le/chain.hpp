@@ -73,7 +73,11 @@ struct CarryPath {
 int restoring_count(int bits, int interval);
 std::vector<Slice> slices(int bits, int interval);
 
+// Every k from bits down to 1 with its delays, and the path of the least total.
 CarryPath size_carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_cell);
+
+// The path of one k from 1 to bits: slices, and the driver of the parity that makes CO leave true.
+CarryPath carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_cell, int interval);
 
 // The sizing as the plain text file that the slice descriptions read.
 std::string describe(const CarryInputs& inputs, const CarryPath& path, const std::string& command);

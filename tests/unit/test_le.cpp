@@ -312,6 +312,14 @@ void carry_path_of_the_block() {
   le::CarryInputs light = inputs;
   light.carry_out_load = path.inverter.input * 0.99;
   EXPECT_THROWS(le::size_carry_path(light, cdl::read(inputs.inverter_file)), "no driver is needed");
+  // The path of each k alone matches its candidate, and k stays within 1 to bits
+  for (const le::Grouping& grouping : path.candidates) {
+    const le::CarryPath alone = le::carry_path(inputs, cdl::read(inputs.inverter_file), grouping.interval);
+    CHECK(alone.interval == grouping.interval && alone.driver.stages == grouping.driver_stages);
+    CHECK(alone.driver_inputs.size() == static_cast<std::size_t>(grouping.driver_stages));
+  }
+  EXPECT_THROWS(le::carry_path(inputs, cdl::read(inputs.inverter_file), 0), "k = 0 is outside 1 to 8 for 8 bits");
+  EXPECT_THROWS(le::carry_path(inputs, cdl::read(inputs.inverter_file), 9), "k = 9 is outside 1 to 8 for 8 bits");
 }
 
 // One group of the chain with the lecture's devices, worked by hand. Inverter

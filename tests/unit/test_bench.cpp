@@ -1,0 +1,178 @@
+// Chain bench tests: the deck generator's limits and netlist, the corner's
+// limits, the log reader's refusals and the pick of the best k
+#include <fstream>
+#include <iomanip>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "bench/chain.hpp"
+#include "cdl/cdl.hpp"
+#include "check.hpp"
+#include "le/chain.hpp"
+
+using namespace wc;
+
+namespace {
+
+const std::string kLog = "tests/cases/bench/chain_k1.out";
+
+std::string read_text(const std::string& path) {
+  std::ifstream file(path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+int count(const std::string& text, const std::string& part) {
+  int found = 0;
+  for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++found;
+  return found;
+}
+
+// The log with one text replaced, which must be there
+std::string edited(const std::string& from, const std::string& to) {
+  std::string text = read_text(kLog);
+  const std::size_t at = text.find(from);
+  if (at == std::string::npos) {
+    FAIL("the log holds no '" + from + "'");
+    return text;
+  }
+  return text.replace(at, from.size(), to);
+}
+
+std::string deck(int interval) {
+  const le::CarryInputs inputs = le::read_inputs("le/carry.params");
+  return bench::chain_deck(inputs, cdl::read(inputs.inverter_file), interval, bench::corner("tt", "1.8", "25"),
+                           "test");
+}
+
+void corner_limits() {
+  const bench::Corner ss = bench::corner("ss", "1.60", "100");
+  CHECK(ss.process == "ss" && ss.vdd == 1.6 && ss.temperature == 100);
+  CHECK(bench::corner("tt", "1.98", "125").vdd == 1.98);
+  CHECK(bench::corner("tt", "1.8", "-40").temperature == -40);
+  EXPECT_THROWS(bench::corner("tt", "0", "25"), "vdd = 0 V is outside 0 to 1.98 V");
+  EXPECT_THROWS(bench::corner("tt", "1.99", "25"), "vdd = 1.99 V is outside");
+  EXPECT_THROWS(bench::corner("tt", "1.8", "-41"), "-41 C is outside -40 to 125 C");
+  EXPECT_THROWS(bench::corner("tt", "1.8", "126"), "126 C is outside");
+  EXPECT_THROWS(bench::corner("tf", "1.8", "25"), "'tf' is not one of tt, ss, ff, sf, fs");
+  EXPECT_THROWS(bench::corner("tt", "1.8V", "25"), "vdd '1.8V' is not a number");
+  EXPECT_THROWS(bench::corner("tt", "1.8", ""), "temperature '' is not a number");
+}
+
+void deck_limits() {
+  EXPECT_THROWS(deck(0), "k = 0 is outside 1 to 8 for 8 bits");
+  EXPECT_THROWS(deck(9), "k = 9 is outside 1 to 8 for 8 bits");
+  // An inverter cell with two inputs
+  const le::CarryInputs inputs = le::read_inputs("le/carry.params");
+  EXPECT_THROWS(bench::chain_deck(inputs, cdl::read("tests/cases/place/case_nand2.cdl"), 1,
+                                  bench::corner("tt", "1.8", "25"), "test"),
+                "case_nand2.cdl:0:");
+}
+
+void deck_of_each_end() {
+  // k = 1: an inverter after every bit but the last, and one driver stage
+  const std::string one = deck(1);
+  CHECK(count(one, "\nXrestore") == 7);
+  CHECK(count(one, "\nXdriver") == 1);
+  CHECK(one.find("Xdriver1 o7 co 0 0 vpwr vpwr inverter size=1\n") != std::string::npos);
+  CHECK(one.find(".lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n") != std::string::npos);
+  CHECK(one.find(".temp 25\n") != std::string::npos);
+  CHECK(one.find("Cload co 0 20f\n") != std::string::npos);
+  CHECK(one.find("echo \"k1_mean_ps = $&k1_mean_ps\"") != std::string::npos);
+  CHECK(one.find("meas tran rise trig v(ci) val=0.9 rise=1 targ v(co) val=0.9 rise=1") != std::string::npos);
+  // Each bit: one carry select of two gates, and the sum cell's gate and inverter
+  CHECK(count(one, "\nXselc") == 8 && count(one, "\nXsela") == 8);
+  CHECK(count(one, "\nXsump") == 8 && count(one, "\nXsumi") == 8);
+  CHECK(one.find("Xselc0 ci o0 vpwr 0 vpwr tg\n") != std::string::npos);
+  CHECK(one.find("Xrestore0 o0 c1 0 0 vpwr vpwr inverter size=1\n") != std::string::npos);
+  // The pass widths and the inverter's own widths
+  CHECK(one.find("Xn a n b 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.182 as=0.182 pd=1.86 ps=1.86\n") !=
+        std::string::npos);
+  CHECK(count(one, "sky130_fd_pr__pfet_01v8 w={1*size} l=0.15") == 2);
+
+  // k = 8: no inverter inside the chain, so two driver stages keep CO true
+  const std::string eight = deck(8);
+  CHECK(count(eight, "\nXrestore") == 0);
+  CHECK(count(eight, "\nXdriver") == 2);
+  CHECK(eight.find("Xdriver1 o7 d1 0 0 vpwr vpwr inverter size=1\n") != std::string::npos);
+  const le::CarryInputs inputs = le::read_inputs("le/carry.params");
+  const le::CarryPath path = le::carry_path(inputs, cdl::read(inputs.inverter_file), 8);
+  CHECK(path.driver.stages == 2);
+  std::ostringstream size;
+  size << "Xdriver2 d1 co 0 0 vpwr vpwr inverter size=" << std::setprecision(6)
+       << path.driver_inputs[1] / path.inverter.input << "\n";
+  CHECK(eight.find(size.str()) != std::string::npos);
+  CHECK(path.driver_inputs[1] / path.inverter.input > 2);
+}
+
+void reader_of_a_whole_log() {
+  const bench::ChainDelay delay = bench::read_chain_log_file(kLog);
+  CHECK(delay.interval == 1);
+  CHECK(delay.rise == 668.687 && delay.fall == 661.229 && delay.mean == 664.958);
+}
+
+void reader_refusals() {
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229\n", ""), "log"), "log:0: no k1_fall_ps");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_rise_ps = 668.687", "k1_rise_ps = 66x.687"), "log"),
+                "log:65: k1_rise_ps '66x.687' is not a number");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_rise_ps = 668.687", "k1_rise_ps = "), "log"),
+                "k1_rise_ps '' is not a number");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229", "k1_fall_ps = -661.229"), "log"),
+                "k1_fall_ps is not positive");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 664.958\nk1_mean_ps = 664.958"),
+                                      "log"),
+                "log:68: k1_mean_ps given twice");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229", "k2_fall_ps = 661.229"), "log"),
+                "figures of k = 1 and k = 2");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 665.958"), "log"),
+                "k1_mean_ps = 665.958 is not the mean of rise and fall, 664.958");
+  // A failed measurement, as ngspice reports one, and the deck's own settling error
+  EXPECT_THROWS(bench::read_chain_log(edited("co_low              =  2.864583e-07\n",
+                                             "Error: measure  co_low  find(AT) : out of interval\n"
+                                             " meas tran co_low find v(co) at=10.5n failed!\n"),
+                                      "log"),
+                "log:64: ngspice reports 'Error: measure  co_low  find(AT) : out of interval'");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_rise_ps", "Error: CO does not settle within 5 ns\nk1_rise_ps"), "log"),
+                "ngspice reports 'Error: CO does not settle within 5 ns'");
+  EXPECT_THROWS(bench::read_chain_log("", "log"), "log:0: no delay figures");
+  EXPECT_THROWS(bench::read_chain_log_file("tests/cases/bench/no_such.out"), "no_such.out:0: cannot open the log");
+}
+
+void best_of_each_order() {
+  const bench::ChainDelay one{1, 600, 620, 610}, two{2, 700, 720, 710}, three{3, 700, 720, 710};
+  // Unequal means in both orders
+  CHECK(bench::best_interval({one, two}) == 1);
+  CHECK(bench::best_interval({two, one}) == 1);
+  const bench::ChainDelay slow_one{1, 800, 820, 810};
+  CHECK(bench::best_interval({slow_one, two}) == 2);
+  CHECK(bench::best_interval({two, slow_one}) == 2);
+  // A tie goes to the larger k in both orders
+  CHECK(bench::best_interval({two, three}) == 3);
+  CHECK(bench::best_interval({three, two}) == 3);
+  EXPECT_THROWS(bench::best_interval({}), "no k to choose from");
+  EXPECT_THROWS(bench::best_interval({one, two, one}), "k = 1 given twice");
+}
+
+void summary_lines() {
+  const std::string text = bench::summary({{2, 700, 720, 710}, {1, 600.004, 620, 610.002}}, "title");
+  CHECK(text ==
+        "# title\n"
+        "k1_rise_ps = 600.00\nk1_fall_ps = 620.00\nk1_mean_ps = 610.00\n"
+        "k2_rise_ps = 700.00\nk2_fall_ps = 720.00\nk2_mean_ps = 710.00\n"
+        "best_k = 1\n");
+}
+
+}  // namespace
+
+int main() {
+  corner_limits();
+  deck_limits();
+  deck_of_each_end();
+  reader_of_a_whole_log();
+  reader_refusals();
+  best_of_each_order();
+  summary_lines();
+  return unit::finish();
+}

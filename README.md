@@ -36,8 +36,9 @@ make test     # unit tests (ctest, plain and sanitized, and pytest) and the temp
 
 `make cells` builds the layouts, the placement proofs and the LEF files without signing off. `make sizing` runs the
 device deck le/devices.spice and sizes the carry path with `build/bin/weft le`, and `make views` copies the layouts,
-the LEF files, le/devices.txt and le/carry_path.txt into the repository. `build/bin/weft effort le/carry.params
-CELL.cdl` prints g and p of each input of a cell. `make drawings`
+the LEF files, le/devices.txt and le/carry_path.txt into the repository. `make bench` runs the chain bench, ngspice
+decks of the carry chain for k = 1 to 4 at tt and ss, which `make test` compares with the sizing.
+`build/bin/weft effort le/carry.params CELL.cdl` prints g and p of each input of a cell. `make drawings`
 redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout.
 
 The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
@@ -57,9 +58,9 @@ everything that failed is on signoff/pending.
 | machine | Magic, netgen, KLayout, ngspice, signoff | Magic 8.3.629, netgen 1.5.321, ngspice 45 |
 | machine | sky130A under PDK_ROOT | |
 
-.ci/run installs the Debian and PyPI packages, builds from source, runs `make test`, builds the cells and the carry
-path's sizing, runs `signoff run signoff/carry.toml` whole, prints signoff/pending and the time of each stage, and
-fails when sign-off fails.
+.ci/run installs the Debian and PyPI packages, builds from source, runs the chain bench and `make test`, builds the
+cells and the carry path's sizing, runs `signoff run signoff/carry.toml` whole, prints signoff/pending and the time
+of each stage, and fails when sign-off fails.
 
 ## Layout of the repository
 
@@ -71,6 +72,7 @@ fails when sign-off fails.
 | src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
 | src/check | the placement checker |
 | src/le | the logical-effort module: g and p from CDL widths, path sizing, the tapered buffer and the carry chain's k |
+| src/bench | the chain bench's deck writer and log reader |
 | le/ | the carry path's inputs (carry.params), the device deck and its figures (devices.spice, devices.txt) and the generated sizing (carry_path.txt) |
 | datasheets/ | hand calculations that the datasheets will take, wc_inv_2.hand so far |
 | runner/ | wc_solve.py, the solver runner |
