@@ -223,8 +223,8 @@ TEMP OUT`` (src/bench) writes one ngspice deck of the 8-bit chain for one k at o
 inputs as ``weft le``. Each bit holds its carry select as two TGs of the pass widths, the one passing the
 carry on and the one from A off (P = 1 in every bit, A held at 0 V), and the sum cell's load on its carry-in.
 We draw that load as an XOR with P = 1, one TG from the carry that is off and the carry's complement
-inverter driving the sum through a TG that is on. Every restoring inverter and driver stage has the devices
-of cells/wc_inv_2.cdl, the driver stages scaled to the sizes that the module gives for that k. Every device
+inverter driving the sum through a TG that is on. Every inverter of the deck has the devices of
+cells/wc_inv_2.cdl, and the driver stages are scaled to the sizes that the module gives for that k. Every device
 has 0.28 um of diffusion on each side, as le/devices.spice does. A wc_inv_2 drives CI from a 50 ps ramp, and
 CO carries the 20 fF load.
 

@@ -126,8 +126,15 @@ void reader_refusals() {
                 "log:68: k1_mean_ps given twice");
   EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229", "k2_fall_ps = 661.229"), "log"),
                 "figures of k = 1 and k = 2");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 665.958"), "log"),
-                "k1_mean_ps = 665.958 is not the mean of rise and fall, 664.958");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229", "k1_fall_ps = 0"), "log"),
+                "k1_fall_ps is not positive");
+  // The mean may differ from that of rise and fall by a part in 10^4, the rounding of the log
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 665.03"), "log"),
+                "k1_mean_ps = 665.03 is not the mean of rise and fall, 664.958");
+  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 664.886"), "log"),
+                "k1_mean_ps = 664.886 is not the mean of rise and fall");
+  CHECK(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 665.02"), "log").mean == 665.02);
+  CHECK(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 664.896"), "log").mean == 664.896);
   // A failed measurement, as ngspice reports one, and the deck's own settling error
   EXPECT_THROWS(bench::read_chain_log(edited("co_low              =  2.864583e-07\n",
                                              "Error: measure  co_low  find(AT) : out of interval\n"
