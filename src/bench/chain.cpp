@@ -10,6 +10,7 @@
 
 #include "le/effort.hpp"
 #include "le/gate.hpp"
+#include "le/number.hpp"
 
 namespace wc::bench {
 
@@ -35,16 +36,9 @@ std::string text(double value) {
 }
 
 double real(const std::string& word, const std::string& file, int line, const std::string& what) {
-  double value = 0;
-  std::size_t used = 0;
-  try {
-    value = std::stod(word, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != word.size() || !std::isfinite(value))
-    throw cdl::Error(file, line, what + " '" + word + "' is not a number");
-  return value;
+  const std::optional<double> value = le::finite_number(word);
+  if (!value) throw cdl::Error(file, line, what + " '" + word + "' is not a number");
+  return *value;
 }
 
 double microns(geom::Coord units) { return static_cast<double>(units) / geom::kUnitsPerMicron; }

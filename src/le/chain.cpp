@@ -44,16 +44,9 @@ std::vector<Line> read_lines(const std::string& path) {
 }
 
 double real(const std::string& text, const std::string& path, int line) {
-  double value = 0;
-  std::size_t used = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || !std::isfinite(value))
-    throw cdl::Error(path, line, "'" + text + "' is not a number");
-  return value;
+  const std::optional<double> value = finite_number(text);
+  if (!value) throw cdl::Error(path, line, "'" + text + "' is not a number");
+  return *value;
 }
 
 int whole(const std::string& text, const std::string& path, int line) {

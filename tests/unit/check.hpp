@@ -3,6 +3,8 @@
 
 #include <cstdio>
 #include <exception>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 namespace unit {
@@ -74,3 +76,16 @@ inline int finish() {
     ::unit::record(holds_, __FILE__, __LINE__,                                                            \
                    std::string(#expression " throws '") + (substring) + "', got: " + outcome_);           \
   } while (0)
+
+namespace unit {
+
+// A test input file as text; a file that cannot be read fails the test
+inline std::string read_text(const std::string& path) {
+  std::ifstream file(path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  record(static_cast<bool>(file), __FILE__, __LINE__, "read " + path);
+  return text.str();
+}
+
+}  // namespace unit

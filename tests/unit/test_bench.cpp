@@ -17,12 +17,7 @@ namespace {
 
 const std::string kLog = "tests/cases/bench/chain_k1.out";
 
-std::string read_text(const std::string& path) {
-  std::ifstream file(path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
+using unit::read_text;
 
 int count(const std::string& text, const std::string& part) {
   int found = 0;

@@ -22,12 +22,7 @@ namespace {
 const std::string kInverter = "cells/wc_inv_2.cdl";
 const std::string kCases = "tests/cases/cdl/";
 
-std::string read_text(const std::string& path) {
-  std::ifstream file(path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
+using unit::read_text;
 
 // The inverter's CDL with one line (counted from 1) replaced.
 std::string inverter_with(int number, const std::string& replacement) {

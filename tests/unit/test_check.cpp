@@ -26,12 +26,7 @@ const cdl::Cell& inverter() {
   return cell;
 }
 
-std::string read_text(const std::string& path) {
-  std::ifstream file(path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
+using unit::read_text;
 
 std::string legal() { return read_text(kSolution); }
 
