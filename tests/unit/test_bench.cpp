@@ -108,36 +108,34 @@ void reader_of_a_whole_log() {
   CHECK(delay.rise == 668.687 && delay.fall == 661.229 && delay.mean == 664.958);
 }
 
+// One edit of the whole log and the message it must give
+struct Refusal {
+  std::string from, to, message;
+};
+
 void reader_refusals() {
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229\n", ""), "log"), "log:0: no k1_fall_ps");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_rise_ps = 668.687", "k1_rise_ps = 66x.687"), "log"),
-                "log:65: k1_rise_ps '66x.687' is not a number");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_rise_ps = 668.687", "k1_rise_ps = "), "log"),
-                "k1_rise_ps '' is not a number");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229", "k1_fall_ps = -661.229"), "log"),
-                "k1_fall_ps is not positive");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 664.958\nk1_mean_ps = 664.958"),
-                                      "log"),
-                "log:68: k1_mean_ps given twice");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229", "k2_fall_ps = 661.229"), "log"),
-                "figures of k = 1 and k = 2");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_fall_ps = 661.229", "k1_fall_ps = 0"), "log"),
-                "k1_fall_ps is not positive");
-  // The mean may differ from that of rise and fall by a part in 10^4, the rounding of the log
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 665.03"), "log"),
-                "k1_mean_ps = 665.03 is not the mean of rise and fall, 664.958");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 664.886"), "log"),
-                "k1_mean_ps = 664.886 is not the mean of rise and fall");
+  const std::vector<Refusal> refusals = {
+      {"k1_fall_ps = 661.229\n", "", "log:0: no k1_fall_ps"},
+      {"k1_rise_ps = 668.687", "k1_rise_ps = 66x.687", "log:65: k1_rise_ps '66x.687' is not a number"},
+      {"k1_rise_ps = 668.687", "k1_rise_ps = ", "k1_rise_ps '' is not a number"},
+      {"k1_fall_ps = 661.229", "k1_fall_ps = -661.229", "k1_fall_ps is not positive"},
+      {"k1_fall_ps = 661.229", "k1_fall_ps = 0", "k1_fall_ps is not positive"},
+      {"k1_mean_ps = 664.958", "k1_mean_ps = 664.958\nk1_mean_ps = 664.958", "log:68: k1_mean_ps given twice"},
+      {"k1_fall_ps = 661.229", "k2_fall_ps = 661.229", "figures of k = 1 and k = 2"},
+      // The mean may differ from that of rise and fall by a part in 10^4, the rounding of the log
+      {"k1_mean_ps = 664.958", "k1_mean_ps = 665.03", "k1_mean_ps = 665.03 is not the mean of rise and fall, 664.958"},
+      {"k1_mean_ps = 664.958", "k1_mean_ps = 664.886", "k1_mean_ps = 664.886 is not the mean of rise and fall"},
+      // A failed measurement, as ngspice reports one, and the deck's own settling error
+      {"co_low              =  2.864583e-07\n",
+       "Error: measure  co_low  find(AT) : out of interval\n meas tran co_low find v(co) at=10.5n failed!\n",
+       "log:64: ngspice reports 'Error: measure  co_low  find(AT) : out of interval'"},
+      {"k1_rise_ps", "Error: CO does not settle within 5 ns\nk1_rise_ps",
+       "ngspice reports 'Error: CO does not settle within 5 ns'"},
+  };
+  for (const Refusal& refusal : refusals)
+    EXPECT_THROWS(bench::read_chain_log(edited(refusal.from, refusal.to), "log"), refusal.message);
   CHECK(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 665.02"), "log").mean == 665.02);
   CHECK(bench::read_chain_log(edited("k1_mean_ps = 664.958", "k1_mean_ps = 664.896"), "log").mean == 664.896);
-  // A failed measurement, as ngspice reports one, and the deck's own settling error
-  EXPECT_THROWS(bench::read_chain_log(edited("co_low              =  2.864583e-07\n",
-                                             "Error: measure  co_low  find(AT) : out of interval\n"
-                                             " meas tran co_low find v(co) at=10.5n failed!\n"),
-                                      "log"),
-                "log:64: ngspice reports 'Error: measure  co_low  find(AT) : out of interval'");
-  EXPECT_THROWS(bench::read_chain_log(edited("k1_rise_ps", "Error: CO does not settle within 5 ns\nk1_rise_ps"), "log"),
-                "ngspice reports 'Error: CO does not settle within 5 ns'");
   EXPECT_THROWS(bench::read_chain_log("", "log"), "log:0: no delay figures");
   EXPECT_THROWS(bench::read_chain_log_file("tests/cases/bench/no_such.out"), "no_such.out:0: cannot open the log");
 }
