@@ -4,6 +4,7 @@
 #include <fstream>
 #include <iomanip>
 #include <map>
+#include <optional>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -19,6 +20,7 @@ namespace {
 constexpr const char* kNfet = "sky130_fd_pr__nfet_01v8";
 constexpr const char* kPfet = "sky130_fd_pr__pfet_01v8";
 constexpr const char* kProcesses[] = {"tt", "ss", "ff", "sf", "fs"};
+constexpr double kPassLength = 0.15;  // um, the least for the 1.8 V devices
 constexpr double kMostVdd = 1.98;  // the 1.8 V devices' supply plus 10 %
 constexpr double kLeastTemperature = -40;
 constexpr double kMostTemperature = 125;
@@ -82,20 +84,8 @@ Corner corner(const std::string& process, const std::string& vdd, const std::str
 
 std::string chain_deck(const le::CarryInputs& inputs, const cdl::Cell& inverter_cell, int interval,
                        const Corner& corner, const std::string& command) {
+  // The carry path refuses a cell that is not an inverter of one input and one output
   const le::CarryPath path = le::carry_path(inputs, inverter_cell, interval);
-  std::string input, output;
-  for (const std::string& port : inverter_cell.ports) {
-    if (cdl::is_supply(port)) continue;
-    const cdl::Direction direction = inverter_cell.direction(port);
-    if (direction == cdl::Direction::input && input.empty())
-      input = port;
-    else if (direction == cdl::Direction::output && output.empty())
-      output = port;
-    else
-      throw cdl::Error(inverter_cell.file, 0, "the inverter needs one input and one output, and " + port + " is more");
-  }
-  if (input.empty() || output.empty())
-    throw cdl::Error(inverter_cell.file, 0, "the inverter needs one input and one output");
   const auto inverter = [&](const std::string& name, const std::string& in, const std::string& out, double size) {
     std::string line = "X" + name;
     for (const std::string& port : inverter_cell.ports) line += " " + bench_net(inverter_cell, port, in, out);
@@ -129,8 +119,8 @@ std::string chain_deck(const le::CarryInputs& inputs, const cdl::Cell& inverter_
   // Transmission gate of the carry select and the sum cell
   deck << "* Transmission gate of the pass widths: nfet gate n, pfet gate p\n"
        << ".subckt tg a b n p vpwr\n"
-       << device("n", "a", "n", "b", "0", kNfet, inputs.pass_nfet_width, 0.15, false)
-       << device("p", "a", "p", "b", "vpwr", kPfet, inputs.pass_pfet_width, 0.15, false) << ".ends\n\n";
+       << device("n", "a", "n", "b", "0", kNfet, inputs.pass_nfet_width, kPassLength, false)
+       << device("p", "a", "p", "b", "vpwr", kPfet, inputs.pass_pfet_width, kPassLength, false) << ".ends\n\n";
 
   // Input driver: CI rises, then falls
   const double fall_start = kStart + kHalfPeriod;

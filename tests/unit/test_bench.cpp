@@ -63,7 +63,7 @@ void deck_limits() {
   const le::CarryInputs inputs = le::read_inputs("le/carry.params");
   EXPECT_THROWS(bench::chain_deck(inputs, cdl::read("tests/cases/place/case_nand2.cdl"), 1,
                                   bench::corner("tt", "1.8", "25"), "test"),
-                "case_nand2.cdl:0:");
+                "case_nand2.cdl:0: case_nand2 is not an inverter: it needs one input and one output");
 }
 
 void deck_of_each_end() {
