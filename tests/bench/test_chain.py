@@ -61,12 +61,20 @@ def test_module_total_near_the_bench(root):
     assert abs(totals[1] - mean) <= TOLERANCE * mean, f"module {totals[1]} ps against the bench's {mean} ps"
 
 
-@pytest.mark.parametrize("k", ["0", "9"])
-def test_deck_refuses_k_outside_the_bits(root, tmp_path, k):
+@pytest.mark.parametrize(
+    "k, message",
+    [
+        ("0", "k = 0 is outside 1 to 8 for 8 bits"),
+        ("9", "k = 9 is outside 1 to 8 for 8 bits"),
+        ("x", "k = 'x' is not a whole number"),
+        ("", "k = '' is not a whole number"),
+    ],
+)
+def test_deck_refuses_a_bad_k(root, tmp_path, k, message):
     deck = tmp_path / "chain.sp"
     result = weft(root, "chain-deck", "le/carry.params", k, "tt", "1.8", "25", str(deck))
     assert result.returncode == 1
-    assert f"k = {k} is outside 1 to 8 for 8 bits" in result.stderr
+    assert message in result.stderr
     assert not deck.exists()
 
 
