@@ -1,6 +1,11 @@
 # weft-carry: cells, views, tests and sign-off
 
-PYTHON ?= python3
+# Python packages live in a virtual environment under build/, made from the pinned list
+# with Debian's own interpreter; a PYTHON given on the command line replaces it
+BASE_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/ready)
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,12 +18,21 @@ CELLS := $(PLACED) $(DRAWN)
 WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 
-.PHONY: all cells layouts lef sizing bench test views drawings signoff clean
+.PHONY: all venv cells layouts lef sizing bench test views drawings signoff clean
 .DELETE_ON_ERROR:
 # Keep the models and answers that pattern rules make on the way
 .SECONDARY:
 
 all: cells sizing signoff
+
+# Virtual environment, made afresh whenever the pinned list changes
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@touch $@
+
+venv: $(VENV)/ready
 
 # Generator, one object a source, built with plain relative paths so a copied
 # tree rebuilds itself and a patched copy rebuilds only what the patch touched
@@ -35,12 +49,12 @@ $(WEFT): $(OBJECTS)
 -include $(OBJECTS:.o=.d)
 
 # Placement by CP-SAT in the widening loop, which leaves the models of the placing bound
-build/place/%.sol: cells/%.cdl $(WEFT) runner/wc_solve.py scripts/place.sh
+build/place/%.sol: cells/%.cdl $(WEFT) runner/wc_solve.py scripts/place.sh $(PYTHON_READY)
 	@mkdir -p build/place
 	WEFT=$(WEFT) PYTHON=$(PYTHON) scripts/place.sh $< build/place
 
 # Cross-check: z3 on the SMT-LIB model that the loop left at the placing bound
-build/place/%.z3.sol: build/place/%.sol runner/wc_solve.py
+build/place/%.z3.sol: build/place/%.sol runner/wc_solve.py $(PYTHON_READY)
 	$(SOLVE) --solver z3 --model build/place/$*.smt2 --out $@
 
 # Layouts: placed cells from the loop's answer, the tap from the template
@@ -85,16 +99,16 @@ build/le/devices.txt: le/devices.spice
 sizing: build/le/carry_path.txt build/le/devices.txt
 
 # Chain bench: the carry chain for k = 1 to 4 on schematic netlists from le/carry.params,
-# one ngspice run a deck in its own folder, at the specification's corners
+# one ngspice run a deck in its own folder, at the specification's corners of these names,
+# whose process, supply and temperature weft reads from the locked limits file
+LIMITS := signoff/carry.limits.toml
 CHAIN_K := 1 2 3 4
 CHAIN_CORNERS := tt ss
-CHAIN_CORNER_tt := tt 1.8 25
-CHAIN_CORNER_ss := ss 1.60 100
 CHAIN_RUNS = $(foreach k,$(CHAIN_K),build/bench/chain/$(1)/k$(k)/chain.out)
 
-build/bench/chain/%/chain.out: le/carry.params le/devices.txt cells/wc_inv_2.cdl $(WEFT)
+build/bench/chain/%/chain.out: le/carry.params le/devices.txt cells/wc_inv_2.cdl $(LIMITS) $(WEFT)
 	@mkdir -p $(@D)
-	$(WEFT) chain-deck le/carry.params $(patsubst k%,%,$(notdir $*)) $(CHAIN_CORNER_$(patsubst %/,%,$(dir $*))) \
+	$(WEFT) chain-deck le/carry.params $(patsubst k%,%,$(notdir $*)) $(LIMITS) $(patsubst %/,%,$(dir $*)) \
 	  $(@D)/chain.sp
 	cd $(@D) && PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b chain.sp >chain.run 2>&1 || { cat chain.run; exit 1; }
 	mv $(@D)/chain.run $@
@@ -119,7 +133,7 @@ KLAYOUT ?= klayout
 LAYER_COLOURS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 doc/case_cmux.png: tests/cases/place/case_cmux.cdl $(WEFT) runner/wc_solve.py scripts/place.sh scripts/mag2gds.tcl \
-                   scripts/magic_cell.tcl scripts/draw_cell.py
+                   scripts/magic_cell.tcl scripts/draw_cell.py $(PYTHON_READY)
 	@mkdir -p build/doc
 	WEFT=$(WEFT) PYTHON=$(PYTHON) scripts/place.sh $< build/doc
 	$(WEFT) layout $< build/doc/case_cmux.sol build/doc/case_cmux.mag
@@ -139,7 +153,7 @@ build/sanitize/CMakeCache.txt: CMakeLists.txt
 	cmake -S . -B build/sanitize -DCMAKE_BUILD_TYPE=Release -DWEFT_SANITIZE=ON >/dev/null
 
 # The chain bench's test reads the bench's figures and the fresh sizing
-test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT) bench build/le/carry_path.txt
+test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT) bench build/le/carry_path.txt $(PYTHON_READY)
 	cmake --build build/cmake -j2
 	cd build/cmake && ctest --output-on-failure
 	cmake --build build/sanitize -j2

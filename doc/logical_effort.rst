@@ -218,20 +218,23 @@ The chain bench
 ---------------
 
 The chain bench simulates the chain that the module models, so that its delays are checked against a second
-simulation and not only against the hand calculation above. ``weft chain-deck le/carry.params K PROCESS VDD
-TEMP OUT`` (src/bench) writes one ngspice deck of the 8-bit chain for one k at one corner, from the same
-inputs as ``weft le``. Each bit holds its carry select as two TGs of the pass widths, the one passing the
-carry on and the one from A off (P = 1 in every bit, A held at 0 V), and the sum cell's load on its carry-in.
-We draw that load as an XOR with P = 1, one TG from the carry that is off and the carry's complement
-inverter driving the sum through a TG that is on. Every inverter of the deck has the devices of
-cells/wc_inv_2.cdl, and the driver stages are scaled to the sizes that the module gives for that k. Every device
-has 0.28 um of diffusion on each side, as le/devices.spice does. A wc_inv_2 drives CI from a 50 ps ramp, and
-CO carries the 20 fF load.
+simulation and not only against the hand calculation above. ``weft chain-deck le/carry.params K
+signoff/carry.limits.toml CORNER OUT`` (src/bench) writes one ngspice deck of the 8-bit chain for one k at one
+corner, from the same inputs as ``weft le``. It reads the corner's process, supply and temperature from that
+corner's table in the specification's locked limits file, so a change to the specification's corners reaches the
+bench. The reader refuses any line of that file that it cannot read, a corner without one of its four keys or with
+a key it does not take, and a supply or temperature outside the 1.8 V devices' range. Each bit holds its carry
+select as two TGs of the pass widths, the one passing the carry on and the one from A off (P = 1 in every bit, A
+held at 0 V), and the sum cell's load on its carry-in. We draw that load as an XOR with P = 1, one TG from the
+carry that is off and the carry's complement inverter driving the sum through a TG that is on. Every inverter of
+the deck has the devices of cells/wc_inv_2.cdl, and the driver stages are scaled to the sizes that the module
+gives for that k. Every device has 0.28 um of diffusion on each side, as le/devices.spice does. A wc_inv_2 drives
+CI from a 50 ps ramp, and CO carries the 20 fF load.
 
 The deck measures the 50 % delay from CI to CO for CI rising and for CI falling, and their mean. It also
 requires CO to settle within each 5 ns half period, and it prints "name = number" lines (k1_rise_ps and so
-on), as signoff reads a bench. ``make bench`` runs the decks for k = 1 to 4 at the specification's tt and ss
-corners, each in its own folder under build/bench/chain with one ngspice thread, and ``weft chain-read``
+on), as signoff reads a bench. ``make bench`` runs the decks for k = 1 to 4 at the specification's corners
+named tt and ss, each in its own folder under build/bench/chain with one ngspice thread, and ``weft chain-read``
 collects each corner's figures and the k of least mean into build/bench/chain/tt.txt and ss.txt. A tie goes
 to the larger k, as in the module.
 

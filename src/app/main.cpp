@@ -26,8 +26,9 @@ int usage() {
                "  weft audit                        hold the template against the kit's rules\n"
                "  weft effort PARAMS CELL.cdl       print g and p of every input by the lecture's rules\n"
                "  weft le PARAMS OUT                write the carry path's sizing\n"
-               "  weft chain-deck PARAMS K PROCESS VDD TEMP OUT\n"
-               "                                    write the chain bench's deck of one k at one corner\n"
+               "  weft chain-deck PARAMS K LIMITS CORNER OUT\n"
+               "                                    write the chain bench's deck of one k at the limits\n"
+               "                                    file's corner of that name\n"
                "  weft chain-read OUT LOG...        write each k's delays and the best k from the decks' logs\n";
   return 2;
 }
@@ -114,15 +115,14 @@ int main(int argc, char** argv) {
       std::cout << "carry path: k = " << path.interval << ", driver of " << path.driver.stages << " stages\n";
       return 0;
     }
-    if (command == "chain-deck" && args.size() == 7) {
+    if (command == "chain-deck" && args.size() == 6) {
       const wc::le::CarryInputs inputs = wc::le::read_inputs(args[1]);
       const int interval = interval_of(args[2]);
-      const wc::bench::Corner corner = wc::bench::corner(args[3], args[4], args[5]);
-      const std::string deck =
-          wc::bench::chain_deck(inputs, wc::cdl::read(inputs.inverter_file), interval, corner,
-                                "weft chain-deck " + args[1] + " " + args[2] + " " + args[3] + " " + args[4] + " " +
-                                    args[5] + " OUT");
-      wc::geom::write_file(args[6], deck);
+      const wc::bench::Corner corner = wc::bench::read_corner(args[3], args[4]);
+      const std::string deck = wc::bench::chain_deck(
+          inputs, wc::cdl::read(inputs.inverter_file), interval, corner,
+          "weft chain-deck " + args[1] + " " + args[2] + " " + args[3] + " " + args[4] + " OUT");
+      wc::geom::write_file(args[5], deck);
       return 0;
     }
     if (command == "chain-read" && args.size() >= 3) {

@@ -6,20 +6,11 @@
 #include <string>
 #include <vector>
 
+#include "bench/corners.hpp"
 #include "cdl/cdl.hpp"
 #include "le/chain.hpp"
 
 namespace wc::bench {
-
-// A corner of the specification: the kit's process section, supply and temperature.
-struct Corner {
-  std::string process;
-  double vdd = 0;          // V
-  double temperature = 0;  // C
-};
-
-// Reads a corner from its three words, such as "tt" "1.8" "25".
-Corner corner(const std::string& process, const std::string& vdd, const std::string& temperature);
 
 // Diffusion length of a device on each side of its gate, as the template draws it, in um.
 constexpr double kDiffusionLength = 0.28;

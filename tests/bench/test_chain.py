@@ -10,6 +10,9 @@ import pytest
 # The module's figure for k = 1 must lie within this fraction of the bench's mean
 TOLERANCE = 0.25
 
+# The specification's limits file, whose corners the bench reads
+LIMITS = "signoff/carry.limits.toml"
+
 
 def weft(root, *args):
     return subprocess.run([str(root / "build/bin/weft"), *args], cwd=root, capture_output=True, text=True)
@@ -72,10 +75,37 @@ def test_module_total_near_the_bench(root):
 )
 def test_deck_refuses_a_bad_k(root, tmp_path, k, message):
     deck = tmp_path / "chain.sp"
-    result = weft(root, "chain-deck", "le/carry.params", k, "tt", "1.8", "25", str(deck))
+    result = weft(root, "chain-deck", "le/carry.params", k, LIMITS, "tt", str(deck))
     assert result.returncode == 1
     assert message in result.stderr
     assert not deck.exists()
+
+
+@pytest.mark.parametrize(
+    "limits, corner, message",
+    [
+        ("tests/cases/bench/no_such.toml", "tt", "no_such.toml:0: cannot open the limits file"),
+        (LIMITS, "ff", "carry.limits.toml:0: no corner 'ff'; its corners are tt, ss"),
+    ],
+)
+def test_deck_refuses_a_corner_it_cannot_read(root, tmp_path, limits, corner, message):
+    deck = tmp_path / "chain.sp"
+    result = weft(root, "chain-deck", "le/carry.params", "1", limits, corner, str(deck))
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not deck.exists()
+
+
+def test_deck_takes_the_corner_from_the_limits_file(root, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "cold"\nprocess = "ff"\nvdd = 1.95\ntemp = -40\n')
+    deck = tmp_path / "chain.sp"
+    result = weft(root, "chain-deck", "le/carry.params", "1", str(limits), "cold", str(deck))
+    assert result.returncode == 0, result.stderr
+    text = deck.read_text()
+    assert "sky130.lib.spice ff\n" in text
+    assert ".temp -40\n" in text
+    assert ".param vdd=1.95\n" in text
 
 
 def test_read_refuses_a_missing_measurement(root, tmp_path):

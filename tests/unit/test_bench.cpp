@@ -1,5 +1,8 @@
-// Chain bench tests: the deck generator's limits and netlist, the corner's
-// limits, the log reader's refusals and the pick of the best k
+// Chain bench tests: the corner reader and its limits, the deck generator's
+// limits and netlist, the log reader's refusals and the pick of the best k
+#include <unistd.h>
+
+#include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <sstream>
@@ -7,6 +10,7 @@
 #include <vector>
 
 #include "bench/chain.hpp"
+#include "bench/corners.hpp"
 #include "cdl/cdl.hpp"
 #include "check.hpp"
 #include "le/chain.hpp"
@@ -16,6 +20,7 @@ using namespace wc;
 namespace {
 
 const std::string kLog = "tests/cases/bench/chain_k1.out";
+const std::string kLimits = "signoff/carry.limits.toml";
 
 using unit::read_text;
 
@@ -38,22 +43,108 @@ std::string edited(const std::string& from, const std::string& to) {
 
 std::string deck(int interval) {
   const le::CarryInputs inputs = le::read_inputs("le/carry.params");
-  return bench::chain_deck(inputs, cdl::read(inputs.inverter_file), interval, bench::corner("tt", "1.8", "25"),
+  return bench::chain_deck(inputs, cdl::read(inputs.inverter_file), interval, bench::read_corner(kLimits, "tt"),
                            "test");
 }
 
+// The test's own folder for the limits files it writes, removed at its end
+std::filesystem::path test_folder() {
+  return std::filesystem::temp_directory_path() / ("weft-test-bench-" + std::to_string(getpid()));
+}
+
+// A limits file of this text in the test's folder, and its path
+std::string limits_file(const std::string& text) {
+  static int written = 0;
+  std::filesystem::create_directories(test_folder());
+  const std::filesystem::path path = test_folder() / ("limits" + std::to_string(++written) + ".toml");
+  std::ofstream(path) << text;
+  return path.string();
+}
+
+// A file of one [[corner]] table, its header on line 2 after a top-level key
+std::string one_corner(const std::string& process, const std::string& vdd, const std::string& temperature) {
+  return limits_file("kind = \"cells\"\n[[corner]]\nname = \"c\"\nprocess = \"" + process + "\"\nvdd = " + vdd +
+                     "\ntemp = " + temperature + "\n");
+}
+
+// The start of a message that names this file and line
+std::string at(const std::string& path, int line) {
+  return std::filesystem::path(path).filename().string() + ":" + std::to_string(line) + ": ";
+}
+
+void corners_of_the_specification() {
+  const bench::Corner tt = bench::read_corner(kLimits, "tt");
+  CHECK(tt.name == "tt" && tt.process == "tt" && tt.vdd == 1.8 && tt.temperature == 25);
+  const bench::Corner ss = bench::read_corner(kLimits, "ss");
+  CHECK(ss.name == "ss" && ss.process == "ss" && ss.vdd == 1.6 && ss.temperature == 100);
+  EXPECT_THROWS(bench::read_corner(kLimits, "ff"), "carry.limits.toml:0: no corner 'ff'; its corners are tt, ss");
+  EXPECT_THROWS(bench::read_corner("tests/cases/bench/no_such.toml", "tt"),
+                "no_such.toml:0: cannot open the limits file");
+}
+
 void corner_limits() {
-  const bench::Corner ss = bench::corner("ss", "1.60", "100");
-  CHECK(ss.process == "ss" && ss.vdd == 1.6 && ss.temperature == 100);
-  CHECK(bench::corner("tt", "1.98", "125").vdd == 1.98);
-  CHECK(bench::corner("tt", "1.8", "-40").temperature == -40);
-  EXPECT_THROWS(bench::corner("tt", "0", "25"), "vdd = 0 V is outside 0 to 1.98 V");
-  EXPECT_THROWS(bench::corner("tt", "1.99", "25"), "vdd = 1.99 V is outside");
-  EXPECT_THROWS(bench::corner("tt", "1.8", "-41"), "-41 C is outside -40 to 125 C");
-  EXPECT_THROWS(bench::corner("tt", "1.8", "126"), "126 C is outside");
-  EXPECT_THROWS(bench::corner("tf", "1.8", "25"), "'tf' is not one of tt, ss, ff, sf, fs");
-  EXPECT_THROWS(bench::corner("tt", "1.8V", "25"), "vdd '1.8V' is not a number");
-  EXPECT_THROWS(bench::corner("tt", "1.8", ""), "temperature '' is not a number");
+  // Just inside each limit
+  const bench::Corner hot = bench::read_corner(one_corner("ff", "1.98", "125"), "c");
+  CHECK(hot.process == "ff" && hot.vdd == 1.98 && hot.temperature == 125);
+  CHECK(bench::read_corner(one_corner("ss", "0.001", "-40"), "c").temperature == -40);
+  // Just past each limit, named at the key's line
+  const std::vector<std::vector<std::string>> past = {
+      {"tt", "0", "25", "5", "vdd = 0 V is outside 0 to 1.98 V"},
+      {"tt", "1.99", "25", "5", "vdd = 1.99 V is outside 0 to 1.98 V"},
+      {"tt", "1.8", "-41", "6", "temp = -41 C is outside -40 to 125 C"},
+      {"tt", "1.8", "126", "6", "temp = 126 C is outside -40 to 125 C"},
+      {"tf", "1.8", "25", "4", "process \"tf\" is not one of tt, ss, ff, sf, fs"},
+  };
+  for (const auto& row : past) {
+    const std::string path = one_corner(row[0], row[1], row[2]);
+    EXPECT_THROWS(bench::read_corner(path, "c"), at(path, std::stoi(row[3])) + row[4]);
+  }
+}
+
+// One limits file and the message it must give after its name
+struct Garbled {
+  std::string text, message;
+};
+
+void corner_refusals() {
+  const std::string corner = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\n";
+  const std::vector<Garbled> cases = {
+      // A garbled supply and temperature
+      {corner + "vdd = 1.8V\ntemp = 25\n", ":4: vdd '1.8V' is not a number"},
+      {corner + "vdd = 1.8\ntemp = 25C\n", ":5: temp '25C' is not a number"},
+      {corner + "vdd = 1.8\ntemp = \"25\"\n", ":5: temp '\"25\"' is not a number"},
+      {corner + "vdd = 1.8\ntemp = 25 C\n", ":5: text after the value of temp: 'C'"},
+      {corner + "vdd = 1.8\ntemp =\n", ":5: temp has no value"},
+      // A table without a key, and keys this reader does not take
+      {corner + "temp = 25\n", ":1: corner 'tt' has no vdd"},
+      {"[[corner]]\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n", ":1: a corner has no name"},
+      {corner + "vdd = 1.8\ntemp = 25\nres = \"high\"\n", ":6: a corner holds name, process, vdd and temp"},
+      {corner + "vdd = 1.8\ntemp = 25\nparams = {vddio = 3.0}\n", ":6: params holds an array or inline table"},
+      // Given twice
+      {corner + "vdd = 1.8\nvdd = 1.6\ntemp = 25\n", ":5: vdd given twice; first on line 4"},
+      {corner + "vdd = 1.8\ntemp = 25\n" + corner + "vdd = 1.6\ntemp = 100\n",
+       ":6: corner 'tt' given twice; first on line 1"},
+      {"[library]\n[library]\n", ":2: table [library] given twice; first on line 1"},
+      // Lines that are not TOML this reader knows, in a corner and outside one
+      {corner + "vdd 1.8\n", ":4: garbled line 'vdd 1.8'"},
+      {"[[corner\n", ":1: garbled table header '[[corner'"},
+      {"[[corner]] x\n", ":1: text after the table header: 'x'"},
+      {"kind = \"cells\n", ":1: the string of kind is not closed"},
+      {"kind = \"cel\\ls\"\n", ":1: garbled escape in the string of kind"},
+      {"[[spec]]\nmax = 1O\n", ":2: max '1O' is not a string, number or boolean"},
+  };
+  for (const Garbled& garbled : cases) {
+    const std::string path = limits_file(garbled.text);
+    EXPECT_THROWS(bench::read_corner(path, "tt"), std::filesystem::path(path).filename().string() + garbled.message);
+  }
+  // Comments, a string that holds a hash, a boolean and a literal string are read
+  const std::string path = limits_file(
+      "# limits\nkind = \"cells # of SKY130\"  # kind\n[[spec]]\nstretch = true\n[[corner]]  # typical\n"
+      "name = 'tt'\nprocess = \"tt\"\nvdd = 1.8  # V\ntemp = 25\n");
+  const bench::Corner tt = bench::read_corner(path, "tt");
+  CHECK(tt.line == 5 && tt.vdd == 1.8 && tt.temperature == 25);
+  EXPECT_THROWS(bench::read_corner(limits_file("kind = \"cells\"\n"), "tt"),
+                ":0: no corner 'tt'; the file has no [[corner]] table");
 }
 
 void deck_limits() {
@@ -62,7 +153,7 @@ void deck_limits() {
   // An inverter cell with two inputs
   const le::CarryInputs inputs = le::read_inputs("le/carry.params");
   EXPECT_THROWS(bench::chain_deck(inputs, cdl::read("tests/cases/place/case_nand2.cdl"), 1,
-                                  bench::corner("tt", "1.8", "25"), "test"),
+                                  bench::read_corner(kLimits, "tt"), "test"),
                 "case_nand2.cdl:0: case_nand2 is not an inverter: it needs one input and one output");
 }
 
@@ -167,12 +258,15 @@ void summary_lines() {
 }  // namespace
 
 int main() {
+  corners_of_the_specification();
   corner_limits();
+  corner_refusals();
   deck_limits();
   deck_of_each_end();
   reader_of_a_whole_log();
   reader_refusals();
   best_of_each_order();
   summary_lines();
+  std::filesystem::remove_all(test_folder());
   return unit::finish();
 }

@@ -27,19 +27,26 @@ is not built yet stands in signoff/pending.
 
 ## Set-up
 
-Two commands do the work:
+A fresh Debian 13 machine needs the Debian packages of the table below, which `apt-get install z3 g++ cmake
+make patch rsync python3-venv` brings, and the machine's tools of its last rows. Two commands then do the work:
 
 ```
 make          # every cell and view, then a whole sign-off run
 make test     # unit tests (ctest, plain and sanitized, and pytest) and the template audit
 ```
 
+The first `make` or `make test` builds the virtual environment build/venv with Debian's own `/usr/bin/python3 -m
+venv` and installs the PyPI packages of requirements.txt into it, at their pinned versions. Every Python step of the
+Makefile runs in that environment, whichever python3 comes first on PATH, so no package goes into a system
+Python. `make PYTHON=/path/to/python` runs those steps with another interpreter that has the packages instead.
+
 `make cells` builds the layouts, the placement proofs and the LEF files without signing off. `make sizing` runs the
-device deck le/devices.spice and sizes the carry path with `build/bin/weft le`, and `make views` copies the layouts,
-the LEF files, le/devices.txt and le/carry_path.txt into the repository. `make bench` runs the chain bench, ngspice
-decks of the carry chain for k = 1 to 4 at tt and ss, which `make test` compares with the sizing.
-`build/bin/weft effort le/carry.params CELL.cdl` prints g and p of each input of a cell. `make drawings`
-redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout.
+device deck le/devices.spice and sizes the carry path with `build/bin/weft le`, and `make views` copies the
+layouts, the LEF files, le/devices.txt and le/carry_path.txt into the repository. `make bench` runs the chain
+bench, ngspice decks of the carry chain for k = 1 to 4 at the corners tt and ss, whose process, supply and
+temperature `build/bin/weft chain-deck` reads from the locked signoff/carry.limits.toml. `make test` compares the
+bench with the sizing. `build/bin/weft effort le/carry.params CELL.cdl` prints g and p of each input of a cell.
+`make drawings` redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout.
 
 The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
 originality and the specification's rows. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
@@ -53,14 +60,15 @@ everything that failed is on signoff/pending.
 | Debian | g++ | 12.2.0 |
 | Debian | cmake | 3.31.6-2 |
 | Debian | make, patch, rsync | 4.4.1-2, 2.8-2, 3.5.0 |
-| PyPI | ortools | 9.15.6755 |
-| PyPI | pytest | 9.2.0 |
+| Debian | python3-venv (Python 3.13) | 3.13.5-1 |
+| PyPI, into build/venv from requirements.txt | ortools | 9.15.6755 |
+| PyPI, into build/venv from requirements.txt | pytest | 9.2.0 |
 | machine | Magic, netgen, KLayout, ngspice, signoff | Magic 8.3.629, netgen 1.5.321, ngspice 45 |
 | machine | sky130A under PDK_ROOT | |
 
-.ci/run installs the Debian and PyPI packages, builds from source, runs the chain bench and `make test`, builds the
-cells and the carry path's sizing, runs `signoff run signoff/carry.toml` whole, prints signoff/pending and the time
-of each stage, and fails when sign-off fails.
+.ci/run installs the Debian packages and builds the virtual environment, builds from source, runs the chain bench
+and `make test`, builds the cells and the carry path's sizing, runs `signoff run signoff/carry.toml` whole, prints
+signoff/pending and the time of each stage, and fails when sign-off fails.
 
 ## Layout of the repository
 
@@ -72,7 +80,7 @@ of each stage, and fails when sign-off fails.
 | src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
 | src/check | the placement checker |
 | src/le | the logical-effort module: g and p from CDL widths, path sizing, the tapered buffer and the carry chain's k |
-| src/bench | the chain bench's deck writer and log reader |
+| src/bench | the chain bench's deck writer and log reader, and the reader of the specification's corners |
 | le/ | the carry path's inputs (carry.params), the device deck and its figures (devices.spice, devices.txt) and the generated sizing (carry_path.txt) |
 | datasheets/ | hand calculations that the datasheets will take, wc_inv_2.hand so far |
 | runner/ | wc_solve.py, the solver runner |
