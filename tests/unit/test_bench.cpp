@@ -41,10 +41,19 @@ std::string edited(const std::string& from, const std::string& to) {
   return text.replace(at, from.size(), to);
 }
 
+// The corner of that name; a reader that throws fails the test and the run goes on
+bench::Corner corner_of(const std::string& path, const std::string& name) {
+  try {
+    return bench::read_corner(path, name);
+  } catch (const std::exception& error) {
+    FAIL(std::string("read corner ") + name + ": " + error.what());
+    return {};
+  }
+}
+
 std::string deck(int interval) {
   const le::CarryInputs inputs = le::read_inputs("le/carry.params");
-  return bench::chain_deck(inputs, cdl::read(inputs.inverter_file), interval, bench::read_corner(kLimits, "tt"),
-                           "test");
+  return bench::chain_deck(inputs, cdl::read(inputs.inverter_file), interval, corner_of(kLimits, "tt"), "test");
 }
 
 // The test's own folder for the limits files it writes, removed at its end
@@ -73,9 +82,9 @@ std::string at(const std::string& path, int line) {
 }
 
 void corners_of_the_specification() {
-  const bench::Corner tt = bench::read_corner(kLimits, "tt");
+  const bench::Corner tt = corner_of(kLimits, "tt");
   CHECK(tt.name == "tt" && tt.process == "tt" && tt.vdd == 1.8 && tt.temperature == 25);
-  const bench::Corner ss = bench::read_corner(kLimits, "ss");
+  const bench::Corner ss = corner_of(kLimits, "ss");
   CHECK(ss.name == "ss" && ss.process == "ss" && ss.vdd == 1.6 && ss.temperature == 100);
   EXPECT_THROWS(bench::read_corner(kLimits, "ff"), "carry.limits.toml:0: no corner 'ff'; its corners are tt, ss");
   EXPECT_THROWS(bench::read_corner("tests/cases/bench/no_such.toml", "tt"),
@@ -84,9 +93,9 @@ void corners_of_the_specification() {
 
 void corner_limits() {
   // Just inside each limit
-  const bench::Corner hot = bench::read_corner(one_corner("ff", "1.98", "125"), "c");
+  const bench::Corner hot = corner_of(one_corner("ff", "1.98", "125"), "c");
   CHECK(hot.process == "ff" && hot.vdd == 1.98 && hot.temperature == 125);
-  CHECK(bench::read_corner(one_corner("ss", "0.001", "-40"), "c").temperature == -40);
+  CHECK(corner_of(one_corner("ss", "0.001", "-40"), "c").temperature == -40);
   // Just past each limit, named at the key's line
   const std::vector<std::vector<std::string>> past = {
       {"tt", "0", "25", "5", "vdd = 0 V is outside 0 to 1.98 V"},
@@ -141,7 +150,7 @@ void corner_refusals() {
   const std::string path = limits_file(
       "# limits\nkind = \"cells # of SKY130\"  # kind\n[[spec]]\nstretch = true\n[[corner]]  # typical\n"
       "name = 'tt'\nprocess = \"tt\"\nvdd = 1.8  # V\ntemp = 25\n");
-  const bench::Corner tt = bench::read_corner(path, "tt");
+  const bench::Corner tt = corner_of(path, "tt");
   CHECK(tt.line == 5 && tt.vdd == 1.8 && tt.temperature == 25);
   EXPECT_THROWS(bench::read_corner(limits_file("kind = \"cells\"\n"), "tt"),
                 ":0: no corner 'tt'; the file has no [[corner]] table");
@@ -153,7 +162,7 @@ void deck_limits() {
   // An inverter cell with two inputs
   const le::CarryInputs inputs = le::read_inputs("le/carry.params");
   EXPECT_THROWS(bench::chain_deck(inputs, cdl::read("tests/cases/place/case_nand2.cdl"), 1,
-                                  bench::read_corner(kLimits, "tt"), "test"),
+                                  corner_of(kLimits, "tt"), "test"),
                 "case_nand2.cdl:0: case_nand2 is not an inverter: it needs one input and one output");
 }
 
