@@ -126,7 +126,7 @@ std::vector<Table> tables_of(const std::string& text, const std::string& file) {
     const auto equals = line.find('=');
     const std::string key = trimmed(line.substr(0, equals));
     if (equals == std::string::npos || !bare_key(key)) throw cdl::Error(file, number, "garbled line '" + line + "'");
-    Value value = value_of(key, trimmed(line.substr(equals + 1)), file, number);
+    const Value value = value_of(key, trimmed(line.substr(equals + 1)), file, number);
     const auto [first, fresh] = tables.back().values.emplace(key, value);
     if (!fresh)
       throw cdl::Error(file, number, key + " given twice; first on line " + std::to_string(first->second.line));
@@ -157,7 +157,8 @@ Corner corner_of(const Table& table, const std::string& file) {
     bool known = false;
     for (const char* name : kCornerKeys) known = known || key == name;
     if (!known)
-      throw cdl::Error(file, value.line, "a corner holds name, process, vdd and temp, and this reader does not read " + key);
+      throw cdl::Error(file, value.line,
+                       "a corner holds name, process, vdd and temp, and this reader does not read " + key);
   }
   Corner corner;
   corner.line = table.line;
@@ -216,8 +217,8 @@ Corner read_corner(const std::string& path, const std::string& name) {
     if (corner.name == name) return corner;
     names += (names.empty() ? "" : ", ") + corner.name;
   }
-  throw cdl::Error(path, 0,
-                   "no corner '" + name + "'; " + (names.empty() ? "the file has no [[corner]] table" : "its corners are " + names));
+  const std::string known = names.empty() ? "the file has no [[corner]] table" : "its corners are " + names;
+  throw cdl::Error(path, 0, "no corner '" + name + "'; " + known);
 }
 
 }  // namespace wc::bench
