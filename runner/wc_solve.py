@@ -417,7 +417,9 @@ def solve_with_cpsat(model_path: Path, seed: int, limit: int) -> Outcome:
     try:
         from ortools.sat.python import cp_model
     except ImportError as error:
-        raise CannotRun(f"ortools is not importable ({error}); install ortools==9.15.6755") from error
+        raise CannotRun(
+            f"ortools is not importable ({error}); `make venv` installs the pinned version into build/venv"
+        ) from error
     model = linear_model_from_proto(read_lp_file(model_path))
     width_bound = model.domains[model.names.index(WIDTH)][1] if WIDTH in model.names else None
 

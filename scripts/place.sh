@@ -3,7 +3,7 @@
 set -euo pipefail
 
 usage() {
-  echo "usage: [WEFT=build/bin/weft] [PYTHON=python3] scripts/place.sh CELL.cdl OUTDIR [STEPS]" >&2
+  echo "usage: [WEFT=build/bin/weft] [PYTHON=build/venv/bin/python] scripts/place.sh CELL.cdl OUTDIR [STEPS]" >&2
   echo "  STEPS widening steps of one site past the lower bound, default 8" >&2
   exit 4
 }
@@ -17,7 +17,7 @@ steps=${3:-8}
 [ -f "$cdl" ] || { echo "place.sh: $cdl not found" >&2; exit 4; }
 [ -d "$outdir" ] || { echo "place.sh: $outdir is not a folder" >&2; exit 4; }
 weft=${WEFT:-build/bin/weft}
-python=${PYTHON:-python3}
+python=${PYTHON:-$(dirname "$0")/../build/venv/bin/python}
 runner=$(dirname "$0")/../runner/wc_solve.py
 cell=$(basename "$cdl" .cdl)
 smt2=$outdir/$cell.smt2

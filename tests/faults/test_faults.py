@@ -1,8 +1,10 @@
 """Planted placer faults: the relaxed optimum of the spacing fault is strictly lower, and the checker refuses
 the answers of each fault."""
 
+import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -10,6 +12,9 @@ from conftest import ROOT, read_solution
 
 SOURCES = ["Makefile", "src", "cells", "runner", "scripts", "tests/faults"]
 BUILT = ["build/obj", "build/bin"]
+
+# A copy has no virtual environment, so its placer runs in the interpreter that runs these tests
+PYTHON = f"PYTHON={sys.executable}"
 
 
 def copy_tree(target):
@@ -27,7 +32,7 @@ def copy_tree(target):
 
 
 def solve(tree, cell):
-    subprocess.run(["make", "-s", f"build/place/{cell}.z3.sol"], cwd=tree, check=True, capture_output=True)
+    subprocess.run(["make", "-s", PYTHON, f"build/place/{cell}.z3.sol"], cwd=tree, check=True, capture_output=True)
     return read_solution(tree / f"build/place/{cell}.z3.sol")[0]
 
 
@@ -84,7 +89,8 @@ def place_case(tree, cell):
     cdl = f"tests/cases/place/{cell}.cdl"
     (tree / "build/place").mkdir(parents=True, exist_ok=True)
     subprocess.run(["make", "-s", "build/bin/weft"], cwd=tree, check=True, capture_output=True)
-    subprocess.run(["scripts/place.sh", cdl, "build/place"], cwd=tree, check=True, capture_output=True)
+    subprocess.run(["scripts/place.sh", cdl, "build/place"], cwd=tree, check=True, capture_output=True,
+                   env={**os.environ, "PYTHON": sys.executable})
     return subprocess.run(["build/bin/weft", "check", cdl, f"build/place/{cell}.sol"], cwd=tree, capture_output=True,
                           text=True)
 

@@ -421,7 +421,7 @@ def test_ortools_not_importable_exits_4(tmp_path):
         env_extra={"PYTHONPATH": str(shadow.parent)},
     )
     assert result.returncode == 4, result.stderr
-    assert "ortools" in result.stderr
+    assert "ortools is not importable" in result.stderr and "`make venv` installs" in result.stderr
     assert not out.exists()
 
 

@@ -37,8 +37,9 @@ make test     # unit tests (ctest, plain and sanitized, and pytest) and the temp
 
 The first `make` or `make test` builds the virtual environment build/venv with Debian's own `/usr/bin/python3 -m
 venv` and installs the PyPI packages of requirements.txt into it, at their pinned versions. Every Python step of the
-Makefile runs in that environment, whichever python3 comes first on PATH, so no package goes into a system
-Python. `make PYTHON=/path/to/python` runs those steps with another interpreter that has the packages instead.
+Makefile runs in that environment, whichever python3 comes first on PATH, so no package goes into a system Python.
+scripts/place.sh takes the same interpreter when it runs alone. `make PYTHON=/path/to/python` runs those steps with
+another interpreter that has the packages instead.
 
 `make cells` builds the layouts, the placement proofs and the LEF files without signing off. `make sizing` runs the
 device deck le/devices.spice and sizes the carry path with `build/bin/weft le`, and `make views` copies the
