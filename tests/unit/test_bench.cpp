@@ -129,6 +129,10 @@ void corner_refusals() {
       {"[[corner]]\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n", ":1: a corner has no name"},
       {corner + "vdd = 1.8\ntemp = 25\nres = \"high\"\n", ":6: a corner holds name, process, vdd and temp"},
       {corner + "vdd = 1.8\ntemp = 25\nparams = {vddio = 3.0}\n", ":6: params holds an array or inline table"},
+      // A name or process that is not a quoted word
+      {"[[corner]]\nname = tt\n", ":2: name tt is not a name"},
+      {"[[corner]]\nname = \"\"\n", ":2: name \"\" is not a name"},
+      {"[[corner]]\nname = \"tt\"\nprocess = tt\nvdd = 1.8\ntemp = 25\n", ":3: process tt is not one of tt, ss"},
       // Given twice
       {corner + "vdd = 1.8\nvdd = 1.6\ntemp = 25\n", ":5: vdd given twice; first on line 4"},
       {corner + "vdd = 1.8\ntemp = 25\n" + corner + "vdd = 1.6\ntemp = 100\n",
