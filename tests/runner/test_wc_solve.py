@@ -163,6 +163,24 @@ def test_smt_width_bound(assertion, bound):
     assert wc_solve.smt_width_bound(commands, ["width"]) == bound
 
 
+@pytest.mark.parametrize(
+    "text, items",
+    [
+        ("((|x y| 3))", [[["x y", "3"]]]),
+        ('(echo "say ""hi""")', [["echo", 'say "hi"']]),
+        ("(|| 0)", [["", "0"]]),
+    ],
+)
+def test_quoted_symbols_and_strings_read_back_whole(text, items):
+    assert wc_solve.parse_sexpressions(text) == items
+
+
+def test_z3_value_of_a_quoted_symbol_is_read():
+    answer = "sat\n(objectives\n (|x y| 2)\n)\n((|x y| 2)\n (z 0))\n" + STATISTICS
+    outcome = wc_solve.read_z3_answer(answer, ["x y", "z"], 100)
+    assert outcome.values == {"x y": 2, "z": 0}
+
+
 def test_smt_width_bound_needs_a_width_variable():
     commands = wc_solve.parse_sexpressions("(declare-const room Int)\n(assert (<= room 4))")
     assert wc_solve.smt_width_bound(commands, ["room"]) is None

@@ -394,9 +394,10 @@ const cdl::Cell& tg_inverter() {
   return cell;
 }
 
-std::vector<std::string> bare_tg_faults(const std::map<std::string, int>& values) {
+std::vector<std::string> bare_tg_faults(const std::map<std::string, int>& values,
+                                        const geom::Rules& rules = geom::Rules::kit()) {
   const std::string solution = with_values(read_text("tests/cases/check/case_tg.sol"), values);
-  return check::check_text(bare_tg(), solution, geom::Rules::kit()).faults;
+  return check::check_text(bare_tg(), solution, rules).faults;
 }
 
 std::vector<std::string> tg_inverter_faults(const std::map<std::string, int>& values) {
@@ -551,6 +552,18 @@ void track_over_an_input_pad() {
   print(found);
 }
 
+// Only a wire on another track tests the landing's height: one on the channel
+// track touches it at any height. The bare TG's input pad P at half site 2
+// stands over A's track 4 (y 283 to 329), and the landing on the channel
+// track spans y 419 to 465, 90 units above it.
+void pin_access_landing_above_a_track() {
+  CHECK(!mentions(bare_tg_faults({}, geom::Rules::kit().with("m1.2", 90)), "pin access:"));
+  const auto past = bare_tg_faults({}, geom::Rules::kit().with("m1.2", 91));
+  CHECK(mentions(past, "pin access: a via landing on the pad of P at half site 2 and track 4 of A are 90 units apart, "
+                       "rule m1.2 91"));
+  CHECK(!mentions(past, "pad of PB"));
+}
+
 }  // namespace
 
 int main() {
@@ -591,5 +604,6 @@ int main() {
   pin_access_of_an_input_pad();
   pin_access_needs_every_direction();
   track_over_an_input_pad();
+  pin_access_landing_above_a_track();
   return unit::finish();
 }

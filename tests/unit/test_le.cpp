@@ -346,16 +346,16 @@ void chain_group_by_hand() {
 void input_files() {
   EXPECT_THROWS(le::read_inputs(kCases + "no_such.params"), "no_such.params:0: cannot open the file");
   EXPECT_THROWS(le::read_inputs(kCases + "garbled.params"), "garbled.params:4: 'eight' is not a whole number");
-  EXPECT_THROWS(le::read_inputs(kCases + "unknown_key.params"), "unknown key 'bit_count'");
+  EXPECT_THROWS(le::read_inputs(kCases + "unknown_key.params"), "unknown_key.params:4: unknown key 'bit_count'");
   EXPECT_THROWS(le::read_inputs(kCases + "twice.params"), "twice.params:5: bits given twice");
-  EXPECT_THROWS(le::read_inputs(kCases + "missing_key.params"), "missing key carry_out_load");
-  EXPECT_THROWS(le::read_inputs(kCases + "wrong_unit.params"), "carry_out_load must be in fF, not pF");
-  EXPECT_THROWS(le::read_inputs(kCases + "empty.params"), "holds no values");
-  EXPECT_THROWS(le::read_devices(kCases + "no_such.txt"), "cannot open the file");
-  EXPECT_THROWS(le::read_devices(kCases + "devices_missing.txt"), "missing figure cd_p");
+  EXPECT_THROWS(le::read_inputs(kCases + "missing_key.params"), "missing_key.params:0: missing key carry_out_load");
+  EXPECT_THROWS(le::read_inputs(kCases + "wrong_unit.params"), "wrong_unit.params:9: carry_out_load must be in fF, not pF");
+  EXPECT_THROWS(le::read_inputs(kCases + "empty.params"), "empty.params:0: the file holds no values");
+  EXPECT_THROWS(le::read_devices(kCases + "no_such.txt"), "no_such.txt:0: cannot open the file");
+  EXPECT_THROWS(le::read_devices(kCases + "devices_missing.txt"), "devices_missing.txt:0: missing figure cd_p");
   EXPECT_THROWS(le::read_devices(kCases + "devices_garbled.txt"), "devices_garbled.txt:4: expected 'name = value unit'");
-  EXPECT_THROWS(le::read_devices(kCases + "devices_unit.txt"), "r_p must be in kOhm*um, not Ohm*um");
-  EXPECT_THROWS(le::read_devices(kCases + "devices_derived.txt"), "width_ratio = 3 differs from 2");
+  EXPECT_THROWS(le::read_devices(kCases + "devices_unit.txt"), "devices_unit.txt:3: r_p must be in kOhm*um, not Ohm*um");
+  EXPECT_THROWS(le::read_devices(kCases + "devices_derived.txt"), "devices_derived.txt:0: width_ratio = 3 differs from 2");
   EXPECT_THROWS(le::read_devices(kCases + "devices_twice.txt"), "devices_twice.txt:3: r_n given twice");
   const le::Devices devices = le::read_devices(kCases + "devices_lecture.txt");
   CHECK(near(devices.width_ratio(), 2, 1e-12));

@@ -187,6 +187,28 @@ void alignment_row_as_written() {
   CHECK(model.lp().find("\nalign_MP0_c1: x_MP0_t3_c1_f0 + x_MP0_t3_c1_f1 <= 0;\n") != std::string::npos);
 }
 
+// Gate lines of two nets may not share a column. case_mux2i has four gate
+// nets, S on four devices and SB, A0 and A1 on two each, and every device has
+// two flips in its inner tier, so a column holds 8 x 4 rows for S against each
+// other net and 4 x 4 for each of the three other pairs: 3 x 32 + 3 x 16 = 144.
+// At 11 sites the columns run from 1 to 9.
+void gate_lines_apart_in_every_column() {
+  const place::LinearModel model = place::build(cdl::read("tests/cases/place/case_mux2i.cdl"), 11);
+  std::size_t first = 0, last = 0, past = 0;
+  for (const place::Constraint& constraint : model.constraints()) {
+    if (constraint.name.rfind("lines_", 0) != 0) continue;
+    if (constraint.name.find("_c1_f") != std::string::npos) ++first;
+    if (constraint.name.find("_c9_f") != std::string::npos) ++last;
+    if (constraint.name.find("_c10_f") != std::string::npos) ++past;
+  }
+  CHECK(count_named(model, "lines_") == 9 * 144);
+  CHECK(first == 144);
+  CHECK(last == 144);
+  CHECK(past == 0);
+  // S on MN0 in the nfet tier against A0 on MP1 in the pfet tier, both in column 1
+  CHECK(count_named(model, "lines_x_MN0_t1_c1_f0_x_MP1_t2_c1_f0") == 1);
+}
+
 }  // namespace
 
 int main() {
@@ -200,5 +222,6 @@ int main() {
   pin_access_only_for_input_gates();
   columns_cover_segments();
   alignment_row_as_written();
+  gate_lines_apart_in_every_column();
   return unit::finish();
 }

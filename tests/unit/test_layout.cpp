@@ -1,0 +1,100 @@
+// Layout writer tests: the solution reader, and the met1 tracks and vias of placer cases
+#include <set>
+#include <string>
+#include <vector>
+
+#include "cdl/cdl.hpp"
+#include "check.hpp"
+#include "geom/cell_template.hpp"
+#include "geom/geom.hpp"
+#include "place/layout.hpp"
+#include "place/solution.hpp"
+
+using namespace wc;
+namespace tpl = geom::cell_template;
+using geom::Rect;
+
+namespace {
+
+const std::string kHeader = "status optimal\nobjective 3\n";
+
+void solution_lines_are_read_whole() {
+  const place::Solution solution = place::parse_solution(kHeader + "var width 3\nvar x_MN0_t0_c1_f0 1\n", "case.sol");
+  CHECK(solution.status == "optimal");
+  CHECK(solution.objective == std::vector<long long>{3});
+  CHECK(solution.values.size() == 2 && solution.values.at("width") == 3);
+
+  // A var line with a word too many, a value that is not a number, or no value
+  EXPECT_THROWS(place::parse_solution(kHeader + "var width 3 extra\n", "case.sol"), "case.sol:3: garbled var line");
+  EXPECT_THROWS(place::parse_solution(kHeader + "var width x\n", "case.sol"), "case.sol:3: garbled var line");
+  EXPECT_THROWS(place::parse_solution(kHeader + "var width\n", "case.sol"), "case.sol:3: garbled var line");
+  EXPECT_THROWS(place::parse_solution(kHeader + "var width 3\nvar width 4\n", "case.sol"),
+                "case.sol:4: variable width given twice");
+  EXPECT_THROWS(place::parse_solution("status optimal extra\nobjective 3\nvar width 3\n", "case.sol"),
+                "case.sol:1: garbled status line");
+  EXPECT_THROWS(place::parse_solution("status optimal\nobjective 3 x\nvar width 3\n", "case.sol"),
+                "case.sol:2: garbled objective line");
+  EXPECT_THROWS(place::parse_solution(kHeader + "width 3\n", "case.sol"), "case.sol:3: unknown line 'width 3'");
+  EXPECT_THROWS(place::parse_solution("status feasible\nobjective 3\nvar width 3\n", "case.sol"),
+                "case.sol: status is not optimal");
+  EXPECT_THROWS(place::parse_solution("status optimal\nvar width 3\n", "case.sol"), "case.sol: no objective line");
+  EXPECT_THROWS(place::parse_solution(kHeader, "case.sol"), "case.sol: no variables");
+  EXPECT_THROWS(place::read_solution("tests/cases/check/no_such.sol"),
+                "tests/cases/check/no_such.sol: cannot open the solution");
+}
+
+// Signal shapes of one layer: the rails and their vias at the cell's edges are left out
+std::set<Rect> signal_shapes(const geom::MagCell& mag, const std::string& layer) {
+  std::set<Rect> shapes;
+  for (const Rect& box : mag.layers().at(layer))
+    if (box.y0 > tpl::kGroundViaY + tpl::kContactHalf && box.y1 < tpl::kPowerViaY - tpl::kContactHalf)
+      shapes.insert(box);
+  return shapes;
+}
+
+geom::MagCell layout_of(const std::string& cdl_path, const std::string& solution) {
+  const cdl::Cell cell = cdl::read(cdl_path);
+  return place::draw(cell, place::decode(cell, place::read_solution(solution)));
+}
+
+// Every signal via stands on li1 and under met1, as its landings need
+void vias_land(const geom::MagCell& mag, const std::string& name) {
+  for (const Rect& via : signal_shapes(mag, geom::layer::viali)) {
+    bool on_li = false, under_metal = false;
+    for (const Rect& li : mag.layers().at(geom::layer::locali)) on_li = on_li || geom::contains(li, via);
+    for (const Rect& metal : mag.layers().at(geom::layer::metal1)) under_metal = under_metal || geom::contains(metal, via);
+    if (!on_li || !under_metal)
+      FAIL(name + ": via at x " + std::to_string(via.x0) + " y " + std::to_string(via.y0) + " lacks a landing");
+  }
+}
+
+// The bare TG at 5 sites: A has contact columns on site edges 1 (tier 1) and 3
+// (tier 2), at x 92 and 276, and runs on track 4 at y 306. Its met1 reaches
+// 29 units past both vias. P, PB and Y have no track.
+void bare_tg_track() {
+  const geom::MagCell mag = layout_of("tests/cases/place/case_tg.cdl", "tests/cases/check/case_tg.sol");
+  CHECK((signal_shapes(mag, geom::layer::metal1) == std::set<Rect>{{63, 283, 305, 329}}));
+  CHECK((signal_shapes(mag, geom::layer::viali) == std::set<Rect>{{75, 289, 109, 323}, {259, 289, 293, 323}}));
+  vias_land(mag, "case_tg");
+}
+
+// The TG with its inverter at 7 sites. PB runs on the channel track 6 at y 442
+// from its pad at half site 2 (x 92) to its column on edge 5 (x 460). Y runs
+// on track 8 at y 578 between its columns on edges 1 and 3 (x 92 and 276).
+void tg_inverter_tracks() {
+  const geom::MagCell mag =
+      layout_of("tests/cases/place/case_tg_inverter.cdl", "tests/cases/check/case_tg_inverter.sol");
+  CHECK((signal_shapes(mag, geom::layer::metal1) == std::set<Rect>{{63, 419, 489, 465}, {63, 555, 305, 601}}));
+  CHECK((signal_shapes(mag, geom::layer::viali) ==
+         std::set<Rect>{{75, 425, 109, 459}, {443, 425, 477, 459}, {75, 561, 109, 595}, {259, 561, 293, 595}}));
+  vias_land(mag, "case_tg_inverter");
+}
+
+}  // namespace
+
+int main() {
+  solution_lines_are_read_whole();
+  bare_tg_track();
+  tg_inverter_tracks();
+  return unit::finish();
+}
