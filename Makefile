@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOLVE := $(PYTHON) runner/wc_solve.py
 
-PLACED := wc_inv_2
+PLACED := wc_inv_2 wc_cmux_tg wc_xnor2_tg wc_xor2_tg
 DRAWN := wc_tap
 CELLS := $(PLACED) $(DRAWN)
 
@@ -96,7 +96,12 @@ build/le/devices.txt: le/devices.spice
 	  || { cat devices.out; exit 1; }
 	grep -E '^(#|[a-z0-9_]+ = )' build/le/devices-run/devices.out >$@
 
-sizing: build/le/carry_path.txt build/le/devices.txt
+sizing: build/le/carry_path.txt build/le/devices.txt $(addprefix build/le/,$(addsuffix .effort,$(PLACED)))
+
+# g and p of each input of a placed cell by the logical-effort module, which its datasheet takes
+build/le/%.effort: cells/%.cdl le/carry.params le/devices.txt cells/wc_inv_2.cdl $(WEFT)
+	@mkdir -p build/le
+	$(WEFT) effort le/carry.params $< >$@
 
 # Chain bench: the carry chain for k = 1 to 4 on schematic netlists from le/carry.params,
 # one ngspice run a deck in its own folder, at the specification's corners of these names,
@@ -125,8 +130,9 @@ views: cells sizing
 	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) mag/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 	cp build/le/devices.txt le/
-	$(MAKE) build/le/carry_path.txt
+	$(MAKE) build/le/carry_path.txt $(addprefix build/le/,$(addsuffix .effort,$(PLACED)))
 	cp build/le/carry_path.txt le/
+	cp $(addprefix build/le/,$(addsuffix .effort,$(PLACED))) datasheets/
 
 # Drawing of the cmux case in doc/design.rst, made by this rule and committed
 KLAYOUT ?= klayout

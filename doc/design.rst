@@ -3,7 +3,8 @@ The cell generator
 
 This note explains how we turn a hand-written CDL into a layout that signs off. It covers the cell template,
 the wiring inside a cell, the placer model, the widening loop, the runner, the checker and the layout
-writer, as built for wc_inv_2 and wc_tap and for the placer test cells in tests/cases/place.
+writer, as built for the five central cells (wc_xnor2_tg, wc_cmux_tg, wc_xor2_tg, wc_inv_2 and wc_tap) and
+for the placer test cells in tests/cases/place.
 
 Cell template
 -------------
@@ -105,10 +106,21 @@ contact pad, so that a slice wire or a router can land a via on it. On the grid 
 at which a via landing on the pad keeps m1.2 from another wire's end, and ``weft audit`` holds it so. A
 diffusion input has no such rule; its pin is its li1 and its own met1 track.
 
-The template has no doglegs, a net's change of track by a vertical met1 run at one of its own columns. The
-architecture allows them only where a case shows a gain under the pin-access rule. No case that places
-needs one. The one case that fails, the non-inverting mux below, might place with one, and we have not built
-it.
+A gate net that also has contact columns may take a dogleg. Its pad stays on the channel track, and a short
+met1 wire there runs from the pad to one of the net's own columns, the joint. The joint's li1 covers the
+channel segment as well as the segments of the net's own track, which is then neither the channel track nor
+none, so li1 carries the net from one track to the other and no vertical met1 is drawn. The dogleg keeps
+m1.2 from every other net's met1 on the channel track and the pin access of every input pad, and it spans two
+half sites at least (m1.6). We built it because the XNOR and the XOR have no placement without one (Results,
+below). Their select's complement BB drives gates, so it has a pad, and its diffusion sits in the inverter
+under B, so it reaches its pad only on the channel track. The data input A also drives the inverter that
+makes AB, and its diffusion sits in a transmission gate under B and in one under BB. Both wires would then run
+on the channel track across the border between the columns of B and BB, whatever the column order. With a
+dogleg, A leaves the channel track at its first column and crosses on a track of its own.
+
+We also tried, on the working tree of this change, a general second track for every net whose diffusion
+stands under two gate nets, with each piece of the net on either track. It gave the XNOR and the XOR the same
+10 sites and took twice the solver time, so we keep the dogleg of a pad alone.
 
 The drawing shows case_cmux, Y = P ? CI : A, at 6 sites. Its nfets stand in tier 1 and its pfets in tier 2. CI
 changes sides between the rows, so its column at the third site edge stands in tier 2 and passes down through
@@ -129,24 +141,24 @@ of each contact column, the position of each gate net's poly contact, and each s
 constraints keep one device a slot, one net a shared contact column, the diffusion break, the outer-tier
 alignment, one run of segments a column and one net a segment, the supply columns clear down to their rails,
 li1 spacing between a poly contact and other nets' columns in the channel (li.3), poly spacing between gate
-nets (poly.2), met1 spacing between wires on one track (m1.2), a wire over two positions at least (m1.6) and
-the pin access of input pads. Each constraint carries a name that starts with its family, such as
-``padspace_`` or ``lione_``, and each family is one function of the model's builder in src/place/model.cpp.
-The builder calls them in a fixed order, because the order of variables and rows fixes the written model and
-so the work each solver does.
+nets (poly.2), met1 spacing between wires on one track (m1.2), a wire over two positions at least (m1.6), the
+doglegs with their joints and spacing, and the pin access of input pads. Each constraint carries a name that
+starts with its family, such as ``padspace_`` or ``lione_``, and each family is one function of the model's
+builder in src/place/model.cpp. The builder calls them in a fixed order, because the order of variables and
+rows fixes the written model and so the work each solver does.
 
 Net names go into variable names. Neither the LP reader nor SMT-LIB's plain symbols take ``#``, which Magic's
 extraction writes into net names, so the model writes it as ``_hash`` and refuses a cell in which two nets
 would meet in one name. The checker undoes the same encoding with its own code and refuses such a cell too.
 
-The objective ranks width first, then diffusion islands, then wire length (met1 spans, poly bars and li1
-segments), and ends in a tie-break that orders the placements of the devices in CDL order, then the contact
-positions and the tracks. Both solvers minimise these levels one after the other: z3 takes them as
-lexicographic objectives, and the LP carries the first as its objective and each later one as a row named
-``level_K`` whose bound never binds, which the runner minimises in turn while it holds the levels before at
-their optimum. No weights are needed, so the objective does not grow with the cell, and both solvers report
-the same vector of level values. Because li1 segments count as wire, each column of the answer covers just
-the run that the rule above draws.
+The objective ranks width first, then diffusion islands, then wire length (met1 spans and doglegs, poly bars
+and li1 segments), and ends in a tie-break that orders the placements of the devices in CDL order, then the
+contact positions, the tracks and the joints of doglegs. Both solvers minimise these levels one after the
+other: z3 takes them as lexicographic objectives, and the LP carries the first as its objective and each later
+one as a row named ``level_K`` whose bound never binds, which the runner minimises in turn while it holds the
+levels before at their optimum. No weights are needed, so the objective does not grow with the cell, and both
+solvers report the same vector of level values. Because li1 segments count as wire, each column of the answer
+covers just the run that the rule above draws.
 
 The width bound is a search bound, not a rule. ``weft bound`` computes the least width that the device
 columns and gate pads allow. A column holds at most two devices of a kind, both with one gate net, and the
@@ -170,11 +182,19 @@ refused with a message that names the last bound, the steps and the lower bound,
 Any other exit of the runner stops the loop with that code. ``make`` builds a placed cell's layout from this
 loop's answer, and ``build/place/CELL.z3.sol`` runs z3 on the SMT-LIB model that the loop left at the
 placing bound as a cross-check. z3 cross-checks every cell whose model at its placing bound has fewer than
-500 constraints, and must return the same levels and the same placement. That holds wc_inv_2 today. z3
+500 constraints, and must return the same levels and the same placement. That holds wc_inv_2 alone. z3
 took 120 s on case_nand2 and gave no answer in 15 minutes on case_tg, in one-off runs on commit 355daba of
-this change, whose models had no pin-access rows yet, so the cells above the size are a listed miss on
+this change, whose models had no pin-access rows yet, and none in 25 minutes on wc_cmux_tg at its placing
+bound in a one-off run on the working tree of this change, so the cells above the size are a listed miss on
 signoff/pending (brief:place:z3_time). tests/place/test_solvers.py holds each placer test case above the
-size at its lower bound, where its model is smallest.
+size at its lower bound, where its model is smallest, and each placed TG cell above it at its placing bound.
+For every placed cell the same test gives z3 the answer of CP-SAT with every variable fixed, and z3 must
+find it a model of the SMT-LIB file with the same level values. That shows that both writers state the same
+constraints and objective at that answer. z3 does not search for the optimum there.
+
+``make cells`` prints the runner's work on each placed cell, the conflicts it used against its limit, when
+the checker proves the cell. tests/place/test_solvers.py reads the same line and fails a cell that uses more
+than a tenth of the limit, so a cell that nears its limit is seen before the runner stops on it.
 
 The checker (``weft check``, src/check) shares no code with the model. It reads the CDL and the solution,
 rebuilds the diffusion, li1, poly and met1 shapes from the template, and proves that each device stands once
@@ -192,11 +212,17 @@ each input pad, the checker places a via landing on the channel track and refuse
 touches it or comes closer than m1.2. Pin directions come from the CDL's ``*.PININFO`` line, and a port
 whose pad has no direction is refused.
 
+A ``dogleg_`` claim joins its net's pad to the named column edge on the channel track. The checker adds the
+channel segment to that column, draws the dogleg's met1 and its two vias among the other shapes, and leaves
+the pad off the net's own track. It refuses two doglegs of one net, a dogleg of a net with no pad, one at an
+edge where the net has no column, and one whose net has no track of its own or has the channel track. A
+solution written before doglegs has no such claims, and the checker and the layout writer read it as before.
+
 Results
 -------
 
 The figures below come from ``make test``, ``make cells`` and ``signoff run signoff/carry.toml`` in .ci/run
-on the commit that adds this note. The model is the one at the placing bound of 3 sites.
+on the commit that adds this note. Each model is the one at the cell's placing bound.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +234,27 @@ on the commit that adds this note. The model is the one at the placing bound of 
      - Model
      - z3 work
      - CP-SAT work
+   * - wc_xnor2_tg
+     - 8
+     - 10
+     - 25.024
+     - 998 variables, 7,550 constraints
+     - above the size, not run
+     - 10,705 conflicts over 21 levels
+   * - wc_cmux_tg
+     - 4
+     - 6
+     - 15.0144
+     - 352 variables, 1,902 constraints
+     - above the size, not run
+     - 569 conflicts over 14 levels
+   * - wc_xor2_tg
+     - 8
+     - 10
+     - 25.024
+     - 998 variables, 7,550 constraints
+     - above the size, not run
+     - 9,306 conflicts over 21 levels
    * - wc_inv_2
      - 4
      - 3
@@ -227,6 +274,81 @@ wc_inv_2 stacks its two nfet fingers in tiers 0 and 1 and its two pfet fingers i
 wide, and puts the contact of A one half site left of the gate, clear of the Y column that crosses the
 channel. On one tier a half it would take 4 sites (tests/place/test_tiers.py). Both solvers return this
 placement, and no other placement reaches the same optimum (tests/place/test_solvers.py).
+
+wc_cmux_tg places as case_cmux does, at 6 sites with its nfets in tier 1 and its pfets in tier 2, and none
+fits at 4 or 5. A one-off run of its model at 6 sites with tiers 0 and 3 closed, on the working tree of this
+change, also found a placement, so the second tiers do not narrow it.
+
+The XNOR and the XOR are two inverters and two transmission gates each. B selects, A and AB = !A are the data,
+and the inverter under B makes the select's complement BB. In a column, both inner tiers carry one gate net,
+and the two devices of a transmission gate have opposite gates, so the gates of B and BB alternate in
+different orders in the nfet and the pfet rows. Their columns then stand apart, with diffusion breaks
+between them. Both cells place at 10 sites, and none fits at 5 to 9. The XNOR puts MN1 in tier 0 under MN2,
+both gated by B, and takes a dogleg for A (pad at half site 2, joint at column edge 4) and one for BB (pad at
+half site 16, joint at column edge 6). In one-off runs of the model of commit fe2e46b, which has no doglegs,
+neither cell placed within 20 sites. On one tier a
+half both take 12 sites and find no placement within 11 (tests/place/test_tiers.py), so the second tiers
+save 2 sites each.
+
+The table below sets each central cell beside the kit cell of the same function, from our LEF and the
+signoff lvs figure CELL.area_um2, and from the kit's LEF and CDL (sky130_fd_sc_hd, transistors counted
+with their m). Our rows are 5.44 um tall, twice the kit's 2.72 um. The kit's mux2_1 makes its own select's
+complement and buffers its output, where wc_cmux_tg takes both selects and drives through its gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Area (um2)
+     - Devices
+     - Kit cell
+     - Width (um)
+     - Area (um2)
+     - Devices
+     - Area ratio
+   * - wc_xnor2_tg
+     - 4.60
+     - 25.024
+     - 8
+     - xnor2_1
+     - 3.22
+     - 8.7584
+     - 10
+     - 2.86
+   * - wc_cmux_tg
+     - 2.76
+     - 15.0144
+     - 4
+     - mux2_1
+     - 4.14
+     - 11.2608
+     - 12
+     - 1.33
+   * - wc_xor2_tg
+     - 4.60
+     - 25.024
+     - 8
+     - xor2_1
+     - 3.22
+     - 8.7584
+     - 10
+     - 2.86
+   * - wc_inv_2
+     - 1.38
+     - 7.5072
+     - 4
+     - inv_2
+     - 1.38
+     - 3.7536
+     - 4
+     - 2.00
+
+A slice of the five leaf cells abutted (wc_tap, wc_xnor2_tg, wc_inv_2, wc_cmux_tg, wc_xor2_tg) takes 1 + 10 +
+3 + 6 + 10 = 30 sites, 75.07 um2. That is wider than the 17 to 19 sites that design review R7 estimated for
+one nfet row and one pfet row, and than the 20 sites that W5 restated with XNOR and XOR cells of 5 sites
+each. Eight such slices take 600.6 um2 before the driver slice, against the specification's 166 um2 for eight
+sky130_fd_sc_hd__fa_1, and the block_area row stays on signoff/pending.
 
 The placer test cells in tests/cases/place check the parts that wc_inv_2 leaves unused. In ``make test``
 the widening loop places each one with CP-SAT, the checker proves it, and tests/place/test_cases.py prints
@@ -285,18 +407,18 @@ the same function where there is one.
    * - case_tg_inverter, a TG with the inverter that makes its PB
      - 4
      - 4
-     - 7
+     - 6
      -
    * - case_mux2i, inverting static mux with its select inverter
      - 10
      - 8
-     - 11
-     - 2.75 times mux2i_1
+     - 10
+     - 2.5 times mux2i_1
    * - case_mux2, static mux with its select and output inverters
      - 12
      - 8
-     - none within 16
-     -
+     - 13
+     - 2.9 times mux2_1
 
 The rows of case_nand3_narrow, case_nand3_narrow_pfet and case_inv_nand2 come from the same test on the
 commit that adds them. The two narrow cases are the only ones with a device below its tier's full width.
@@ -307,15 +429,20 @@ netlists against the full-width NAND3's placement and refuses each for poly.4 be
 case_inv_nand2 has two outputs that share input A, and its placement must keep each output in one piece.
 
 The bare TG finds no placement at 4 sites, so it takes one widening step (tests/place/test_widening.py),
-and it comes out at 5 with neither pad under another net's met1. case_mux2 is a strict xfail with its
-pending row (brief:place:mux2_pin_access). Its inner net YB drives the output inverter's gates, so it has a
-pad, and no column of YB can stand beside that pad, because every device with a YB terminal has an input
-gate in the inner tier next to it. YB therefore meets its pad only on the channel track, and that wire spans
-YB's drains, which stand beside gates of A0, A1 and S. The input pads must keep two half sites off it, so
-their poly bars must run out of YB's span, and the bars of two nets may not overlap. In one-off probes on the
-commit 9735046 of this change, the cell placed at 16 sites with the pin access of A0 or of A1 left out, and
-found no placement within 18 sites with that of S left out. A dogleg would let YB leave the channel track
-beside its pad. The inverting mux has no such inner net and places at 11 sites.
+and it comes out at 5 with neither pad under another net's met1. case_mux2 found no placement within 16
+sites before the template had doglegs. Its inner net YB drives the output inverter's gates, so it has a pad,
+and no column of YB can stand beside that pad, because every device with a YB terminal has an input gate in
+the inner tier next to it. YB therefore met its pad only on the channel track, and that wire spanned YB's
+drains, which stand beside gates of A0, A1 and S, whose pads must keep two half sites off it. With a dogleg
+YB leaves the channel track at its column on edge 9, and the cell places at 13 sites, after the loop has
+shown 8 to 12 empty. Its final step takes most of the case's time in ``make test``. The whole loop took 756 s
+in a one-off run on the working tree of this change.
+
+Two cases hold the limit of the tracks. case_four_tgs has four transmission gates on one select pair, and all
+of its eight data and output nets but one must cross between the columns under P and those under PB on met1.
+tests/place/test_tracks.py finds no placement for it within 14 sites, and the runner leaves no solution, while
+the same model without the spacing of two nets on one track places, and so does case_three_tgs, the same
+cell with three gates. A solution that puts a net on track 16 or on an odd track is refused by the checker.
 
 The layouts of case_tg, case_cmux, case_tg_inverter, case_mux2i, case_nand2 and the buffer also went through
 signoff's drc, lvs, pex, lef and original checks beside wc_tap and wc_inv_2 in a one-off configuration
@@ -353,9 +480,8 @@ feol=true -rd beol=true``.
 
 The last row shows that our own pair had the fault too. signoff's abutment check of wc_inv_2 and wc_tap,
 which CI runs, passed on commit fde9207 all the same, so its array does not hold that arrangement. The
-guard in CI comes with wc_cmux_tg, whose abutment beside wc_tap failed in the first probe. Until that cell
-is in the library, the unit test of the tap's strips stands alone, and the row
-brief:abutment:implant_corners stays on signoff/pending.
+guard in CI came with wc_cmux_tg, whose abutment beside wc_tap failed in the first probe. It is now a
+library cell, and the row brief:abutment:implant_corners is off signoff/pending.
 
 Planted faults
 --------------
@@ -378,7 +504,8 @@ Planted faults
      - the checker on case_tg (a short between A and Y), in tests/faults/test_faults.py
    * - the pin-access rule dropped from the model
      - tests/faults/drop_pin_access.patch
-     - the checker on case_tg_inverter (PB's channel track over the pad of P), in tests/faults/test_faults.py
+     - the checker on case_mux2i (SB's dogleg over the pads of A0, A1 and S, at 9 sites against 10), in
+       tests/faults/test_faults.py
 
-The two wiring faults leave wc_inv_2 as it is, so signoff's fault runs on the library do not see them, and
-only the placer test cases carry them.
+The two wiring faults are not among signoff's fault runs on the library, and only the placer test cases carry
+them.

@@ -66,8 +66,13 @@ First review (R1 to R8)
      - One nfet row and one pfet row need 17 to 19 sites a slice, about twice the kit's area.
      - costs much time
      - Two device tiers in each half, with the placer choosing the tier.
-     - The cell template has four tiers, and tests/place/test_tiers.py shows that wc_inv_2 takes 3 sites on
-       two tiers a half against 4 sites when the placer may use only one.
+     - The cell template has four tiers, and the placer chooses each device's tier. tests/place/test_tiers.py
+       shows that wc_inv_2 takes 3 sites on two tiers a half against 4 on one, and wc_xnor2_tg and wc_xor2_tg
+       10 against 12. wc_cmux_tg takes 6 sites either way. The second tiers do not reach the estimate. A
+       slice of the five central cells takes 1 + 10 + 3 + 6 + 10 = 30 sites, more than the 17 to 19 of one
+       tier a half across 16 tracks, because a column carries one gate net and the two gates of a
+       transmission gate differ, so the XNOR and the XOR keep diffusion breaks (doc/design.rst, Results).
+       block_area stays on signoff/pending.
    * - R8
      - Each planted fault that names the 512-vector row runs it again, up to 6 runs of 6 to 29 minutes.
      - breaks CI on 2 cores
@@ -113,7 +118,9 @@ holds for the plan.
        wc_carry8 passes everything, a merged slice places the same devices as one cell, as a variant of the
        block with its own LVS against the same block CDL.
      - wc_inv_2 takes 3 sites on this template (make cells), which bears out the least width of an active
-       leaf. block_area stays on signoff/pending until wc_carry8 exists and its area is measured.
+       leaf. With the XNOR and the XOR at 10 sites each a slice of the five central cells takes 30 sites, so
+       eight slices take at least 600 um2 before the driver slice. block_area stays on signoff/pending until
+       wc_carry8 exists and its area is measured.
    * - S4
      - Row gaps leave n-wells floating, because the library has no filler cell and LEF checks do not see
        wells.
@@ -148,9 +155,11 @@ Second review (W1 to W5)
        computed lower bound.
      - Layouts come from CP-SAT through scripts/place.sh, which starts at ``weft bound`` and widens one site
        a step (tests/place/test_widening.py: the bare TG places after one step, a cell out of steps is
-       refused). z3 cross-checks models below 500 constraints, which is wc_inv_2 today
-       (tests/place/test_solvers.py). The placer test cases are above that size and stand on signoff/pending
-       as brief:place:z3_time.
+       refused). The XNOR and the XOR place at 10 sites after five steps each, in 10,705 and 9,306 conflicts.
+       z3 cross-checks models below 500 constraints, which is wc_inv_2 alone (tests/place/test_solvers.py).
+       The three TG cells and the placer test cases are above that size and stand on signoff/pending as
+       brief:place:z3_time. For every placed cell z3 holds CP-SAT's answer to the SMT-LIB model with the
+       same level values, which checks the two writers but not the optimum.
    * - W3
      - With met1 doglegs the narrowest bare TG hides its P pad under A's met1, so no wire can reach P or PB.
      - blocks the slices and the routed block
@@ -158,9 +167,12 @@ Second review (W1 to W5)
        sites of an input pad. Doglegs only under it.
      - The model and the checker each hold the rule (tests/unit/test_model.cpp, and tests/unit/test_check.cpp
        with a wire one half site inside the distance refused and one at it passing). The bare TG comes out
-       at 5 sites with both pads clear (tests/place/test_cases.py), and the model without the rule is a
-       planted fault that the checker refuses (tests/faults/drop_pin_access.patch). The layout writer draws
-       only the tracks of the answer, and we build no doglegs.
+       at 5 sites with both pads clear (tests/place/test_cases.py). The only doglegs we build run from a
+       gate net's own pad on the channel track, and the model and the checker hold them to the same rule
+       (tests/unit/test_check.cpp, dogleg_keeps_pin_access). The model without the rule is a planted fault
+       in which the inverting mux runs a dogleg over three input pads, and the checker refuses it
+       (tests/faults/drop_pin_access.patch). The layout writer draws only the tracks and doglegs of the
+       answer.
    * - W4
      - A TG cell leaks from one data input through the off gate into the other driver, which a supply sense
        does not see.
@@ -174,8 +186,9 @@ Second review (W1 to W5)
      - wrong estimate, costs time
      - Pass-through li1 for the cmux, doglegs only where a case shows a gain, and the estimate restated.
      - With pass-through li1 the cmux case places at 6 sites and none fits at 4 or 5
-       (tests/place/test_cases.py). No case that places needs a dogleg. The restated estimate stands in row
-       S3, and block_area is on signoff/pending.
+       (tests/place/test_cases.py), and wc_cmux_tg the same. The XNOR and the XOR need a dogleg of a pad and
+       take 10 sites each, not 5, so a slice takes 30 sites and not 20 (doc/design.rst, Results). block_area
+       is on signoff/pending.
 
 Probe finding after the wiring repair (T1)
 ------------------------------------------
@@ -200,6 +213,5 @@ Probe finding after the wiring repair (T1)
      - tests/unit/test_tap.cpp holds the strips at the edges, each at least nsdm.2 or psdm.2 wide and
        meeting its tie's implant with no gap and no overlap. One-off runs on commit 6319ceb passed signoff's
        abutment and drc with the placer test cases as row cells, and the every-offset arrays gave no errors
-       (doc/design.rst, Results). CI does not meet the arrangement until wc_cmux_tg is a library cell, and
-       its abutment beside wc_tap will guard the fix. The row brief:abutment:implant_corners stays on
-       signoff/pending until then.
+       (doc/design.rst, Results). wc_cmux_tg is now a library cell, so signoff's abutment in CI meets the
+       arrangement in which the first probe found the fault, case_cmux beside wc_tap.

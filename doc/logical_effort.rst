@@ -152,8 +152,9 @@ conducts through both of its devices in parallel. The Elmore delay of the ladder
 restores the last group.
 
 le/carry.params states the inputs. Each TG of the cmux has one finger of each wc_inv_2 device (nfet
-0.65 um, pfet 1.0 um). Until wc_xor2_tg is drawn, we take the sum cell to hang one TG data input and the
-inverter that makes the carry's complement on each carry node. The carry-out load is 20 fF, the next block's
+0.65 um, pfet 1.0 um). We take the sum cell to hang one TG data input and a wc_inv_2 input on each carry
+node. The drawn wc_xor2_tg puts less on either input, 2.895 fF on its data input A and 3.827 fF on its select
+B, and the slice wiring will pick the pin that takes the carry. The carry-out load is 20 fF, the next block's
 carry-in with its wire.
 
 The hand calculation for one group of k = 2 runs as follows. One TG side is 0.65 x 0.7255 + 1.0 x 0.5094
@@ -296,5 +297,6 @@ Open items
 ----------
 
 The pending list carries what this sizing still lacks. R and C come from the hand calculation, not yet from
-the fit, so the module's delays are about half the chain bench's. The sum cell's load is assumed until
-wc_xor2_tg exists, and the chain bench runs on schematic netlists until the extracted cells and slices exist.
+the fit, so the module's delays are about half the chain bench's. The sum cell's load in le/carry.params is
+still the assumed one until the slice wiring names the XOR's carry pin, and the chain bench runs on schematic
+netlists until the extracted cells and slices exist.

@@ -6,7 +6,7 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECISION = re.compile(r"(x_|pad_|track_|li_)\w+|width")
+DECISION = re.compile(r"(x_|pad_|track_|li_|dogleg_)\w+|width")
 
 
 def read_solution(path):
@@ -25,6 +25,14 @@ def read_solution(path):
     return objective, values
 
 
+def placed_cells():
+    """Cells that the Makefile places, in its order."""
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        if line.startswith("PLACED :="):
+            return line.split(":=", 1)[1].split()
+    raise AssertionError("the Makefile has no PLACED line")
+
+
 def decisions(values):
     """The variables a layout is drawn from."""
     return {name: value for name, value in values.items() if DECISION.fullmatch(name)}
@@ -41,7 +49,14 @@ def placed_widths():
     return WIDTHS
 
 
+@pytest.fixture(scope="session")
+def solver_work():
+    """CP-SAT's work on each placed cell against its limit, printed at the end of the run."""
+    return WORK
+
+
 WIDTHS = {}
+WORK = {}
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -49,3 +64,7 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("placed widths")
         for cell, sites in sorted(WIDTHS.items()):
             terminalreporter.write_line(f"{cell}: {sites} sites")
+    if WORK:
+        terminalreporter.section("solver work")
+        for cell, line in sorted(WORK.items()):
+            terminalreporter.write_line(f"{cell}: {line}")

@@ -118,9 +118,10 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   static const std::regex pad_name("pad_([A-Za-z][A-Za-z0-9_]*)_p([0-9]+)");
   static const std::regex track_name("track_([A-Za-z][A-Za-z0-9_]*)_k([0-9]+)");
   static const std::regex column_name("li_([A-Za-z][A-Za-z0-9_]*)_b([0-9]+)_s([0-9]+)");
+  static const std::regex dogleg_name("dogleg_([A-Za-z][A-Za-z0-9_]*)_b([0-9]+)");
   static const std::regex var_line("var ([A-Za-z_][A-Za-z0-9_]*) (-?[0-9]+)");
   std::map<std::string, std::vector<Placed>> placed;
-  std::map<std::string, std::vector<int>> pads, tracks;
+  std::map<std::string, std::vector<int>> pads, tracks, joints;
   std::map<std::pair<std::string, int>, std::set<int>> claimed;  // (net, boundary) to the segments set to 1
   int width = -1;
   bool optimal = false, objective = false, any = false;
@@ -155,7 +156,8 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
         width = *value;
       } else if (*value != 0 && *value != 1 &&
                  (std::regex_match(name, device_name) || std::regex_match(name, pad_name) ||
-                  std::regex_match(name, track_name) || std::regex_match(name, column_name))) {
+                  std::regex_match(name, track_name) || std::regex_match(name, column_name) ||
+                  std::regex_match(name, dogleg_name))) {
         faults.push_back(at + name + " is not 0 or 1");
       } else if (std::regex_match(name, part, column_name)) {
         const auto boundary = bounded(part[2]), segment = bounded(part[3]);
@@ -179,6 +181,9 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
         else faults.push_back(at + name + " holds a number out of range");
       } else if (*value == 1 && std::regex_match(name, part, track_name)) {
         if (const auto track = bounded(part[2])) tracks[net_of(part[1])].push_back(*track);
+        else faults.push_back(at + name + " holds a number out of range");
+      } else if (*value == 1 && std::regex_match(name, part, dogleg_name)) {
+        if (const auto boundary = bounded(part[2])) joints[net_of(part[1])].push_back(*boundary);
         else faults.push_back(at + name + " holds a number out of range");
       }
     } else {
@@ -292,14 +297,32 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   }
   if (!faults.empty()) return report;
 
+  // Terminals by net and column edge, and the doglegs that join some of them
+  std::map<std::pair<std::string, int>, std::set<int>> column_tiers;  // (net, boundary) to tiers
+  for (const auto& [key, net] : terminal) column_tiers[{net, key.second}].insert(key.first);
+  // A dogleg leaves its net's pad on the channel track and joins the net's own
+  // track, which is another, at a contact column of the net
+  std::map<std::string, int> joint_of;
+  for (const auto& [net, list] : joints) {
+    const std::string what = "dogleg of " + net;
+    if (list.size() != 1) faults.push_back("net " + net + " holds " + std::to_string(list.size()) + " doglegs");
+    else if (!pad_of.count(net)) faults.push_back(what + ": " + net + " has no poly contact");
+    else if (!column_tiers.count({net, list.front()}))
+      faults.push_back(what + " joins at column edge " + std::to_string(list.front()) + ", where " + net +
+                       " has no contact column");
+    else if (!track_of.count(net) || track_of[net] == tpl::kChannelTrack)
+      faults.push_back(what + ": " + net + " needs a track of its own other than the channel track");
+    else
+      joint_of[net] = list.front();
+  }
+  if (!faults.empty()) return report;
+
   // li1: contact columns by segment, pads
   // A column covers its tiers' segments, its net's track's segments (every column
   // of a net with a track takes a via on it) and the channel under its net's own
   // pad, filled to one run. A supply column runs on to its rail through the outer
   // segment, which the model counts as covered.
   std::vector<Shape> li;
-  std::map<std::pair<std::string, int>, std::set<int>> column_tiers;  // (net, boundary) to tiers
-  for (const auto& [key, net] : terminal) column_tiers[{net, key.second}].insert(key.first);
   for (const auto& [key, tiers] : column_tiers) {
     const auto& [net, boundary] = key;
     std::set<int> segments;
@@ -311,6 +334,7 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
         if (signal.track == track_of[net])
           for (int segment = signal.segment_low; segment <= signal.segment_high; ++segment) segments.insert(segment);
     if (pad_of.count(net) && pad_of[net] == 2 * boundary) segments.insert(tpl::kChannelSegment);
+    if (joint_of.count(net) && joint_of[net] == boundary) segments.insert(tpl::kChannelSegment);
     const int lowest = *segments.begin(), highest = *segments.rbegin();
     for (int segment = lowest; segment <= highest; ++segment) segments.insert(segment);
 
@@ -425,6 +449,18 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
   std::vector<Shape> metal{{{0, tpl::kGroundRail.y0, cell_width, tpl::kGroundRail.y1}, "VGND", "ground rail"},
                            {{0, tpl::kPowerRail.y0, cell_width, tpl::kPowerRail.y1}, "VPWR", "power rail"}};
   std::vector<Shape> vias;
+  const auto wire = [&](const std::string& net, int track, const std::set<int>& positions, const std::string& what) {
+    const Coord y = tpl::track_y(track);
+    metal.push_back({{tpl::kHalfSite * *positions.begin() - tpl::kTrackEnd, y - tpl::kTrackHalf,
+                      tpl::kHalfSite * *positions.rbegin() + tpl::kTrackEnd, y + tpl::kTrackHalf},
+                     net, what});
+    for (int p : positions)
+      vias.push_back({{tpl::kHalfSite * p - tpl::kContactHalf, y - tpl::kContactHalf, tpl::kHalfSite * p + tpl::kContactHalf,
+                       y + tpl::kContactHalf},
+                      net, "via of " + net});
+  };
+  for (const auto& [net, joint] : joint_of)
+    wire(net, tpl::kChannelTrack, {pad_of[net], 2 * joint}, "dogleg of " + net);
   for (const auto& [net, track] : track_of) {
     const bool known = std::any_of(tpl::kSignalTracks.begin(), tpl::kSignalTracks.end(),
                                    [&](const tpl::SignalTrack& st) { return st.track == track; });
@@ -435,19 +471,12 @@ Report check_text(const cdl::Cell& cell, const std::string& solution, const geom
     std::set<int> positions;
     for (const auto& [key, tiers] : column_tiers)
       if (key.first == net) positions.insert(2 * key.second);
-    if (pad_of.count(net)) positions.insert(pad_of[net]);
+    if (pad_of.count(net) && !joint_of.count(net)) positions.insert(pad_of[net]);
     if (positions.empty()) {
       faults.push_back("net " + net + " has a track and nothing on it");
       continue;
     }
-    const Coord y = tpl::track_y(track);
-    metal.push_back({{tpl::kHalfSite * *positions.begin() - tpl::kTrackEnd, y - tpl::kTrackHalf,
-                      tpl::kHalfSite * *positions.rbegin() + tpl::kTrackEnd, y + tpl::kTrackHalf},
-                     net, "track " + std::to_string(track) + " of " + net});
-    for (int p : positions)
-      vias.push_back({{tpl::kHalfSite * p - tpl::kContactHalf, y - tpl::kContactHalf, tpl::kHalfSite * p + tpl::kContactHalf,
-                       y + tpl::kContactHalf},
-                      net, "via of " + net});
+    wire(net, track, positions, "track " + std::to_string(track) + " of " + net);
   }
   for (int site = 0; site < width; ++site) {
     const Coord x = tpl::kHalfSite + tpl::kSite * site;

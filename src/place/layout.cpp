@@ -135,6 +135,8 @@ geom::MagCell draw(const cdl::Cell& cell, const Placement& placement) {
           for (int segment = signal.segment_low; segment <= signal.segment_high; ++segment) segments.insert(segment);
     if (auto pad = placement.pads.find(net); pad != placement.pads.end() && pad->second == 2 * boundary)
       segments.insert(tpl::kChannelSegment);
+    if (auto joint = placement.doglegs.find(net); joint != placement.doglegs.end() && joint->second == boundary)
+      segments.insert(tpl::kChannelSegment);
     Coord y0 = tpl::kColumnSegments[*segments.begin()].bottom;
     Coord y1 = tpl::kColumnSegments[*segments.rbegin()].top;
     if (net == "VGND") y0 = tpl::kGroundViaY;
@@ -177,13 +179,8 @@ geom::MagCell draw(const cdl::Cell& cell, const Placement& placement) {
     mag.paint(layer::locali, {px + tpl::kContactPad.x0, tpl::kContactPad.y0, px + tpl::kContactPad.x1, tpl::kContactPad.y1});
   }
 
-  // met1 tracks with their vias
-  for (const auto& [net, track] : placement.tracks) {
-    if (track == 0) continue;
-    std::set<int> positions;
-    for (const auto& [key, column] : columns)
-      if (key.first == net) positions.insert(2 * key.second);
-    if (auto pad = placement.pads.find(net); pad != placement.pads.end()) positions.insert(pad->second);
+  // met1 tracks with their vias, and each dogleg from its pad to its joint on the channel track
+  const auto wire = [&](int track, const std::set<int>& positions) {
     const Coord y = tpl::track_y(track);
     const Coord x0 = tpl::kHalfSite * *positions.begin() - tpl::kTrackEnd;
     const Coord x1 = tpl::kHalfSite * *positions.rbegin() + tpl::kTrackEnd;
@@ -191,6 +188,18 @@ geom::MagCell draw(const cdl::Cell& cell, const Placement& placement) {
     for (int p : positions)
       mag.paint(layer::viali, {tpl::kHalfSite * p - tpl::kContactHalf, y - tpl::kContactHalf,
                                tpl::kHalfSite * p + tpl::kContactHalf, y + tpl::kContactHalf});
+  };
+  for (const auto& [net, track] : placement.tracks) {
+    if (track == 0) continue;
+    std::set<int> positions;
+    for (const auto& [key, column] : columns)
+      if (key.first == net) positions.insert(2 * key.second);
+    const auto joint = placement.doglegs.find(net);
+    if (auto pad = placement.pads.find(net); pad != placement.pads.end()) {
+      if (joint == placement.doglegs.end()) positions.insert(pad->second);
+      else wire(tpl::kChannelTrack, {pad->second, 2 * joint->second});
+    }
+    wire(track, positions);
   }
 
   // Signal pins on li1: the pad of a gate net, else its first contact column

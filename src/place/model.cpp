@@ -51,6 +51,10 @@ std::string track_variable(const std::string& net, int track) {
   return "track_" + net_symbol(net) + "_k" + number(track);
 }
 
+std::string dogleg_variable(const std::string& net, int boundary) {
+  return "dogleg_" + net_symbol(net) + "_b" + number(boundary);
+}
+
 std::string column_variable(const std::string& net, int boundary, int segment) {
   return "li_" + net_symbol(net) + "_b" + number(boundary) + "_s" + number(segment);
 }
@@ -116,11 +120,22 @@ class Builder {
   void cover_columns();
   void place_pads();
   void separate_gates();
+  void offer_doglegs();
   void route_tracks();
+  void place_doglegs();
   void space_pads();
   void space_tracks();
+  void space_doglegs();
   void keep_pin_access();
   void set_objective();
+
+  // Two wires apart by a gap on one track whenever the terms of each, which sum to 1 at most, sum to 1
+  void keep_apart(const std::string& family, const std::string& suffix, int order, std::pair<int, int> first,
+                  std::pair<int, int> second, const std::vector<Term>& first_on, const std::vector<Term>& second_on,
+                  Value gap);
+  // An input pad clear of a wire on the channel track whenever the terms of on sum to 1
+  void clear_pad(const std::string& gate, const std::string& family, const std::string& side_name,
+                 const std::string& pair, std::pair<int, int> wire, const std::vector<Term>& on);
 
   // Placement variables of a device in one slot, both flips
   std::vector<Term> at(const cdl::Device& device, int tier, int column);
@@ -128,6 +143,8 @@ class Builder {
   std::vector<Term> inner_lines(const std::string& gate, int column);
   // Whether a net's terminal is at a contact column of a tier, or -1
   int present(const std::string& net, int tier, int boundary) const;
+  // A net's dogleg as the sum of its joints, each with the given sign; empty without one
+  std::vector<Term> dogleg(const std::string& net, int sign) const;
   const std::string& symbol(const std::string& net) const { return symbols_.at(net); }
 
   const cdl::Cell& cell_;
@@ -152,6 +169,8 @@ class Builder {
   std::map<std::string, std::pair<int, int>> spans_;  // net to its met1 span's ends
   std::map<std::string, std::map<int, int>> tracks_;  // net to track to variable
   std::vector<Term> wire_length_;
+  std::map<std::string, std::map<int, int>> joints_;         // net to boundary to its dogleg's joint
+  std::map<std::string, std::pair<int, int>> dogleg_spans_;  // net to its dogleg's ends
 };
 
 Builder::Builder(const cdl::Cell& cell, int sites)
@@ -186,6 +205,13 @@ std::vector<Term> Builder::inner_lines(const std::string& gate, int column) {
   for (const cdl::Device& device : cell_.devices)
     if (device.gate == gate)
       for (const Term& term : at(device, device.kind == cdl::Kind::nfet ? 1 : 2, column)) terms.push_back(term);
+  return terms;
+}
+
+std::vector<Term> Builder::dogleg(const std::string& net, int sign) const {
+  std::vector<Term> terms;
+  if (auto it = joints_.find(net); it != joints_.end())
+    for (const auto& [boundary, variable] : it->second) terms.push_back({sign, variable});
   return terms;
 }
 
@@ -452,6 +478,20 @@ void Builder::separate_gates() {
     }
 }
 
+// Doglegs: a gate net with its own contact columns may leave its pad on the
+// channel track and join its own track at one of those columns, whose li1
+// then covers the channel segment as well
+void Builder::offer_doglegs() {
+  for (const std::string& net : shape_.signal_nets) {
+    if (!contains(shape_.gate_nets, net) || !contains(shape_.diffusion_nets, net)) continue;
+    for (int boundary = 1; boundary <= boundaries_; ++boundary)
+      if (covers_.count({net, boundary}))
+        joints_[net][boundary] = model_.binary(dogleg_variable(net, boundary));
+    if (!joints_.count(net)) continue;
+    dogleg_spans_[net] = {model_.add("dlo_" + symbol(net), 0, positions_), model_.add("dhi_" + symbol(net), 0, positions_)};
+  }
+}
+
 // Tracks: each signal net with pieces in more than one position gets one,
 // and every piece reaches it with li1
 void Builder::route_tracks() {
@@ -493,7 +533,10 @@ void Builder::route_tracks() {
         upper.push_back({-1, piece});
       }
       if (pad != pads_.end()) {
-        model_.constrain("usepad_" + at_position, {{1, used}, {-1, pad->second}}, '>', 0);
+        // A pad on a dogleg stays off the net's own track
+        std::vector<Term> terms{{1, used}, {-1, pad->second}};
+        for (const Term& joint : dogleg(net, 1)) terms.push_back(joint);
+        model_.constrain("usepad_" + at_position, terms, '>', 0);
         upper.push_back({-1, pad->second});
       }
       model_.constrain("useup_" + at_position, upper, '<', 0);
@@ -518,6 +561,7 @@ void Builder::route_tracks() {
         if (pad != pads_.end() && signal.track != tpl::kChannelTrack) {
           std::vector<Term> terms{{1, on}, {1, pad->second}};
           for (int terminal : terminals) terms.push_back({-1, terminal});
+          for (const Term& joint : dogleg(net, -1)) terms.push_back(joint);
           model_.constrain("reachpad_" + at_track, terms, '<', 1);
         }
       }
@@ -528,6 +572,41 @@ void Builder::route_tracks() {
                            {{1, pad->second}, {1, terminal}, {-1, covers_.at({net, position / 2})[tpl::kChannelSegment]}},
                            '<', 1);
     }
+  }
+}
+
+// A dogleg runs on the channel track from its net's pad to one joint column,
+// which reaches the net's own track, neither the channel track nor none
+void Builder::place_doglegs() {
+  for (const auto& [net, joints] : joints_) {
+    const std::string& name = symbol(net);
+    const auto [low, high] = dogleg_spans_.at(net);
+    std::vector<Term> one = dogleg(net, 1);
+    model_.constrain("dogone_" + name, one, '<', 1);
+    std::vector<Term> track = one;
+    track.push_back({1, tracks_[net][0]});
+    track.push_back({1, tracks_[net][tpl::kChannelTrack]});
+    model_.constrain("dogtrack_" + name, track, '<', 1);
+    // The pad lies inside the dogleg's span
+    std::vector<Term> after{{1, low}}, before{{1, high}};
+    for (int position = 2; position <= positions_ - 2; ++position) {
+      after.push_back({-position, pads_[{net, position}]});
+      before.push_back({-position, pads_[{net, position}]});
+    }
+    model_.constrain("dogpad_l_" + name, after, '<', 0);
+    model_.constrain("dogpad_r_" + name, before, '>', 0);
+    for (const auto& [boundary, joint] : joints) {
+      const std::string at = name + "_b" + number(boundary);
+      model_.constrain("dogcolumn_" + at, {{1, joint}, {-1, covers_.at({net, boundary})[tpl::kChannelSegment]}}, '<', 0);
+      model_.constrain("dogjoint_l_" + at, {{1, low}, {big_, joint}}, '<', 2 * boundary + big_);
+      model_.constrain("dogjoint_r_" + at, {{1, high}, {-2 * boundary, joint}}, '>', 0);
+    }
+    // A dogleg spans two positions at least (m1.6), so its pad is off the joint
+    std::vector<Term> length{{1, high}, {-1, low}};
+    for (const Term& joint : dogleg(net, -1)) length.push_back(joint);
+    model_.constrain("doglength_" + name, length, '>', 0);
+    wire_length_.push_back({1, high});
+    wire_length_.push_back({-1, low});
   }
 }
 
@@ -554,45 +633,84 @@ void Builder::space_tracks() {
       const std::string& first = shape_.signal_nets[i];
       const std::string& second = shape_.signal_nets[k];
       const int order = model_.binary("q_" + symbol(first) + "_" + symbol(second));
-      const int gap = tpl::kTrackSeparation;
-      for (const tpl::SignalTrack& signal : tpl::kSignalTracks) {
-        const int a = tracks_[first][signal.track], b = tracks_[second][signal.track];
-        const std::string suffix = symbol(first) + "_" + symbol(second) + "_k" + number(signal.track);
-        // hi_first + gap <= lo_second + big (1 - order) + big (2 - a - b)
-        model_.constrain("ontrack_a_" + suffix,
-                         {{1, spans_[first].second}, {-1, spans_[second].first}, {big_, order}, {big_, a}, {big_, b}}, '<',
-                         3 * big_ - gap);
-        // hi_second + gap <= lo_first + big order + big (2 - a - b)
-        model_.constrain("ontrack_b_" + suffix,
-                         {{1, spans_[second].second}, {-1, spans_[first].first}, {-big_, order}, {big_, a}, {big_, b}},
-                         '<', 2 * big_ - gap);
+      for (const tpl::SignalTrack& signal : tpl::kSignalTracks)
+        keep_apart("ontrack_", symbol(first) + "_" + symbol(second) + "_k" + number(signal.track), order,
+                   spans_[first], spans_[second], {{1, tracks_[first][signal.track]}},
+                   {{1, tracks_[second][signal.track]}}, tpl::kTrackSeparation);
+    }
+}
+
+// With order 1, hi_first + gap <= lo_second; with order 0, hi_second + gap <=
+// lo_first; both are free by big while either wire is absent
+void Builder::keep_apart(const std::string& family, const std::string& suffix, int order, std::pair<int, int> first,
+                         std::pair<int, int> second, const std::vector<Term>& first_on,
+                         const std::vector<Term>& second_on, Value gap) {
+  std::vector<Term> before{{1, first.second}, {-1, second.first}, {big_, order}};
+  std::vector<Term> after{{1, second.second}, {-1, first.first}, {-big_, order}};
+  for (const std::vector<Term>* on : {&first_on, &second_on})
+    for (const Term& term : *on) {
+      before.push_back({big_, term.variable});
+      after.push_back({big_, term.variable});
+    }
+  // hi_first + gap <= lo_second + big (1 - order) + big (2 - on)
+  model_.constrain(family + "a_" + suffix, before, '<', 3 * big_ - gap);
+  // hi_second + gap <= lo_first + big order + big (2 - on)
+  model_.constrain(family + "b_" + suffix, after, '<', 2 * big_ - gap);
+}
+
+// A dogleg keeps m1.2 from every other net's met1 on the channel track,
+// whether that is the other net's track or its dogleg
+void Builder::space_doglegs() {
+  for (const auto& [net, joints] : joints_) {
+    for (const std::string& other : shape_.signal_nets) {
+      if (other == net) continue;
+      // The other net on the channel track: its track, and its dogleg once for each pair
+      std::vector<std::tuple<std::string, std::pair<int, int>, std::vector<Term>>> wires;
+      wires.push_back({"track", spans_[other], {{1, tracks_[other][tpl::kChannelTrack]}}});
+      if (joints_.count(other) && net < other) wires.push_back({"dogleg", dogleg_spans_.at(other), dogleg(other, 1)});
+      for (const auto& [kind, span, on] : wires) {
+        const std::string pair = symbol(net) + "_" + kind + "_" + symbol(other);
+        keep_apart("dogspace_", pair, model_.binary("e_" + pair), dogleg_spans_.at(net), span, dogleg(net, 1), on,
+                   tpl::kTrackSeparation);
       }
     }
+  }
 }
 
 // An input pad keeps its access: no other net's met1 on the channel track
 // within kPinAccess half sites, so a via can land on the pad from above
 void Builder::keep_pin_access() {
   for (const std::string& gate : shape_.input_gates)
-    for (const std::string& net : shape_.signal_nets) {
-      if (net == gate) continue;
-      std::vector<Term> pad;
-      for (int position = 2; position <= positions_ - 2; ++position) pad.push_back({position, pads_[{gate, position}]});
-      const int on = tracks_[net][tpl::kChannelTrack];
-      const std::string pair = symbol(gate) + "_" + symbol(net);
-      const int side = model_.binary("w_" + pair);
-      const int access = tpl::kPinAccess;
-      // hi_net + access <= pad + big (1 - on) + big side
-      std::vector<Term> left{{1, spans_[net].second}, {big_, on}, {-big_, side}};
-      for (const Term& term : pad) left.push_back({-term.coefficient, term.variable});
-      model_.constrain("access_a_" + pair, left, '<', big_ - access);
-      // pad + access <= lo_net + big (1 - on) + big (1 - side)
-      std::vector<Term> right = pad;
-      right.push_back({-1, spans_[net].first});
-      right.push_back({big_, on});
-      right.push_back({big_, side});
-      model_.constrain("access_b_" + pair, right, '<', 2 * big_ - access);
-    }
+    for (const std::string& net : shape_.signal_nets)
+      if (net != gate)
+        clear_pad(gate, "access_", "w_", symbol(gate) + "_" + symbol(net), spans_[net],
+                  {{1, tracks_[net][tpl::kChannelTrack]}});
+  // The same against every other net's dogleg
+  for (const std::string& gate : shape_.input_gates)
+    for (const auto& [net, joints] : joints_)
+      if (net != gate)
+        clear_pad(gate, "dogaccess_", "v_", symbol(gate) + "_" + symbol(net), dogleg_spans_.at(net), dogleg(net, 1));
+}
+
+// With side 0 the wire ends kPinAccess before the pad, with side 1 it starts
+// kPinAccess after it; both sides are free by big when the wire is absent
+void Builder::clear_pad(const std::string& gate, const std::string& family, const std::string& side_name,
+                        const std::string& pair, std::pair<int, int> wire, const std::vector<Term>& on) {
+  std::vector<Term> pad;
+  for (int position = 2; position <= positions_ - 2; ++position) pad.push_back({position, pads_[{gate, position}]});
+  const int side = model_.binary(side_name + pair);
+  const int access = tpl::kPinAccess;
+  // hi + access <= pad + big (1 - on) + big side
+  std::vector<Term> left{{1, wire.second}, {-big_, side}};
+  for (const Term& term : on) left.push_back({big_, term.variable});
+  for (const Term& term : pad) left.push_back({-term.coefficient, term.variable});
+  model_.constrain(family + "a_" + pair, left, '<', big_ - access);
+  // pad + access <= lo + big (1 - on) + big (1 - side)
+  std::vector<Term> right = pad;
+  right.push_back({-1, wire.first});
+  right.push_back({big_, side});
+  for (const Term& term : on) right.push_back({big_, term.variable});
+  model_.constrain(family + "b_" + pair, right, '<', 2 * big_ - access);
 }
 
 // Objective: width, then islands, then wire, then a tie-break in CDL order
@@ -617,6 +735,11 @@ void Builder::set_objective() {
     for (const auto& [track, variable] : tracks_[net]) code.push_back({index++, variable});
     digits.push_back(code);
   }
+  for (const auto& [net, joints] : joints_) {
+    std::vector<Term> code;
+    for (const auto& [boundary, variable] : joints) code.push_back({boundary, variable});
+    digits.push_back(code);
+  }
   std::vector<Term> wire = wire_length_;
   wire.insert(wire.end(), bar_length_.begin(), bar_length_.end());
   wire.insert(wire.end(), cover_length_.begin(), cover_length_.end());
@@ -639,9 +762,12 @@ LinearModel Builder::build() {
   cover_columns();
   place_pads();
   separate_gates();
+  offer_doglegs();
   route_tracks();
+  place_doglegs();
   space_pads();
   space_tracks();
+  space_doglegs();
   keep_pin_access();
   set_objective();
   return model_;

@@ -48,6 +48,7 @@ std::string device_variable(const std::string& device, int tier, int column, int
 std::string pad_variable(const std::string& net, int position);
 std::string track_variable(const std::string& net, int track);
 std::string column_variable(const std::string& net, int boundary, int segment);
+std::string dogleg_variable(const std::string& net, int boundary);
 inline const char* kWidthVariable = "width";
 
 // The model with its width held within a search bound of the given sites

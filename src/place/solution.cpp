@@ -1,5 +1,6 @@
 #include "place/solution.hpp"
 
+#include <algorithm>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -97,6 +98,20 @@ Placement decode(const cdl::Cell& cell, const Solution& solution) {
         ++count;
       }
     if (count != 1) throw std::runtime_error("net " + net + " is on " + std::to_string(count) + " tracks");
+  }
+  // Doglegs of gate nets with contact columns. Solutions written before the
+  // model had doglegs carry no such variables, and a missing one reads as 0.
+  for (const std::string& net : shape.gate_nets) {
+    if (std::find(shape.diffusion_nets.begin(), shape.diffusion_nets.end(), net) == shape.diffusion_nets.end()) continue;
+    int count = 0;
+    for (int boundary = 1; boundary <= shape.columns + 1; ++boundary) {
+      const auto it = solution.values.find(dogleg_variable(net, boundary));
+      if (it == solution.values.end() || it->second == 0) continue;
+      if (it->second != 1) throw std::runtime_error(dogleg_variable(net, boundary) + " is not 0 or 1");
+      placement.doglegs[net] = boundary;
+      ++count;
+    }
+    if (count > 1) throw std::runtime_error("net " + net + " has " + std::to_string(count) + " doglegs");
   }
   return placement;
 }

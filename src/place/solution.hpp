@@ -28,6 +28,7 @@ struct Placement {
   std::map<std::string, DevicePlace> devices;
   std::map<std::string, int> pads;    // gate net to half-site position
   std::map<std::string, int> tracks;  // signal net to track, 0 for none
+  std::map<std::string, int> doglegs;  // gate net to the contact column where its dogleg joins
 };
 
 // Decodes the model's variables; throws if a device or net is not placed once.

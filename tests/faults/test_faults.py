@@ -81,7 +81,7 @@ def test_checker_refuses_the_relaxed_placement(trees):
 # Faults of the wiring rules, planted in a copy and placed on the transmission-gate cases
 WIRING = {
     "drop_segment_exclusivity": ("case_tg", "short between A and Y"),
-    "drop_pin_access": ("case_tg_inverter", "pin access: a via landing on the pad of P"),
+    "drop_pin_access": ("case_mux2i", "pin access: a via landing on the pad of S at half site 4 touches dogleg of SB"),
 }
 
 

@@ -13,7 +13,8 @@ CASES = ROOT / "tests/cases/place"
 
 # Widths in sites that each case must meet: the bare TG at 5 with both pads clear (design review W3), the
 # cmux at 7 or fewer (design review W5). A device narrower than its neighbours shares no diffusion with them,
-# because the step would stand beside its gate's end cap (poly.4), so the narrow NAND3 cases are wider.
+# because the step would stand beside its gate's end cap (poly.4), so the narrow NAND3 cases are wider. The
+# non-inverting mux places only with doglegs, which let its inner net YB leave the channel track.
 WIDEST = {
     "case_nand2": 5,
     "case_nand3": 6,
@@ -23,8 +24,9 @@ WIDEST = {
     "case_buffer_extracted_names": 6,
     "case_tg": 5,
     "case_cmux": 7,
-    "case_tg_inverter": 7,
-    "case_mux2i": 11,
+    "case_tg_inverter": 6,
+    "case_mux2i": 10,
+    "case_mux2": 13,
 }
 
 
@@ -69,11 +71,3 @@ def test_gate_pads_are_clear(tmp_path):
             if other == net or not values.get(f"track_{other}_k6"):
                 continue
             assert values[f"hi_{other}"] <= position - 2 or values[f"lo_{other}"] >= position + 2
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the inner net YB of the non-inverting mux reaches its pad only "
-                                       "on the channel track, beside the gates of A0, A1 and S, whose pads must keep "
-                                       "pin access (signoff/pending, brief:place:mux2_pin_access)")
-def test_mux_with_output_inverter_is_placed(tmp_path):
-    check, _, _ = place("case_mux2", tmp_path)
-    assert check.returncode == 0

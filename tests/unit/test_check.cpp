@@ -326,6 +326,9 @@ void supply_and_odd_tracks_fail() {
   // Y on track 7
   const auto odd = faults(legal_with({{"track_Y_k0", 0}, {"track_Y_k7", 1}}));
   CHECK(mentions(odd, "net Y is on track 7, which is not a signal track"));
+  // Y on track 16, past the 16 tracks 0 to 15 of the cell, is refused and not cut back
+  const auto past = faults(legal_with({{"track_Y_k0", 0}, {"track_Y_k16", 1}}));
+  CHECK(mentions(past, "net Y is on track 16, which is not a signal track"));
 }
 
 void via_off_the_pad_fails() {
@@ -564,6 +567,60 @@ void pin_access_landing_above_a_track() {
   CHECK(!mentions(past, "pad of PB"));
 }
 
+// The TG with its inverter at 6 sites, placed with doglegs. PB's pad at half
+// site 2 takes the channel track to PB's column on edge 4, which runs down to
+// PB's own track 2. P's input pad stands at half site 10.
+std::vector<std::string> dogleg_faults(const std::map<std::string, int>& values,
+                                       const geom::Rules& rules = geom::Rules::kit()) {
+  const std::string solution = with_values(read_text("tests/cases/check/case_tg_inverter_dogleg.sol"), values);
+  return check::check_text(tg_inverter(), solution, rules).faults;
+}
+
+void dogleg_of_a_pad() {
+  const auto legal = dogleg_faults({});
+  CHECK(legal.empty());
+  print(legal);
+  CHECK(mentions(dogleg_faults({{"dogleg_PB_b3", 1}}), "net PB holds 2 doglegs"));
+  CHECK(mentions(dogleg_faults({{"dogleg_PB_b4", 0}, {"dogleg_PB_b1", 1}}),
+                 "dogleg of PB joins at column edge 1, where PB has no contact column"));
+  for (const char* track : {"track_PB_k6", "track_PB_k0"})
+    CHECK(mentions(dogleg_faults({{"track_PB_k2", 0}, {track, 1}}),
+                   "dogleg of PB: PB needs a track of its own other than the channel track"));
+  CHECK(mentions(dogleg_faults({{"dogleg_Y_b1", 1}}), "dogleg of Y: Y has no poly contact"));
+  CHECK(mentions(dogleg_faults({{"dogleg_PB_b4", 2}}), "dogleg_PB_b4 is not 0 or 1"));
+  // Without its dogleg the pad's via stands on track 2, where the pad has no li1
+  CHECK(mentions(dogleg_faults({{"dogleg_PB_b4", 0}}), "via of PB at (0.375, 0.765)-(0.545, 0.935) um lands on no li1"));
+  // Y moved onto the channel track meets the dogleg
+  CHECK(mentions(dogleg_faults({{"track_Y_k8", 0}, {"track_Y_k6", 1}}), "short: dogleg of PB touches track 6 of Y"));
+}
+
+// The dogleg ends at x 397 and a landing on P's pad at half site 10 starts at
+// x 431, 34 units on; m1.2 asks 28
+void dogleg_keeps_pin_access() {
+  CHECK(!mentions(dogleg_faults({}, geom::Rules::kit().with("m1.2", 34)), "pin access:"));
+  CHECK(mentions(dogleg_faults({}, geom::Rules::kit().with("m1.2", 35)),
+                 "pin access: a via landing on the pad of P at half site 10 and dogleg of PB are 34 units apart, "
+                 "rule m1.2 35"));
+}
+
+// wc_xnor2_tg at 10 sites uses tier 0 under tier 1 in column 4 (MN1 under MN2)
+std::vector<std::string> xnor_faults(const std::map<std::string, int>& values) {
+  static const cdl::Cell cell = cdl::read("cells/wc_xnor2_tg.cdl");
+  const std::string solution = with_values(read_text("tests/cases/check/wc_xnor2_tg.sol"), values);
+  return check::check_text(cell, solution, geom::Rules::kit()).faults;
+}
+
+void two_tier_cell_faults() {
+  const auto legal = xnor_faults({});
+  CHECK(legal.empty());
+  print(legal);
+  // MN1 in tier 0 of column 4 and again in tier 1 of column 5
+  CHECK(mentions(xnor_faults({{"x_MN1_t1_c5_f0", 1}}), "device MN1 stands 2 times"));
+  // MN1 in tier 1 of column 4, where MN2 stands
+  CHECK(mentions(xnor_faults({{"x_MN1_t0_c4_f0", 0}, {"x_MN1_t1_c4_f0", 1}}),
+                 "two devices in one slot: MN1 and MN2 in tier 1 column 4"));
+}
+
 }  // namespace
 
 int main() {
@@ -605,5 +662,8 @@ int main() {
   pin_access_needs_every_direction();
   track_over_an_input_pad();
   pin_access_landing_above_a_track();
+  dogleg_of_a_pad();
+  dogleg_keeps_pin_access();
+  two_tier_cell_faults();
   return unit::finish();
 }

@@ -1,4 +1,5 @@
 // Layout writer tests: the solution reader, and the met1 tracks and vias of placer cases
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -90,11 +91,47 @@ void tg_inverter_tracks() {
   vias_land(mag, "case_tg_inverter");
 }
 
+// The TG with its inverter at 6 sites, with a dogleg. PB's pad at half site 2
+// (x 92) takes the channel track at y 442 to PB's column on edge 4 (x 368),
+// which runs down to PB's track 2 at y 170, and that track joins edges 3 and
+// 4. Y runs on track 8 at y 578 between edges 1 and 3.
+void tg_inverter_dogleg() {
+  const geom::MagCell mag =
+      layout_of("tests/cases/place/case_tg_inverter.cdl", "tests/cases/check/case_tg_inverter_dogleg.sol");
+  CHECK((signal_shapes(mag, geom::layer::metal1) ==
+         std::set<Rect>{{63, 419, 397, 465}, {247, 147, 397, 193}, {63, 555, 305, 601}}));
+  CHECK((signal_shapes(mag, geom::layer::viali) == std::set<Rect>{{75, 425, 109, 459},
+                                                                   {351, 425, 385, 459},
+                                                                   {259, 153, 293, 187},
+                                                                   {351, 153, 385, 187},
+                                                                   {75, 561, 109, 595},
+                                                                   {259, 561, 293, 595}}));
+  vias_land(mag, "case_tg_inverter dogleg");
+}
+
+// The decoder reads a dogleg by its joint and refuses a second one or a value
+// other than 0 and 1; a solution from before doglegs has none
+void doglegs_are_decoded() {
+  const cdl::Cell cell = cdl::read("tests/cases/place/case_tg_inverter.cdl");
+  const place::Solution solution = place::read_solution("tests/cases/check/case_tg_inverter_dogleg.sol");
+  CHECK((place::decode(cell, solution).doglegs == std::map<std::string, int>{{"PB", 4}}));
+  place::Solution twice = solution;
+  twice.values["dogleg_PB_b3"] = 1;
+  EXPECT_THROWS(place::decode(cell, twice), "net PB has 2 doglegs");
+  place::Solution two = solution;
+  two.values["dogleg_PB_b4"] = 2;
+  EXPECT_THROWS(place::decode(cell, two), "dogleg_PB_b4 is not 0 or 1");
+  const place::Solution before = place::read_solution("tests/cases/check/case_tg_inverter.sol");
+  CHECK(place::decode(cell, before).doglegs.empty());
+}
+
 }  // namespace
 
 int main() {
   solution_lines_are_read_whole();
   bare_tg_track();
   tg_inverter_tracks();
+  tg_inverter_dogleg();
+  doglegs_are_decoded();
   return unit::finish();
 }

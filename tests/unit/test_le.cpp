@@ -410,6 +410,25 @@ void inverter_by_hand() {
   CHECK(agrees(inputs.devices.tau(), hand["tau"]));
 }
 
+// wc_cmux_tg's select P and data input CI against the hand calculation in
+// datasheets/wc_cmux_tg.hand, to 0.1 %
+void cmux_by_hand() {
+  const le::CarryInputs inputs = le::read_inputs("le/carry.params");
+  auto hand = hand_figures("datasheets/wc_cmux_tg.hand");
+  CHECK(hand.size() == 8);
+  const auto efforts = le::efforts(cdl::read("cells/wc_cmux_tg.cdl"), inputs.devices, cdl::read(inputs.inverter_file));
+  const auto agrees = [](double value, double expected) { return std::fabs(value / expected - 1) < 1e-3; };
+  for (const char* input : {"P", "CI"}) {
+    const le::Effort effort = effort_of(efforts, input);
+    const std::string name = input;
+    CHECK(effort.driven == (name == "CI"));
+    CHECK(agrees(effort.logical_effort[le::rise], hand[name + "_g_rise"]));
+    CHECK(agrees(effort.logical_effort[le::fall], hand[name + "_g_fall"]));
+    CHECK(agrees(effort.parasitic_delay[le::rise], hand[name + "_p_rise"]));
+    CHECK(agrees(effort.parasitic_delay[le::fall], hand[name + "_p_fall"]));
+  }
+}
+
 // One group of two carry-select gates with the committed inputs, against the
 // hand calculation in doc/logical_effort.rst ("The carry chain"): 114.57 ps
 // before ln 2, to 0.1 %
@@ -442,6 +461,7 @@ int main() {
   chain_group_by_hand();
   input_files();
   inverter_by_hand();
+  cmux_by_hand();
   chain_group_against_doc();
   return unit::finish();
 }

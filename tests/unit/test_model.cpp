@@ -25,8 +25,11 @@ void inverter_model() {
   for (const char* name : {"x_MN0_t0_c1_f0", "x_MN1_t1_c1_f0", "x_MP0_t2_c1_f0", "x_MP1_t3_c1_f1", "width", "pad_A_p2",
                            "track_Y_k0", "track_A_k0", "track_Y_k14"})
     CHECK(model.find(name) >= 0);
-  // An nfet has no variable in a pfet tier
+  // An nfet has no variable in a pfet tier, and no net a track past the 16
   CHECK(model.find("x_MN0_t2_c1_f0") < 0);
+  CHECK(model.find("track_Y_k16") < 0);
+  // A net under one gate net takes no dogleg
+  CHECK(count_named(model, "dog") == 0);
   for (const char* family : {"one_", "padspace_", "break_", "share_", "ontrack_", "trackone_", "trackspan_", "lione_", "lirun_", "reach_"})
     CHECK(count_named(model, family) > 0);
 
@@ -40,6 +43,20 @@ void inverter_model() {
   const std::size_t last_line = lp.rfind('\n', lp.size() - 2);
   CHECK(lp.compare(last_line + 1, 4, "int ") == 0);
   CHECK(ends_with(lp, ";\n"));
+}
+
+// Doglegs are offered to a gate net with contact columns, PB of the TG with its
+// inverter, at each column edge 1 to 5 of a 6-site bound, and to no other net
+void doglegs_of_gate_nets_with_columns() {
+  const place::LinearModel model = place::build(cdl::read("tests/cases/place/case_tg_inverter.cdl"), 6);
+  for (int boundary = 1; boundary <= 5; ++boundary) CHECK(model.find("dogleg_PB_b" + std::to_string(boundary)) >= 0);
+  CHECK(model.find("dogleg_PB_b6") < 0);
+  for (const char* net : {"P", "A", "Y"}) CHECK(model.find(std::string("dogleg_") + net + "_b2") < 0);
+  for (const char* family : {"dogone_PB", "dogtrack_PB", "dogpad_l_PB", "dogcolumn_PB_b1", "dogjoint_l_PB_b5",
+                             "doglength_PB", "dogspace_a_PB_track_Y", "dogaccess_a_P_PB"})
+    CHECK(count_named(model, family) > 0);
+  // P is an input and has no diffusion, so it has no dogleg to space
+  CHECK(count_named(model, "dogaccess_a_PB_") == 0);
 }
 
 void drop_removes_a_family() {
@@ -213,6 +230,7 @@ void gate_lines_apart_in_every_column() {
 
 int main() {
   inverter_model();
+  doglegs_of_gate_nets_with_columns();
   drop_removes_a_family();
   build_refuses_cells_it_cannot_draw();
   extracted_names_become_symbols();

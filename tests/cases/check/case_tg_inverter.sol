@@ -1,4 +1,4 @@
-# tests/cases/place/case_tg_inverter.cdl put through scripts/place.sh, which found no placement at 4 to 6 sites and this one at 7.
+# tests/cases/place/case_tg_inverter.cdl put through scripts/place.sh before the model had doglegs, which then found no placement at 4 to 6 sites and this one at 7.
 # wc_solve solution: solver ortools, seed 1, limit 2000000, used conflicts 323 of 2000000 a level, branches 5646, 13 of 13 levels
 status optimal
 objective 7 4 34 12 1 19 6 10 0 0 4 3 0

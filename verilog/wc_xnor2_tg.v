@@ -1,0 +1,9 @@
+// wc_xnor2_tg: propagate cell, Y = !(A ^ B). Functional model; the specify
+// delays come with characterisation.
+`timescale 1ns / 1ps
+module wc_xnor2_tg (A, B, Y, VGND, VNB, VPB, VPWR);
+  input A, B;
+  output Y;
+  inout VGND, VNB, VPB, VPWR;
+  assign Y = ~(A ^ B);
+endmodule

@@ -10,16 +10,21 @@ We generate every layout with our own C++17 generator, the command `build/bin/we
 LP for OR-Tools. scripts/place.sh solves it with CP-SAT through a thin Python runner and widens the bound one site
 at a time until a placement fits. A checker that shares no code with the model proves the placement, and the
 generator writes the .mag file. Magic writes the LEF. z3 solves the same model again as a cross-check for cells
-below a stated model size.
+below a stated model size, and holds every placed cell's answer to its own model.
 
 ## Cells built so far
 
 | cell | function | sites | layout | LEF | Verilog |
 |---|---|---|---|---|---|
+| wc_xnor2_tg | Y = !(A ^ B) | 10 | mag/wc_xnor2_tg.mag | lef/wc_xnor2_tg.lef | verilog/wc_xnor2_tg.v |
+| wc_cmux_tg | Y = P ? CI : A, legal when PB = !P | 6 | mag/wc_cmux_tg.mag | lef/wc_cmux_tg.lef | verilog/wc_cmux_tg.v |
+| wc_xor2_tg | Y = A ^ B | 10 | mag/wc_xor2_tg.mag | lef/wc_xor2_tg.lef | verilog/wc_xor2_tg.v |
 | wc_inv_2 | Y = !A | 3 | mag/wc_inv_2.mag | lef/wc_inv_2.lef | verilog/wc_inv_2.v |
 | wc_tap | n-well and substrate ties | 1 | mag/wc_tap.mag | lef/wc_tap.lef | verilog/wc_tap.v |
 
-The Verilog files are functional models without delays; their specify blocks come with characterisation.
+These are the five central cells of a slice. The Verilog files are functional models without delays; their
+specify blocks come with characterisation. g and p of each input of the placed cells, by the logical-effort
+module, are in datasheets/CELL.effort.
 
 The site is SITE wc_bit (0.46 by 5.44 um) in lef/wc_site.lef. The committed .mag and LEF files are written by the
 generator and Magic (`make views`), and sign-off holds them equal to a fresh build. Everything the brief asks for that
@@ -46,7 +51,9 @@ device deck le/devices.spice and sizes the carry path with `build/bin/weft le`, 
 layouts, the LEF files, le/devices.txt and le/carry_path.txt into the repository. `make bench` runs the chain
 bench, ngspice decks of the carry chain for k = 1 to 4 at the corners tt and ss, whose process, supply and
 temperature `build/bin/weft chain-deck` reads from the locked signoff/carry.limits.toml. `make test` compares the
-bench with the sizing. `build/bin/weft effort le/carry.params CELL.cdl` prints g and p of each input of a cell.
+bench with the sizing. `build/bin/weft effort le/carry.params CELL.cdl` prints g and p of each input of a cell,
+and `make sizing` writes them for each placed cell to build/le/CELL.effort, which `make views` copies to
+datasheets/.
 `make drawings` redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout.
 
 The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
@@ -83,7 +90,7 @@ signoff/pending and the time of each stage, and fails when sign-off fails.
 | src/le | the logical-effort module: g and p from CDL widths, path sizing, the tapered buffer and the carry chain's k |
 | src/bench | the chain bench's deck writer and log reader, and the reader of the specification's corners |
 | le/ | the carry path's inputs (carry.params), the device deck and its figures (devices.spice, devices.txt) and the generated sizing (carry_path.txt) |
-| datasheets/ | hand calculations that the datasheets will take, wc_inv_2.hand so far |
+| datasheets/ | what the datasheets will take: g and p of each placed cell by the logical-effort module (CELL.effort, generated), and hand calculations of wc_inv_2 and wc_cmux_tg (CELL.hand) |
 | runner/ | wc_solve.py, the solver runner |
 | scripts/ | place.sh, the widening loop that places a cell, mag2lef.tcl and mag2gds.tcl for Magic with the steps they share in magic_cell.tcl, and draw_cell.py, KLayout's drawing of a cell |
 | verilog/ | functional Verilog models |
