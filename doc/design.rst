@@ -109,18 +109,18 @@ diffusion input has no such rule; its pin is its li1 and its own met1 track.
 A gate net that also has contact columns may take a dogleg. Its pad stays on the channel track, and a short
 met1 wire there runs from the pad to one of the net's own columns, the joint. The joint's li1 covers the
 channel segment as well as the segments of the net's own track, which is then neither the channel track nor
-none, so li1 carries the net from one track to the other and no vertical met1 is drawn. The dogleg keeps
-m1.2 from every other net's met1 on the channel track and the pin access of every input pad, and it spans two
-half sites at least (m1.6). We built it because the XNOR and the XOR have no placement without one (Results,
+none, so li1 carries the net from one track to the other and no vertical met1 is drawn. The dogleg keeps m1.2
+from every other net's met1 on the channel track and the pin access of every input pad, and it spans two half
+sites at least (m1.6). We built it because the XNOR and the XOR have no placement without one (Results,
 below). Their select's complement BB drives gates, so it has a pad, and its diffusion sits in the inverter
-under B, so it reaches its pad only on the channel track. The data input A also drives the inverter that
-makes AB, and its diffusion sits in a transmission gate under B and in one under BB. Both wires would then run
-on the channel track across the border between the columns of B and BB, whatever the column order. With a
-dogleg, A leaves the channel track at its first column and crosses on a track of its own.
+under B, so it reaches its pad only on the channel track. The data input A also drives the inverter that makes
+AB, and its diffusion sits in the transmission gate whose nfet stands under B and whose pfet under BB. Both
+wires would then run on the channel track across the border between the columns of B and BB, whatever the
+column order. With a dogleg, A leaves the channel track at its first column and crosses on a track of its own.
 
-We also tried, on the working tree of this change, a general second track for every net whose diffusion
-stands under two gate nets, with each piece of the net on either track. It gave the XNOR and the XOR the same
-10 sites and took twice the solver time, so we keep the dogleg of a pad alone.
+We also tried, on the working tree of this change, a general second track for every net whose diffusion stands
+under two gate nets, with each piece of the net on either track. It gave the XNOR and the XOR the same 10
+sites and took more than twice the solver time, so we keep the dogleg of a pad alone.
 
 The drawing shows case_cmux, Y = P ? CI : A, at 6 sites. Its nfets stand in tier 1 and its pfets in tier 2. CI
 changes sides between the rows, so its column at the third site edge stands in tier 2 and passes down through
@@ -282,13 +282,12 @@ change, also found a placement, so the second tiers do not narrow it.
 The XNOR and the XOR are two inverters and two transmission gates each. B selects, A and AB = !A are the data,
 and the inverter under B makes the select's complement BB. In a column, both inner tiers carry one gate net,
 and the two devices of a transmission gate have opposite gates, so the gates of B and BB alternate in
-different orders in the nfet and the pfet rows. Their columns then stand apart, with diffusion breaks
-between them. Both cells place at 10 sites, and none fits at 5 to 9. The XNOR puts MN1 in tier 0 under MN2,
-both gated by B, and takes a dogleg for A (pad at half site 2, joint at column edge 4) and one for BB (pad at
-half site 16, joint at column edge 6). In one-off runs of the model of commit fe2e46b, which has no doglegs,
-neither cell placed within 20 sites. On one tier a
-half both take 12 sites and find no placement within 11 (tests/place/test_tiers.py), so the second tiers
-save 2 sites each.
+different orders in the nfet and the pfet rows. Their columns then stand apart, with diffusion breaks between
+them. Both cells place at 10 sites, and none fits at 5 to 9. The XNOR puts MN1 in tier 0 under MN2, both gated
+by B, and takes a dogleg for A (pad at half site 2, joint at column edge 4) and one for BB (pad at half site
+16, joint at column edge 6). In one-off runs of the model of commit fe2e46b, which has no doglegs, neither
+cell placed within 20 sites. On one tier a half both take 12 sites and find no placement within 11
+(tests/place/test_tiers.py), so the second tiers save 2 sites each.
 
 The table below sets each central cell beside the kit cell of the same function, from our LEF and the
 signoff lvs figure CELL.area_um2, and from the kit's LEF and CDL (sky130_fd_sc_hd, transistors counted
