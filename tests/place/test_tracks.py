@@ -1,5 +1,5 @@
-"""A cell whose nets need more tracks than the cell has is reported as having no placement; no net is moved
-past the 16 tracks or left off its wire (the checker's test refuses track 16)."""
+"""A cell whose nets need more tracks than the cell has is reported as having no placement, and the runner
+leaves no solution."""
 
 import subprocess
 import sys
@@ -39,7 +39,7 @@ def test_four_tgs_have_no_placement(tmp_path):
 
 
 def test_four_tgs_place_when_nets_may_share_a_track(tmp_path):
-    # Without the spacing of two nets on one track the same model places, so the tracks refuse it
+    # Without the spacing of two nets on one track the same model places, so the refusal rests on that spacing
     subprocess.run(["make", "-s", "build/bin/weft"], cwd=ROOT, check=True)
     run, answer = solve(model(CASE, tmp_path, drop=("ontrack_",)))
     assert run.returncode == 0, run.stdout + run.stderr

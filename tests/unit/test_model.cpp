@@ -55,7 +55,7 @@ void doglegs_of_gate_nets_with_columns() {
   for (const char* family : {"dogone_PB", "dogtrack_PB", "dogpad_l_PB", "dogcolumn_PB_b1", "dogjoint_l_PB_b5",
                              "doglength_PB", "dogspace_a_PB_track_Y", "dogaccess_a_P_PB"})
     CHECK(count_named(model, family) > 0);
-  // P is an input and has no diffusion, so it has no dogleg to space
+  // PB is no input pin, so its pad keeps no access from other wires
   CHECK(count_named(model, "dogaccess_a_PB_") == 0);
 }
 
