@@ -28,7 +28,7 @@ void inverter_model() {
   // An nfet has no variable in a pfet tier, and no net a track past the 16
   CHECK(model.find("x_MN0_t2_c1_f0") < 0);
   CHECK(model.find("track_Y_k16") < 0);
-  // A net under one gate net takes no dogleg
+  // No net of the inverter is both a gate net and a diffusion net, so none takes a dogleg
   CHECK(count_named(model, "dog") == 0);
   for (const char* family : {"one_", "padspace_", "break_", "share_", "ontrack_", "trackone_", "trackspan_", "lione_", "lirun_", "reach_"})
     CHECK(count_named(model, family) > 0);
