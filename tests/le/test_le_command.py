@@ -20,6 +20,21 @@ def test_le_writes_the_sizing(root, tmp_path):
     assert any(line.startswith("restoring_interval ") for line in lines)
 
 
+def test_sizing_inverter_line_rounds_the_effort(root, tmp_path):
+    """The sizing's inverter line gives wc_inv_2's g and p of `weft effort` to three decimals."""
+    out = tmp_path / "carry_path.txt"
+    result = weft(root, "le", "le/carry.params", str(out))
+    assert result.returncode == 0, result.stderr
+    effort = weft(root, "effort", "le/carry.params", "cells/wc_inv_2.cdl")
+    assert effort.returncode == 0, effort.stderr
+    rows = [line.split() for line in effort.stdout.splitlines() if not line.startswith("#")]
+    assert len(rows) == 1
+    figures = dict(zip(rows[0][3::2], rows[0][4::2]))
+    expected = " ".join(f"{name} {float(figures[name]):.3f}" for name in ("g_rise", "g_fall", "p_rise", "p_fall"))
+    lines = [line for line in out.read_text().splitlines() if line.startswith("inverter ")]
+    assert lines == [f"inverter A Y {expected}"]
+
+
 def test_effort_prints_every_input(root):
     result = weft(root, "effort", "le/carry.params", "tests/cases/place/case_cmux.cdl")
     assert result.returncode == 0, result.stderr

@@ -1,4 +1,5 @@
 // Layout writer tests: the solution reader, and the met1 tracks and vias of placer cases
+#include <algorithm>
 #include <map>
 #include <set>
 #include <string>
@@ -109,6 +110,31 @@ void tg_inverter_dogleg() {
   vias_land(mag, "case_tg_inverter dogleg");
 }
 
+// Each column's gate poly reaches poly.8's end cap past its outermost
+// devices: below the lowest nfet and above the highest pfet
+void gate_poly_end_caps(const std::string& cdl_path, const std::string& solution) {
+  const geom::MagCell mag = layout_of(cdl_path, solution);
+  const auto in_column = [](const Rect& box) { return (box.x0 + tpl::kGateHalf - tpl::kHalfSite) % tpl::kSite == 0; };
+  std::map<geom::Coord, std::pair<geom::Coord, geom::Coord>> poly, nfets, pfets;  // by x, lowest and highest y
+  const auto extend = [](auto& spans, const Rect& box) {
+    auto [it, fresh] = spans.insert({box.x0, {box.y0, box.y1}});
+    if (!fresh) it->second = {std::min(it->second.first, box.y0), std::max(it->second.second, box.y1)};
+  };
+  for (const Rect& box : mag.layers().at(geom::layer::poly))
+    if (box.x1 - box.x0 == 2 * tpl::kGateHalf && in_column(box)) extend(poly, box);
+  for (const Rect& box : mag.layers().at(geom::layer::nmos)) extend(nfets, box);
+  for (const Rect& box : mag.layers().at(geom::layer::pmos)) extend(pfets, box);
+  CHECK(!nfets.empty() && !pfets.empty());
+  for (const auto& [x, span] : nfets) {
+    CHECK(poly.count(x) == 1);
+    if (poly.count(x)) CHECK(poly.at(x).first == span.first - tpl::kEndCap);
+  }
+  for (const auto& [x, span] : pfets) {
+    CHECK(poly.count(x) == 1);
+    if (poly.count(x)) CHECK(poly.at(x).second == span.second + tpl::kEndCap);
+  }
+}
+
 // The decoder reads a dogleg by its joint and refuses a second one or a value
 // other than 0 and 1; a solution from before doglegs has none
 void doglegs_are_decoded() {
@@ -132,6 +158,8 @@ int main() {
   bare_tg_track();
   tg_inverter_tracks();
   tg_inverter_dogleg();
+  gate_poly_end_caps("tests/cases/place/case_tg.cdl", "tests/cases/check/case_tg.sol");
+  gate_poly_end_caps("cells/wc_xnor2_tg.cdl", "tests/cases/check/wc_xnor2_tg.sol");
   doglegs_are_decoded();
   return unit::finish();
 }

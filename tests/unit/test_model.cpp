@@ -1,4 +1,5 @@
 // Placer model tests
+#include <map>
 #include <string>
 
 #include "cdl/cdl.hpp"
@@ -13,6 +14,28 @@ std::size_t count_named(const place::LinearModel& model, const std::string& pref
   std::size_t count = 0;
   for (const place::Constraint& constraint : model.constraints())
     if (constraint.name.rfind(prefix, 0) == 0) ++count;
+  return count;
+}
+
+// Rows of a family that an assignment breaks; variables it does not name are
+// 0. A family with no rows fails the test, so a renamed family is no pass.
+std::size_t broken(const place::LinearModel& model, const std::string& prefix,
+                   const std::map<std::string, place::Value>& values) {
+  for (const auto& [name, value] : values)
+    if (model.find(name) < 0) FAIL("no variable " + name + " in the model");
+  std::size_t rows = 0, count = 0;
+  for (const place::Constraint& constraint : model.constraints()) {
+    if (constraint.name.rfind(prefix, 0) != 0) continue;
+    ++rows;
+    place::Value sum = 0;
+    for (const place::Term& term : constraint.terms)
+      if (auto it = values.find(model.name(term.variable)); it != values.end()) sum += term.coefficient * it->second;
+    const bool holds = constraint.sense == '<'   ? sum <= constraint.bound
+                       : constraint.sense == '>' ? sum >= constraint.bound
+                                                 : sum == constraint.bound;
+    if (!holds) ++count;
+  }
+  if (rows == 0) FAIL("no rows named " + prefix);
   return count;
 }
 
@@ -57,6 +80,15 @@ void doglegs_of_gate_nets_with_columns() {
     CHECK(count_named(model, family) > 0);
   // PB is no input pin, so its pad keeps no access from other wires
   CHECK(count_named(model, "dogaccess_a_PB_") == 0);
+}
+
+// A dogleg spans two positions at least (m1.6). With its joint taken, ends one
+// position apart pass and equal ends are refused; a dogleg not taken is free.
+void dogleg_least_length() {
+  const place::LinearModel model = place::build(cdl::read("tests/cases/place/case_tg_inverter.cdl"), 6);
+  CHECK(broken(model, "doglength_PB", {{"dogleg_PB_b4", 1}, {"dlo_PB", 7}, {"dhi_PB", 8}}) == 0);
+  CHECK(broken(model, "doglength_PB", {{"dogleg_PB_b4", 1}, {"dlo_PB", 8}, {"dhi_PB", 8}}) == 1);
+  CHECK(broken(model, "doglength_PB", {{"dlo_PB", 8}, {"dhi_PB", 8}}) == 0);
 }
 
 void drop_removes_a_family() {
@@ -186,6 +218,44 @@ void columns_cover_segments() {
   CHECK(count_named(place::build(cdl::parse(kExtractedNames, "buffer.cdl"), 6), "padjoin_") > 0);
 }
 
+// Two wires on one track keep m1.2, two positions, apart in either order. A
+// and Y of the bare TG take wires of unequal length on track 4, each order at
+// the gap and one position short of it; with Y off the track nothing binds.
+void wires_on_a_track_apart_in_both_orders() {
+  const place::LinearModel model = place::build(cdl::parse(kGate, "gate.cdl"), 5);
+  const auto wires = [](place::Value order, place::Value low_a, place::Value high_a, place::Value low_y,
+                        place::Value high_y) {
+    return std::map<std::string, place::Value>{{"track_A_k4", 1}, {"track_Y_k4", 1}, {"q_A_Y", order},
+                                               {"lo_A", low_a},    {"hi_A", high_a},   {"lo_Y", low_y},
+                                               {"hi_Y", high_y}};
+  };
+  const auto broken_pair = [&](const std::map<std::string, place::Value>& values) {
+    return broken(model, "ontrack_a_A_Y_k4", values) + broken(model, "ontrack_b_A_Y_k4", values);
+  };
+  // A on 1 to 4, then Y from 6
+  CHECK(broken_pair(wires(1, 1, 4, 6, 7)) == 0);
+  CHECK(broken_pair(wires(1, 1, 4, 5, 7)) == 1);
+  // Y on 1 to 2, then A from 4
+  CHECK(broken_pair(wires(0, 4, 8, 1, 2)) == 0);
+  CHECK(broken_pair(wires(0, 3, 8, 1, 2)) == 1);
+  std::map<std::string, place::Value> apart = wires(0, 3, 8, 1, 2);
+  apart["track_Y_k4"] = 0;
+  CHECK(broken_pair(apart) == 0);
+}
+
+// Poly heads of two gate nets keep poly.2, three half sites, apart from the
+// first pad position on, in either order, and a head keeps poly.2 from
+// another net's gate line. PB's gate line in column 1 stands at half site 3.
+void heads_apart_from_the_first_pad_position() {
+  const place::LinearModel model = place::build(cdl::parse(kGate, "gate.cdl"), 5);
+  CHECK(broken(model, "heads_P_PB_", {{"pad_P_p2", 1}, {"pad_PB_p4", 1}}) == 1);
+  CHECK(broken(model, "heads_P_PB_", {{"pad_P_p2", 1}, {"pad_PB_p5", 1}}) == 0);
+  CHECK(broken(model, "heads_P_PB_", {{"pad_PB_p2", 1}, {"pad_P_p4", 1}}) == 1);
+  CHECK(broken(model, "heads_P_PB_", {{"pad_PB_p2", 1}, {"pad_P_p5", 1}}) == 0);
+  CHECK(broken(model, "headline_P_", {{"pad_P_p2", 1}, {"x_MP0_t2_c1_f0", 1}}) == 1);
+  CHECK(broken(model, "headline_P_", {{"pad_P_p5", 1}, {"x_MP0_t2_c1_f0", 1}}) == 0);
+}
+
 // An outer-tier device needs an inner-tier device of its gate net in its
 // column. The row's form is product output, so each coefficient is pinned.
 void alignment_row_as_written() {
@@ -231,6 +301,7 @@ void gate_lines_apart_in_every_column() {
 int main() {
   inverter_model();
   doglegs_of_gate_nets_with_columns();
+  dogleg_least_length();
   drop_removes_a_family();
   build_refuses_cells_it_cannot_draw();
   extracted_names_become_symbols();
@@ -239,6 +310,8 @@ int main() {
   search_bound_below_the_lower_bound_is_refused();
   pin_access_only_for_input_gates();
   columns_cover_segments();
+  wires_on_a_track_apart_in_both_orders();
+  heads_apart_from_the_first_pad_position();
   alignment_row_as_written();
   gate_lines_apart_in_every_column();
   return unit::finish();
