@@ -316,7 +316,9 @@ void numbers_out_of_range_fail() {
 
 void solution_without_objective_fails() {
   std::string no_objective = legal();
-  no_objective.erase(no_objective.find("objective 3\n"), 12);
+  const std::size_t line = no_objective.find("\nobjective ");
+  CHECK(line != std::string::npos);
+  if (line != std::string::npos) no_objective.erase(line + 1, no_objective.find('\n', line + 1) - line);
   CHECK(mentions(faults(no_objective), "no objective line"));
 }
 
