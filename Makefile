@@ -18,7 +18,7 @@ CELLS := $(PLACED) $(DRAWN)
 WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 
-.PHONY: all venv cells layouts lef sizing bench test views drawings signoff clean
+.PHONY: all venv cells layouts lef blocks sizing bench test views drawings pictures signoff clean
 .DELETE_ON_ERROR:
 # Keep the models and answers that pattern rules make on the way
 .SECONDARY:
@@ -83,6 +83,41 @@ lef: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
 
 cells: layouts lef $(addprefix build/place/,$(addsuffix .proved,$(PLACED)))
 
+# Slices over the leaf cells and the blocks that stack them, each with its CDL
+# written from the slice descriptions by code apart from the layout writer.
+# The blocks take the committed carry path, as the sizing takes the committed
+# device figures.
+SLICES := wc_slice_true wc_slice_complement wc_slice_driver
+BIT_SLICES := $(filter-out wc_slice_driver,$(SLICES))
+BLOCKS := wc_slice_pair wc_carry8
+LEAF_VIEWS := $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) \
+              $(addprefix cells/,$(addsuffix .cdl,$(CELLS)))
+CARRY_PATH := le/carry_path.txt
+
+build/mag/wc_slice_%.mag: slices/wc_slice_%.slice $(LEAF_VIEWS) $(WEFT)
+	$(WEFT) slice $< cells build/mag build/lef $@
+
+build/cdl/wc_slice_%.cdl: slices/wc_slice_%.slice $(LEAF_VIEWS) $(WEFT)
+	@mkdir -p build/cdl
+	$(WEFT) slice $< cells build/mag build/lef $@
+
+# Two abutted slices for the pair bench, and the block with its driver slice
+PAIR_ARGUMENTS := wc_slice_pair $(CARRY_PATH) 2 cells build/mag build/lef
+CARRY8_ARGUMENTS := wc_carry8 $(CARRY_PATH) 8 cells build/mag build/lef
+build/mag/wc_slice_pair.mag build/cdl/wc_slice_pair.cdl: $(addprefix slices/,$(addsuffix .slice,$(BIT_SLICES))) \
+                                                          $(CARRY_PATH) $(LEAF_VIEWS) $(WEFT)
+	@mkdir -p $(@D)
+	$(WEFT) block $(PAIR_ARGUMENTS) $@ $(addprefix slices/,$(addsuffix .slice,$(BIT_SLICES)))
+
+build/mag/wc_carry8.mag build/cdl/wc_carry8.cdl: $(addprefix slices/,$(addsuffix .slice,$(SLICES))) \
+                                                  $(CARRY_PATH) $(LEAF_VIEWS) $(WEFT)
+	@mkdir -p $(@D)
+	$(WEFT) block $(CARRY8_ARGUMENTS) $@ $(addprefix slices/,$(addsuffix .slice,$(SLICES)))
+
+STACKED := $(SLICES) $(BLOCKS)
+blocks: $(addprefix build/mag/,$(addsuffix .mag,$(STACKED))) $(addprefix build/cdl/,$(addsuffix .cdl,$(STACKED))) \
+        $(addprefix build/lef/,$(addsuffix .lef,$(STACKED)))
+
 # Carry path sizing by the logical-effort module, from the committed device figures
 build/le/carry_path.txt: le/carry.params le/devices.txt cells/wc_inv_2.cdl $(WEFT)
 	@mkdir -p build/le
@@ -126,9 +161,10 @@ build/bench/chain/%.txt: $(WEFT)
 bench: $(foreach corner,$(CHAIN_CORNERS),build/bench/chain/$(corner).txt)
 
 # The sizing reads the committed device figures, so it is made again after they are copied
-views: cells sizing
-	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS))) mag/
-	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
+views: cells sizing blocks
+	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS) $(STACKED))) mag/
+	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS) $(STACKED))) lef/
+	cp $(addprefix build/cdl/,$(addsuffix .cdl,$(STACKED))) cdl/
 	cp build/le/devices.txt le/
 	$(MAKE) build/le/carry_path.txt $(addprefix build/le/,$(addsuffix .effort,$(PLACED)))
 	cp build/le/carry_path.txt le/
@@ -148,6 +184,17 @@ doc/case_cmux.png: tests/cases/place/case_cmux.cdl $(WEFT) runner/wc_solve.py sc
 	$(KLAYOUT) -zz -r scripts/draw_cell.py -rd gds=build/doc/case_cmux.gds -rd png=$@ -rd lyp=$(LAYER_COLOURS)
 
 drawings: doc/case_cmux.png
+
+# Drawings of the true slice and of wc_carry8 in doc/design.rst, made by this rule and committed
+PICTURES := wc_slice_true wc_carry8
+doc/wc_%.png: build/mag/wc_%.mag blocks scripts/mag2gds.tcl scripts/magic_cell.tcl scripts/draw_cell.py
+	@mkdir -p build/doc
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/mag2gds.tcl wc_$* build/mag build/doc/wc_$*.gds \
+	  </dev/null >build/doc/wc_$*.out 2>&1 || { cat build/doc/wc_$*.out; exit 1; }
+	$(KLAYOUT) -zz -r scripts/draw_cell.py -rd gds=build/doc/wc_$*.gds -rd png=$@ -rd lyp=$(LAYER_COLOURS) \
+	  -rd wiring=1 -rd scale=$(if $(filter wc_carry8,wc_$*),24,60)
+
+pictures: $(addprefix doc/,$(addsuffix .png,$(PICTURES)))
 
 # Tests: ctest in a plain and a sanitized build, then pytest for the runner, the solvers and the faults
 build/cmake/CMakeCache.txt: CMakeLists.txt

@@ -343,11 +343,12 @@ complement and buffers its output, where wc_cmux_tg takes both selects and drive
      - 4
      - 2.00
 
-A slice of the five leaf cells abutted (wc_tap, wc_xnor2_tg, wc_inv_2, wc_cmux_tg, wc_xor2_tg) takes 1 + 10 +
-3 + 6 + 10 = 30 sites, 75.07 um2. That is wider than the 17 to 19 sites that design review R7 estimated for
-one nfet row and one pfet row, and than the 20 sites that W5 restated with XNOR and XOR cells of 5 sites
-each. Eight such slices take 600.6 um2 before the driver slice, against the specification's 166 um2 for eight
-sky130_fd_sc_hd__fa_1, and the block_area row stays on signoff/pending.
+The five leaf cells abutted (wc_tap, wc_xnor2_tg, wc_inv_2, wc_cmux_tg, wc_xor2_tg) take 1 + 10 + 3 + 6 +
+10 = 30 sites, 75.07 um2. That is wider than the 17 to 19 sites that design review R7 estimated for one nfet
+row and one pfet row, and than the 20 sites that W5 restated with XNOR and XOR cells of 5 sites each. The
+slices add a restoring inverter, and the complement slice another for A_N, so they take 33 and 36 sites,
+and wc_carry8 stays well above the specification's 166 um2 for eight sky130_fd_sc_hd__fa_1
+(doc/slices.rst, Results). The block_area row stays on signoff/pending.
 
 The placer test cells in tests/cases/place check the parts that wc_inv_2 leaves unused. In ``make test``
 the widening loop places each one with CP-SAT, the checker proves it, and tests/place/test_cases.py prints

@@ -54,9 +54,14 @@ First review (R1 to R8)
      - blocks wc_carry8
      - A driver slice with its own wc_tap and a non-inverting driver, and generator checks on inversions
        and tap distance.
-     - The logical-effort module gives the driver the stage parity that makes CO leave true for every k it
-       tries (tests/unit/test_le.cpp, carry_path_of_the_block). The driver slice with its tap and the block
-       generator's count of inversions and tap distance are not built yet.
+     - The logical-effort module gives a non-inverting driver of an even stage count, at least two, and an
+       even count of restoring inverters, with one after the last bit where needed, so CO leaves true for
+       every k it tries (tests/unit/test_le.cpp, slice_roles and carry_path_of_the_block).
+       slices/wc_slice_driver.slice holds its own wc_tap and two wc_inv_2. The block generator counts every
+       inversion from CI to CO through the slices' wiring and refuses a CO that leaves complemented, and it
+       refuses a diffusion more than 15 um from a tap of its n-well (tests/unit/test_slice.cpp,
+       inversions_are_counted and diffusions_reach_a_tap, each at its limit). signoff's lvs of wc_carry8
+       and wc_slice_driver passes in .ci/run.
    * - R6
      - The locked row carry_delay_against_kit reads a bench named delay that the plan did not have.
      - blocks SIGNOFF PASS
@@ -77,8 +82,9 @@ First review (R1 to R8)
      - Each planted fault that names the 512-vector row runs it again, up to 6 runs of 6 to 29 minutes.
      - breaks CI on 2 cores
      - Faults name short checks: the cut carry names lvs, the swapped cmux inputs a two-slice bench.
-     - The two faults built so far name drc and lvs (a few seconds each). The two slice faults are not
-       built yet.
+     - The fault cmux_inputs_swapped names spec:pair_vectors_wrong, which the pair bench (bench/pair.sp,
+       32 vectors of wc_slice_pair, about 10 s a corner) judges, and carry_cut names lvs:wc_carry8. No
+       fault names a row of the 512-vector bench, which is not built yet.
 
 Second reading (S1 to S4)
 -------------------------

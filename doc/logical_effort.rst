@@ -148,8 +148,9 @@ inverter's input. Each carry node holds the TG output sides of the cmux before i
 input side of the cmux after it, and the sum cell's load. The last node of a group holds the next inverter's
 input instead of the sum cell. The inverter drives with the mean of its two edges' resistances, and a TG
 conducts through both of its devices in parallel. The Elmore delay of the ladder, times ln 2, is the group's
-50 % delay. The first group starts at an outside wc_inv_2 on CI, and the carry-out driver's first stage
-restores the last group.
+50 % delay. The first group starts at an outside wc_inv_2 on CI. The last group ends at bit 7's restoring
+inverter where that slice restores, and at the carry-out driver's first stage otherwise. Bit 7's inverter
+then drives only the driver's first stage, a wc_inv_2, and the module adds its Elmore delay to the chain.
 
 le/carry.params states the inputs. Each TG of the cmux has one finger of each wc_inv_2 device (nfet
 0.65 um, pfet 1.0 um). We take the sum cell to hang one TG data input and a wc_inv_2 input on each carry
@@ -162,58 +163,58 @@ The hand calculation for one group of k = 2 runs as follows. One TG side is 0.65
 at the inverter's output, 3 x 0.981 + 4.808 = 7.751 fF between the two TGs, and 2 x 0.981 + 3.827 = 5.789 fF
 at the next inverter. The inverter drives with (3.689 + 2.146) / 2 = 2.917 kohm and each TG conducts with
 1 / (0.65 / 2.790 + 1.0 / 7.377) = 2.714 kohm. The Elmore sum is 2.917 x 21.29 + 2.714 x 13.54 + 2.714 x 5.789
-= 114.57 ps, so the group takes 79.4 ps, 39.7 ps a bit. The unit test ``chain_group_against_doc`` holds the
-module to 114.57 ps within 0.1 %.
+= 114.57 ps, so the group takes 79.4 ps, 39.7 ps a bit. Bit 7's inverter charges its own output and the
+driver's input, 2.917 x (1.962 + 3.827) = 16.89 ps, which adds 11.7 ps to the chain. The unit test
+``chain_group_against_doc`` holds the module to both figures within 0.1 %.
 
-Every restoring inverter flips the carry's sense, and CO must leave true, so the driver's stage count takes
-the parity that makes the count of inversions from CI to CO even. ``weft le`` tries every k from 8 down to 1
-with its driver and picks the least total, a tie going to the larger k, which needs fewer inverters.
-le/carry_path.txt lists every candidate, and the table gives five of them.
+Every restoring inverter flips the carry's sense, and CO must leave true. The driver does not invert, as the
+plan asks, so that putting wc_buf_4 in its place later keeps CO's sense. Its stage count is even and at least
+two. Its input and load do not change with k, so every k gets the same two stages, 43.3 ps in all. The slices
+must then restore an even count. A restoring inverter stands after every k-th bit short of the last, and one
+more after bit 7 where that count is odd. ``weft le`` tries every k from 8 down to 1 and picks the least
+total, a tie going to the larger k, which needs fewer inverters. le/carry_path.txt lists every candidate, and
+the table gives five of them.
 
 .. list-table::
    :header-rows: 1
 
    * - k
+     - Restoring inverters
      - Chain (ps)
-     - Driver stages
-     - Driver (ps)
      - Total (ps)
    * - 8
+     - 0
      - 632.4
-     - 2
-     - 43.3
      - 675.8
    * - 4
-     - 410.9
-     - 1
-     - 44.4
-     - 455.3
-   * - 3
-     - 349.7
      - 2
-     - 43.3
+     - 422.6
+     - 465.9
+   * - 3
+     - 2
+     - 349.7
      - 393.0
    * - 2
-     - 317.7
-     - 1
-     - 44.4
-     - 362.1
+     - 4
+     - 329.4
+     - 372.7
    * - 1
-     - 306.2
-     - 1
-     - 44.4
-     - 350.6
+     - 8
+     - 317.9
+     - 361.2
 
-The module picks k = 1. Every slice but bit 7 holds a restoring inverter after its cmux, the slices alternate
-between true and complement carry, starting true at bit 0, and the driver is a single wc_inv_2. The seven
-restoring inverters and the driver make eight inversions, so CO leaves true. The plan's non-inverting driver
-holds for an even count of restoring inverters, such as k = 3, and the module gives two stages there.
+The module picks k = 1. Every slice holds a restoring inverter after its cmux, and the slices alternate
+between true and complement carry, starting true at bit 0, so bit 7's inverter hands the driver a true carry.
+The driver stands in its own driver slice above bit 7. The module sizes it as two inverter stages in series,
+the second with 2.29 times the input of the first, a wc_inv_2, and the plan draws two wc_inv_2 in place of
+wc_buf_4 until that cell exists. The eight restoring inverters and the driver's two stages make ten inversions
+from CI to CO, so CO leaves true.
 
 The margin over k = 2 is 3 %, well inside the error of this model, and it rests on the sum cell's load. In a
-one-off run of ``weft le`` with the sum cell's inverter left out (sum_inverter_inputs 0), on the commit
-that added this note, k = 2 won (271.4 ps against 288.7 ps for k = 1). The chain bench below agrees with the
-pick for the load that le/carry.params states. The XOR's design fixes that load, and the fit from
-characterisation replaces the hand figures.
+one-off run of ``weft le`` with the sum cell's inverter left out (sum_inverter_inputs 0), on the module as
+this note describes it, k = 3 won with 280.7 ps, against 282.0 ps for k = 2 and 299.3 ps for k = 1. The
+chain bench below agrees with the pick for the load that le/carry.params states. The XOR's design fixes that
+load, and the fit from characterisation replaces the hand figures.
 
 The chain bench
 ---------------
@@ -240,8 +241,9 @@ collects each corner's figures and the k of least mean into build/bench/chain/tt
 to the larger k, as in the module.
 
 The table holds the module's totals from le/carry_path.txt and the bench's delays from one run of ``make
-bench`` with ngspice 45, on the commit that added this section. The ratio is the bench's mean at tt over the
-module's total. The module has no figures at ss, because its device figures are those of tt.
+bench`` with ngspice 45, on the module with the non-inverting driver that this note describes. The ratio is
+the bench's mean at tt over the module's total. The module has no figures at ss, because its device figures
+are those of tt.
 
 .. list-table::
    :header-rows: 1
@@ -254,19 +256,19 @@ module's total. The module has no figures at ss, because its device figures are 
      - Ratio at tt
      - Mean at ss (ps)
    * - 1
-     - 350.58
-     - 668.69
-     - 661.23
-     - 664.96
-     - 1.90
-     - 1376.18
+     - 361.19
+     - 698.03
+     - 704.31
+     - 701.17
+     - 1.94
+     - 1447.24
    * - 2
-     - 362.07
-     - 710.86
-     - 704.57
-     - 707.71
-     - 1.95
-     - 1536.16
+     - 372.68
+     - 736.13
+     - 738.59
+     - 737.36
+     - 1.98
+     - 1594.65
    * - 3
      - 393.01
      - 831.39
@@ -275,17 +277,17 @@ module's total. The module has no figures at ss, because its device figures are 
      - 2.04
      - 1779.52
    * - 4
-     - 455.29
-     - 940.10
-     - 911.35
-     - 925.73
-     - 2.03
-     - 2121.53
+     - 465.91
+     - 953.04
+     - 930.32
+     - 941.68
+     - 2.02
+     - 2153.57
 
 The bench ranks k = 1 to 4 as the module does at both corners, and its best k is the module's pick, k = 1,
-which leads k = 2 by 6 % at tt and 12 % at ss. The module's delays are about half the simulated ones. We
+which leads k = 2 by 5 % at tt and 10 % at ss. The module's delays are about half the simulated ones. We
 measure from CI, the output of the driving wc_inv_2, while the module's first group also counts that
-inverter pulling CI, so the comparison if anything understates the gap. The ratio at k = 1 is close to the
+inverter pulling CI, so the comparison if anything understates the gap. The ratio at k = 1 is near the
 1.78 by which a fanout-of-four chain exceeds its hand figure in le/devices.txt, which points at the input
 slew that the step-input resistances leave out.
 

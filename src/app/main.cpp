@@ -13,6 +13,9 @@
 #include "place/model.hpp"
 #include "place/solution.hpp"
 #include "place/tap.hpp"
+#include "slice/layout.hpp"
+#include "slice/netlist.hpp"
+#include "slice/slice.hpp"
 
 namespace {
 
@@ -29,7 +32,12 @@ int usage() {
                "  weft chain-deck PARAMS K LIMITS CORNER OUT\n"
                "                                    write the chain bench's deck of one k at the limits\n"
                "                                    file's corner of that name\n"
-               "  weft chain-read OUT LOG...        write each k's delays and the best k from the decks' logs\n";
+               "  weft chain-read OUT LOG...        write each k's delays and the best k from the decks' logs\n"
+               "  weft slice SLICE CDL MAG LEF OUT  draw a slice over its leaf cells, whose views lie in the\n"
+               "                                    folders CDL, MAG and LEF; OUT ends in .mag or .cdl\n"
+               "  weft block NAME PATH BITS CDL MAG LEF OUT SLICE...\n"
+               "                                    stack the first BITS slices of the carry path file PATH,\n"
+               "                                    and the driver slice if one is given; OUT as above\n";
   return 2;
 }
 
@@ -48,6 +56,21 @@ int interval_of(const std::string& text) {
     throw std::runtime_error("k = '" + text + "' is not a whole number");
   return std::stoi(text);
 }
+
+// Bits of a block, a whole number from 1 to 64
+int bits_of(const std::string& text) {
+  if (text.empty() || text.size() > 2 || text.find_first_not_of("0123456789") != std::string::npos ||
+      std::stoi(text) < 1 || std::stoi(text) > 64)
+    throw std::runtime_error("bits '" + text + "' is not a whole number from 1 to 64");
+  return std::stoi(text);
+}
+
+bool ends_with(const std::string& text, const std::string& end) {
+  return text.size() >= end.size() && text.compare(text.size() - end.size(), end.size(), end) == 0;
+}
+
+// The library's tap, which every slice holds
+const char* const kTap = "wc_tap";
 
 }  // namespace
 
@@ -138,6 +161,43 @@ int main(int argc, char** argv) {
                       ". CI to CO in ps for each k, and the k of least mean.");
       wc::geom::write_file(args[1], text);
       std::cout << text;
+      return 0;
+    }
+    if (command == "slice" && args.size() == 6) {
+      const wc::slice::Description description = wc::slice::read(args[1]);
+      const auto leaves = wc::slice::read_leaves(description, {args[2], args[3], args[4]});
+      const std::string& out = args[5];
+      if (ends_with(out, ".mag")) {
+        wc::geom::write_file(out, wc::slice::draw_slice(description, leaves, kTap).mag.text());
+      } else if (ends_with(out, ".cdl")) {
+        wc::slice::check(description, leaves, kTap);
+        wc::geom::write_file(out, wc::slice::slice_netlist(description, leaves, "weft slice " + args[1] + " CDL MAG LEF OUT"));
+      } else {
+        throw std::runtime_error("the output " + out + " ends in neither .mag nor .cdl");
+      }
+      return 0;
+    }
+    if (command == "block" && args.size() >= 9) {
+      const std::vector<wc::slice::BitRole> roles = wc::slice::read_carry_path(args[2], bits_of(args[3]));
+      std::vector<wc::slice::Description> descriptions;
+      std::map<std::string, wc::slice::Leaf> leaves;
+      std::string files;
+      for (std::size_t i = 8; i < args.size(); ++i) {
+        descriptions.push_back(wc::slice::read(args[i]));
+        leaves.merge(wc::slice::read_leaves(descriptions.back(), {args[4], args[5], args[6]}));
+        files += " " + args[i];
+      }
+      const std::string& out = args[7];
+      if (ends_with(out, ".mag")) {
+        wc::geom::write_file(out, wc::slice::draw_block(args[1], roles, descriptions, leaves, kTap).text());
+      } else if (ends_with(out, ".cdl")) {
+        wc::slice::plan_block(roles, descriptions, leaves);
+        wc::geom::write_file(out, wc::slice::block_netlist(args[1], roles, descriptions, leaves,
+                                                           "weft block " + args[1] + " " + args[2] + " " + args[3] +
+                                                               " CDL MAG LEF OUT" + files));
+      } else {
+        throw std::runtime_error("the output " + out + " ends in neither .mag nor .cdl");
+      }
       return 0;
     }
   } catch (const std::exception& e) {

@@ -118,6 +118,19 @@ void MagCell::paint(const std::string& layer, const Rect& box) {
   layers_[layer].push_back(box);
 }
 
+Rect Use::place(const Rect& r) const {
+  const Coord x0 = a * r.x0 + b * r.y0 + c, y0 = d * r.x0 + e * r.y0 + f;
+  const Coord x1 = a * r.x1 + b * r.y1 + c, y1 = d * r.x1 + e * r.y1 + f;
+  return {std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)};
+}
+
+void MagCell::use(const Use& use) {
+  if (!use.box.valid()) throw std::invalid_argument("subcell " + use.instance + " of " + name_ + " has no box");
+  for (const Use& other : uses_)
+    if (other.instance == use.instance) throw std::invalid_argument("subcell " + use.instance + " placed twice");
+  uses_.push_back(use);
+}
+
 namespace {
 
 const std::string kMaskHints = "MASKHINTS_";
@@ -151,6 +164,10 @@ std::string MagCell::text() const {
     out << "<< " << layer << " >>\n";
     for (const Rect& r : in_order(boxes)) out << "rect " << r.x0 << ' ' << r.y0 << ' ' << r.x1 << ' ' << r.y1 << '\n';
   }
+  for (const Use& u : uses_)
+    out << "use " << u.cell << ' ' << u.instance << "\ntimestamp 1\ntransform " << u.a << ' ' << u.b << ' ' << u.c
+        << ' ' << u.d << ' ' << u.e << ' ' << u.f << "\nbox " << u.box.x0 << ' ' << u.box.y0 << ' ' << u.box.x1 << ' '
+        << u.box.y1 << '\n';
   if (!labels_.empty()) {
     out << "<< labels >>\n";
     for (const Label& l : labels_) {

@@ -36,6 +36,8 @@ inline constexpr const char* viali = "viali";
 inline constexpr const char* metal1 = "metal1";
 inline constexpr const char* via1 = "via1";
 inline constexpr const char* metal2 = "metal2";
+inline constexpr const char* via2 = "via2";
+inline constexpr const char* metal3 = "metal3";
 inline constexpr const char* nwell = "nwell";
 inline constexpr const char* pwell = "pwell";
 }  // namespace layer
@@ -96,18 +98,29 @@ struct Label {
   bool abutment = false;
 };
 
-// A Magic cell: painted rectangles by layer, labels and properties.
+// A placed subcell: Magic's transform (x' = a x + b y + c, y' = d x + e y + f)
+// and the subcell's box in its own coordinates.
+struct Use {
+  std::string cell, instance;
+  Coord a = 1, b = 0, c = 0, d = 0, e = 1, f = 0;
+  Rect box;
+  Rect place(const Rect& r) const;  // a rectangle of the subcell in this cell
+};
+
+// A Magic cell: painted rectangles by layer, subcells, labels and properties.
 class MagCell {
  public:
   explicit MagCell(std::string name) : name_(std::move(name)) {}
   void paint(const std::string& layer, const Rect& box);
   void label(const Label& label) { labels_.push_back(label); }
+  void use(const Use& use);
   // Refuses a MASKHINTS_ key, whose rectangles come from mask_hint.
   void property(const std::string& key, const std::string& value);
   void mask_hint(const std::string& mask, const Rect& box);
   const std::string& name() const { return name_; }
   const std::map<std::string, std::vector<Rect>>& layers() const { return layers_; }
   const std::vector<Label>& labels() const { return labels_; }
+  const std::vector<Use>& uses() const { return uses_; }
   const std::map<std::string, std::vector<Rect>>& mask_hints() const { return mask_hints_; }
   // Writes .mag text; the timestamp is fixed so a rebuild is byte-equal.
   std::string text() const;
@@ -116,6 +129,7 @@ class MagCell {
   std::string name_;
   std::map<std::string, std::vector<Rect>> layers_;
   std::vector<Label> labels_;
+  std::vector<Use> uses_;
   std::map<std::string, std::string> properties_;
   std::map<std::string, std::vector<Rect>> mask_hints_;
 };

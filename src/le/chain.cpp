@@ -197,16 +197,28 @@ double group_time_constant(int gates, const CarryInputs& inputs, const Inverter&
   return elmore(resistances, capacitances);
 }
 
+double inverter_time_constant(double load, const Inverter& inverter) {
+  if (!std::isfinite(load) || load < 0)
+    throw std::invalid_argument("carry chain: inverter load " + number(load) + " fF must be finite and at least 0");
+  return elmore({(inverter.resistance[rise] + inverter.resistance[fall]) / 2}, {inverter.output + load});
+}
+
 int restoring_count(int bits, int interval) {
   if (bits < 1 || interval < 1) throw std::invalid_argument("carry chain: bits and k must be at least 1");
-  return (bits - 1) / interval;
+  const int inside = (bits - 1) / interval;
+  return inside + inside % 2;
 }
 
 std::vector<Slice> slices(int bits, int interval) {
-  restoring_count(bits, interval);
+  // The last bit restores where the count holds one beyond every k-th bit
+  const bool last_restores = restoring_count(bits, interval) > (bits - 1) / interval;
   std::vector<Slice> result;
-  for (int bit = 0; bit < bits; ++bit)
-    result.push_back({(bit + 1) % interval == 0 && bit + 1 < bits, (bit / interval) % 2 == 1});
+  int before = 0;
+  for (int bit = 0; bit < bits; ++bit) {
+    const bool restoring = bit + 1 < bits ? (bit + 1) % interval == 0 : last_restores;
+    result.push_back({restoring, before % 2 == 1});
+    if (restoring) ++before;
+  }
   return result;
 }
 
@@ -231,11 +243,14 @@ InverterModel inverter_model(const CarryInputs& inputs, const cdl::Cell& inverte
   return model;
 }
 
-// The driver restores the last group, and CO must leave true
-Taper driver_for(const CarryInputs& inputs, const InverterModel& model, int interval) {
-  const Parity parity = restoring_count(inputs.bits, interval) % 2 == 0 ? Parity::even : Parity::odd;
-  return taper(inputs.carry_out_load / model.inverter.input, model.effort.mean_logical_effort(),
-               model.effort.mean_parasitic_delay(), parity);
+// The non-inverting driver, two stages at the least
+Taper driver_for(const CarryInputs& inputs, const InverterModel& model) {
+  const Taper driver = taper(inputs.carry_out_load / model.inverter.input, model.effort.mean_logical_effort(),
+                             model.effort.mean_parasitic_delay(), Parity::even);
+  if (driver.stages < 2 || driver.stages % 2 != 0)
+    throw std::logic_error("carry chain: the carry-out driver has " + std::to_string(driver.stages) +
+                           " stages, not an even count of at least 2");
+  return driver;
 }
 
 // Slices, driver and driver sizes of one k
@@ -248,7 +263,7 @@ void fill_path(const CarryInputs& inputs, const InverterModel& model, int interv
   path.inverter_effort = model.effort;
   path.slices = slices(inputs.bits, interval);
   const int restoring = restoring_count(inputs.bits, interval);
-  path.driver = driver_for(inputs, model, interval);
+  path.driver = driver_for(inputs, model);
   if ((restoring + path.driver.stages) % 2 != 0)
     throw std::logic_error("carry chain: CO leaves complemented after " + std::to_string(restoring) +
                            " restoring inverters and " + std::to_string(path.driver.stages) + " driver stages");
@@ -279,8 +294,11 @@ CarryPath size_carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_c
     double time_constant = 0;
     for (int start = 0; start < inputs.bits; start += interval)
       time_constant += group_time_constant(std::min(interval, inputs.bits - start), inputs, model.inverter);
+    // Where the last bit restores, its inverter drives the driver's first stage, a wc_inv_2
+    if (slices(inputs.bits, interval).back().restoring)
+      time_constant += inverter_time_constant(model.inverter.input, model.inverter);
     grouping.chain = std::log(2.0) * time_constant;
-    const Taper driver = driver_for(inputs, model, interval);
+    const Taper driver = driver_for(inputs, model);
     grouping.driver_stages = driver.stages;
     grouping.driver = driver.delay * tau;
     grouping.total = grouping.chain + grouping.driver;

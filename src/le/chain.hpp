@@ -43,10 +43,15 @@ double elmore(const std::vector<double>& resistances, const std::vector<double>&
 // inverter's input, in ps.
 double group_time_constant(int gates, const CarryInputs& inputs, const Inverter& inverter);
 
+// Elmore delay (without ln 2) of a restoring inverter driving a load in fF on
+// its output, in ps. The inverter after the last bit drives the carry-out
+// driver's first stage this way.
+double inverter_time_constant(double load, const Inverter& inverter);
+
 // One candidate k with its delays in ps (50 %, Elmore times ln 2 for the chain).
 struct Grouping {
   int interval = 0;
-  double chain = 0;
+  double chain = 0;  // every group, and the last bit's inverter where it restores
   int driver_stages = 0;
   double driver = 0;
   double total = 0;
@@ -69,14 +74,17 @@ struct CarryPath {
 };
 
 // Restoring inverters inside the slices for a given k: one after every k
-// carry-select gates, except after the last bit, where the driver restores.
+// carry-select gates short of the last bit, and one after the last bit where
+// that count is odd. The count is even, so CO leaves true through the
+// non-inverting driver.
 int restoring_count(int bits, int interval);
 std::vector<Slice> slices(int bits, int interval);
 
 // Every k from bits down to 1 with its delays, and the path of the least total.
 CarryPath size_carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_cell);
 
-// The path of one k from 1 to bits: slices, and the driver of the parity that makes CO leave true.
+// The path of one k from 1 to bits: slices, and the non-inverting driver of an
+// even stage count, at least two.
 CarryPath carry_path(const CarryInputs& inputs, const cdl::Cell& inverter_cell, int interval);
 
 // The sizing as the plain text file that the slice descriptions read.

@@ -18,6 +18,11 @@ def test_le_writes_the_sizing(root, tmp_path):
     assert sum(line.startswith("slice ") for line in lines) == 8
     assert sum(line.startswith("candidate ") for line in lines) == 8
     assert any(line.startswith("restoring_interval ") for line in lines)
+    # CO leaves true: the slices restore an even count, and the driver does not invert
+    restoring = sum(line.startswith("slice ") and line.endswith(" restoring yes") for line in lines)
+    stages = [int(line.split()[1]) for line in lines if line.startswith("driver_stages ")]
+    assert restoring % 2 == 0
+    assert len(stages) == 1 and stages[0] >= 2 and stages[0] % 2 == 0
 
 
 def test_sizing_inverter_line_rounds_the_effort(root, tmp_path):

@@ -171,11 +171,12 @@ void deck_limits() {
 }
 
 void deck_of_each_end() {
-  // k = 1: an inverter after every bit but the last, and one driver stage
+  // k = 1: an inverter after every bit, the last included, and two driver stages
   const std::string one = deck(1);
-  CHECK(count(one, "\nXrestore") == 7);
-  CHECK(count(one, "\nXdriver") == 1);
-  CHECK(one.find("Xdriver1 o7 co 0 0 vpwr vpwr inverter size=1\n") != std::string::npos);
+  CHECK(count(one, "\nXrestore") == 8);
+  CHECK(count(one, "\nXdriver") == 2);
+  CHECK(one.find("Xrestore7 o7 c8 0 0 vpwr vpwr inverter size=1\n") != std::string::npos);
+  CHECK(one.find("Xdriver1 c8 d1 0 0 vpwr vpwr inverter size=1\n") != std::string::npos);
   CHECK(one.find(".lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n") != std::string::npos);
   CHECK(one.find(".temp 25\n") != std::string::npos);
   CHECK(one.find("Cload co 0 20f\n") != std::string::npos);

@@ -259,11 +259,6 @@ void elmore_ladder() {
                       outcome));
   CHECK(near(small, 2.25, 1e-12));
   CHECK(near(empty, 1.25, 1e-12));
-  CHECK(le::restoring_count(8, 3) == 2);
-  CHECK(le::restoring_count(8, 4) == 1);
-  CHECK(le::restoring_count(8, 8) == 0);
-  CHECK(le::restoring_count(8, 1) == 7);
-  EXPECT_THROWS(le::restoring_count(8, 0), "at least 1");
 }
 
 // An inverter below 1 kOhm on both edges: nfet 1 kOhm um over 2 um, pfet 2 over 4
@@ -274,21 +269,61 @@ void wide_inverter() {
   CHECK(near(wide.input, 6, 1e-12));
 }
 
-// k = 3: inverters after bits 2 and 5, bits 3 to 5 complement, the driver restores bit 7
+// Restoring inverters after every k-th bit, and after the last bit where that count is odd
 void slice_roles() {
+  CHECK(le::restoring_count(8, 1) == 8);
+  CHECK(le::restoring_count(8, 2) == 4);
+  CHECK(le::restoring_count(8, 3) == 2);
+  CHECK(le::restoring_count(8, 4) == 2);
+  CHECK(le::restoring_count(8, 7) == 2);
+  CHECK(le::restoring_count(8, 8) == 0);
+  // One bit has no inverter; two bits at k = 1 take one after each
+  CHECK(le::restoring_count(1, 1) == 0);
+  CHECK(le::restoring_count(2, 1) == 2);
+  EXPECT_THROWS(le::restoring_count(8, 0), "at least 1");
+  EXPECT_THROWS(le::restoring_count(0, 1), "at least 1");
+
+  // k = 3: inverters after bits 2 and 5, bits 3 to 5 complement, and bit 7 needs none
   const std::vector<le::Slice> roles = le::slices(8, 3);
   CHECK(roles.size() == 8);
   for (int bit = 0; bit < 8; ++bit) {
     CHECK(roles[bit].restoring == (bit == 2 || bit == 5));
     CHECK(roles[bit].complement == (bit >= 3 && bit <= 5));
   }
+  // k = 1: every slice restores, and the senses alternate from true at bit 0
   const std::vector<le::Slice> every = le::slices(8, 1);
-  CHECK(every[6].restoring && !every[7].restoring && every[7].complement && !every[6].complement);
+  for (int bit = 0; bit < 8; ++bit) CHECK(every[bit].restoring && every[bit].complement == (bit % 2 == 1));
+  // k = 4: the inverter after bit 3 and one more after bit 7
+  const std::vector<le::Slice> four = le::slices(8, 4);
+  for (int bit = 0; bit < 8; ++bit) {
+    CHECK(four[bit].restoring == (bit == 3 || bit == 7));
+    CHECK(four[bit].complement == (bit >= 4));
+  }
+  // k = 7: bits 6 and 7 both restore, and bit 7 alone is complement
+  const std::vector<le::Slice> seven = le::slices(8, 7);
+  for (int bit = 0; bit < 8; ++bit) {
+    CHECK(seven[bit].restoring == (bit >= 6));
+    CHECK(seven[bit].complement == (bit == 7));
+  }
   const std::vector<le::Slice> none = le::slices(8, 8);
   for (const le::Slice& slice : none) CHECK(!slice.restoring && !slice.complement);
+
+  // Every width and k: the slices hold the count, it is even, and the last bit
+  // restores only to make it so
+  for (int bits = 1; bits <= le::kMostBits; ++bits)
+    for (int interval = 1; interval <= bits; ++interval) {
+      const std::vector<le::Slice> path = le::slices(bits, interval);
+      int count = 0;
+      for (const le::Slice& slice : path) count += slice.restoring;
+      const int inside = (bits - 1) / interval;
+      CHECK(count == le::restoring_count(bits, interval) && count % 2 == 0);
+      CHECK(path.back().restoring == (inside % 2 == 1));
+      CHECK(path.back().complement == (inside % 2 == 1));
+    }
 }
 
-// The committed inputs: every k tried, most first; CO leaves true; the driver starts at the inverter
+// The committed inputs: every k tried, most first; a non-inverting driver, so the
+// slices alone leave CO true; the driver starts at the inverter
 void carry_path_of_the_block() {
   const le::CarryInputs inputs = le::read_inputs("le/carry.params");
   const le::CarryPath path = le::size_carry_path(inputs, cdl::read(inputs.inverter_file));
@@ -297,7 +332,8 @@ void carry_path_of_the_block() {
   double least = path.candidates[0].total;
   for (const le::Grouping& grouping : path.candidates) {
     least = std::min(least, grouping.total);
-    CHECK((le::restoring_count(8, grouping.interval) + grouping.driver_stages) % 2 == 0);
+    CHECK(grouping.driver_stages >= 2 && grouping.driver_stages % 2 == 0);
+    CHECK(le::restoring_count(8, grouping.interval) % 2 == 0);
   }
   for (const le::Grouping& grouping : path.candidates)
     if (grouping.interval == path.interval) CHECK(grouping.total == least);
@@ -306,8 +342,28 @@ void carry_path_of_the_block() {
     CHECK(grouping.chain > 0 && grouping.driver > 0);
     CHECK(near(grouping.total, grouping.chain + grouping.driver, 1e-9));
   }
-  CHECK((le::restoring_count(8, path.interval) + path.driver.stages) % 2 == 0);
+  CHECK(path.driver.stages >= 2 && path.driver.stages % 2 == 0);
+  CHECK(le::restoring_count(8, path.interval) % 2 == 0);
   CHECK(near(path.driver_inputs.front(), path.inverter.input, 1e-12));
+  // The chain of k = 1 is eight groups of one gate and bit 7's inverter driving
+  // the driver's first stage; k = 3 ends at the driver, as bit 7 does not restore
+  const auto candidate = [&](int interval) {
+    for (const le::Grouping& grouping : path.candidates)
+      if (grouping.interval == interval) return grouping;
+    FAIL("no candidate k = " + std::to_string(interval));
+    return le::Grouping{};
+  };
+  const double one = le::group_time_constant(1, inputs, path.inverter);
+  const double last = le::inverter_time_constant(path.inverter.input, path.inverter);
+  CHECK(near(candidate(1).chain, std::log(2.0) * (8 * one + last), 1e-9));
+  const double three = le::group_time_constant(3, inputs, path.inverter);
+  const double two = le::group_time_constant(2, inputs, path.inverter);
+  CHECK(near(candidate(3).chain, std::log(2.0) * (2 * three + two), 1e-9));
+  // Every k has the same driver, as its input and load do not change
+  for (const le::Grouping& grouping : path.candidates) {
+    CHECK(grouping.driver_stages == path.driver.stages);
+    CHECK(near(grouping.driver, path.candidates.front().driver, 1e-9));
+  }
   // A load below the inverter's own input needs no driver and is refused
   le::CarryInputs light = inputs;
   light.carry_out_load = path.inverter.input * 0.99;
@@ -341,6 +397,11 @@ void chain_group_by_hand() {
   const double one = 2 * (6 + 4.5) + 1 * 4.5;
   CHECK(near(le::group_time_constant(1, inputs, inverter), one, 1e-9));
   EXPECT_THROWS(le::group_time_constant(0, inputs, inverter), "at least one carry-select gate");
+  // The last bit's inverter into the driver's first stage: R 2 sees 1.5 + 1.5
+  CHECK(near(le::inverter_time_constant(inverter.input, inverter), 6, 1e-12));
+  CHECK(near(le::inverter_time_constant(0, inverter), 3, 1e-12));
+  EXPECT_THROWS(le::inverter_time_constant(-0.001, inverter), "inverter load -0.001 fF must be finite and at least 0");
+  EXPECT_THROWS(le::inverter_time_constant(std::nan(""), inverter), "inverter load nan fF");
 }
 
 void input_files() {
@@ -429,14 +490,15 @@ void cmux_by_hand() {
   }
 }
 
-// One group of two carry-select gates with the committed inputs, against the
-// hand calculation in doc/logical_effort.rst ("The carry chain"): 114.57 ps
-// before ln 2, to 0.1 %
+// One group of two carry-select gates with the committed inputs, and the last
+// bit's inverter, against the hand calculation in doc/logical_effort.rst ("The
+// carry chain"): 114.57 ps and 16.89 ps before ln 2, to 0.1 %
 void chain_group_against_doc() {
   const le::CarryInputs inputs = le::read_inputs("le/carry.params");
   const le::Inverter inverter = le::inverter(cdl::read(inputs.inverter_file), inputs.devices);
   CHECK(std::fabs(le::group_time_constant(2, inputs, inverter) / 114.57 - 1) < 1e-3);
   CHECK(std::fabs(le::group_time_constant(1, inputs, inverter) / 55.21 - 1) < 1e-3);
+  CHECK(std::fabs(le::inverter_time_constant(inverter.input, inverter) / 16.89 - 1) < 1e-3);
 }
 
 }  // namespace

@@ -26,6 +26,22 @@ These are the five central cells of a slice. The Verilog files are functional mo
 specify blocks come with characterisation. g and p of each input of the placed cells, by the logical-effort
 module, are in datasheets/CELL.effort.
 
+## Slices and the block
+
+The leaf cells abut into bit slices, and the slices stack into wc_carry8, the carry path of an 8-bit
+ripple-carry adder (doc/slices.rst). Each slice is described in slices/NAME.slice, and `build/bin/weft slice`
+and `build/bin/weft block` write its layout and, by separate code, its CDL.
+
+| cell | what it is | size (um) | layout | LEF | CDL | Verilog |
+|---|---|---|---|---|---|---|
+| wc_slice_true | even bit, true carry in, restoring | 15.18 x 5.44 | mag/wc_slice_true.mag | lef/wc_slice_true.lef | cdl/wc_slice_true.cdl | verilog/wc_slice_true.v |
+| wc_slice_complement | odd bit, complement carry in, restoring | 16.56 x 5.44 | mag/wc_slice_complement.mag | lef/wc_slice_complement.lef | cdl/wc_slice_complement.cdl | verilog/wc_slice_complement.v |
+| wc_slice_driver | non-inverting carry-out driver | 3.22 x 5.44 | mag/wc_slice_driver.mag | lef/wc_slice_driver.lef | cdl/wc_slice_driver.cdl | verilog/wc_slice_driver.v |
+| wc_slice_pair | bits 0 and 1 abutted, for the pair bench | 16.56 x 10.88 | mag/wc_slice_pair.mag | lef/wc_slice_pair.lef | cdl/wc_slice_pair.cdl | verilog/wc_slice_pair.v |
+| wc_carry8 | eight slices and the driver slice | 16.56 x 48.96 | mag/wc_carry8.mag | lef/wc_carry8.lef | cdl/wc_carry8.cdl | verilog/wc_carry8.v |
+
+The pair bench, bench/pair.sp, runs every vector of wc_slice_pair at each corner in sign-off.
+
 The site is SITE wc_bit (0.46 by 5.44 um) in lef/wc_site.lef. The committed .mag and LEF files are written by the
 generator and Magic (`make views`), and sign-off holds them equal to a fresh build. Everything the brief asks for that
 is not built yet stands in signoff/pending.
@@ -54,7 +70,9 @@ temperature `build/bin/weft chain-deck` reads from the locked signoff/carry.limi
 bench with the sizing. `build/bin/weft effort le/carry.params CELL.cdl` prints g and p of each input of a cell,
 and `make sizing` writes them for each placed cell to build/le/CELL.effort, which `make views` copies to
 datasheets/.
-`make drawings` redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout.
+`make drawings` redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout, and `make
+pictures` redraws doc/wc_slice_true.png and doc/wc_carry8.png, the pictures in doc/slices.rst. `make blocks`
+builds the slices, wc_slice_pair and wc_carry8 with their CDL and LEF, and `make views` copies them too.
 
 The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
 originality and the specification's rows. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
@@ -75,7 +93,7 @@ everything that failed is on signoff/pending.
 | machine | sky130A under PDK_ROOT | |
 
 .ci/run installs the Debian packages and builds the virtual environment, builds from source, runs the chain bench
-and `make test`, builds the cells and the carry path's sizing, runs `signoff run signoff/carry.toml` whole, prints
+and `make test`, builds the cells, the carry path's sizing, the slices and the blocks, runs `signoff run signoff/carry.toml` whole, prints
 signoff/pending and the time of each stage, and fails when sign-off fails.
 
 ## Layout of the repository
@@ -83,10 +101,14 @@ signoff/pending and the time of each stage, and fails when sign-off fails.
 | folder | holds |
 |---|---|
 | cells/ | hand-written CDL, one cell a file |
+| slices/ | slice descriptions, one slice a file |
+| cdl/ | the CDL of the slices and blocks, generated from slices/ |
+| bench/ | ngspice benches that sign-off runs on extracted netlists |
 | src/geom | rectangles, the kit's Magic layers, the rule table, the .mag writer and the cell template |
 | src/cdl | the CDL reader |
 | src/place | the placer model, its SMT-LIB2 and LP writers, the solution reader, the layout writer and the tap |
 | src/check | the placement checker |
+| src/slice | the slice and block layout writers, their checks, and the CDL writer apart from them |
 | src/le | the logical-effort module: g and p from CDL widths, path sizing, the tapered buffer and the carry chain's k |
 | src/bench | the chain bench's deck writer and log reader, and the reader of the specification's corners |
 | le/ | the carry path's inputs (carry.params), the device deck and its figures (devices.spice, devices.txt) and the generated sizing (carry_path.txt) |
@@ -96,4 +118,4 @@ signoff/pending and the time of each stage, and fails when sign-off fails.
 | verilog/ | functional Verilog models |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the generator's design (design.rst), the carry path's sizing (logical_effort.rst) and the table of design-review findings (design_review.rst) |
+| doc/ | the generator's design (design.rst), the slices and the block (slices.rst), the carry path's sizing (logical_effort.rst) and the table of design-review findings (design_review.rst) |
