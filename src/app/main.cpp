@@ -192,7 +192,7 @@ int main(int argc, char** argv) {
         wc::geom::write_file(out, wc::slice::draw_block(args[1], roles, descriptions, leaves, kTap).text());
       } else if (ends_with(out, ".cdl")) {
         wc::slice::plan_block(roles, descriptions, leaves);
-        wc::geom::write_file(out, wc::slice::block_netlist(args[1], roles, descriptions, leaves,
+        wc::geom::write_file(out, wc::slice::block_netlist(args[1], roles, descriptions,
                                                            "weft block " + args[1] + " " + args[2] + " " + args[3] +
                                                                " CDL MAG LEF OUT" + files));
       } else {

@@ -55,9 +55,7 @@ std::string slice_netlist(const Description& d, const std::map<std::string, Leaf
 }
 
 std::string block_netlist(const std::string& name, const std::vector<BitRole>& roles,
-                          const std::vector<Description>& descriptions, const std::map<std::string, Leaf>& leaves,
-                          const std::string& command) {
-  (void)leaves;
+                          const std::vector<Description>& descriptions, const std::string& command) {
   const int bits = static_cast<int>(roles.size());
   std::ostringstream body;
   std::string carry = "CI";

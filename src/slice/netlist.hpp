@@ -17,7 +17,6 @@ std::string slice_netlist(const Description& description, const std::map<std::st
 // .subckt of a block: one slice a bit, each chosen by its sense, restoring and
 // carry-in edge (odd bits at the top), then the driver slice where one is given
 std::string block_netlist(const std::string& name, const std::vector<BitRole>& roles,
-                          const std::vector<Description>& descriptions, const std::map<std::string, Leaf>& leaves,
-                          const std::string& command);
+                          const std::vector<Description>& descriptions, const std::string& command);
 
 }  // namespace wc::slice
