@@ -18,7 +18,7 @@ CELLS := $(PLACED) $(DRAWN)
 WEFT := build/bin/weft
 SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 
-.PHONY: all venv cells layouts lef blocks sizing bench test views drawings pictures signoff clean
+.PHONY: all venv cells layouts lef blocks sizing bench test views drawings pictures characterise signoff clean
 .DELETE_ON_ERROR:
 # Keep the models and answers that pattern rules make on the way
 .SECONDARY:
@@ -160,6 +160,93 @@ build/bench/chain/%.txt: $(WEFT)
 
 bench: $(foreach corner,$(CHAIN_CORNERS),build/bench/chain/$(corner).txt)
 
+# Characterisation (src/char) of the extracted cells, on the netlists that signoff extract
+# writes. One ngspice run a cell, job and corner, each in its own folder: a job is one arc
+# over the whole grid of char/grid.txt, the input capacitances, or the leakage of every state.
+SIGNOFF ?= signoff
+CHARACTERISED := wc_inv_2 wc_xnor2_tg wc_xor2_tg wc_cmux_tg
+CHAR_CORNERS := tt ss
+CHAR_GRID := char/grid.txt
+char_jobs = $(shell awk '/^arc /{print "arc" n++} END{print "capacitance"; print "leakage"}' char/$(1).char)
+char_runs = $(foreach cell,$(CHARACTERISED),$(foreach job,$(call char_jobs,$(cell)),build/char/$(1)/$(cell)/$(job)/run.out))
+
+build/extracted/%.spice: build/mag/%.mag cells/%.cdl
+	$(SIGNOFF) extract signoff/carry.toml $*
+
+define char_run
+build/char/$(1)/$(2)/$(3)/run.out: char/$(2).char $(CHAR_GRID) build/extracted/$(2).spice $(LIMITS) $(WEFT)
+	@mkdir -p $$(@D)
+	PDK_ROOT=$(PDK_ROOT) $(WEFT) char-deck char/$(2).char $(CHAR_GRID) $(LIMITS) $(1) $(3) \
+	  $(CURDIR)/build/extracted/$(2).spice $$(@D)/run.sp
+	cd $$(@D) && $(NGSPICE) -b run.sp >run.log 2>&1 || { cat run.log; exit 1; }
+	mv $$(@D)/run.log $$@
+endef
+$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHARACTERISED),$(foreach job,$(call char_jobs,$(cell)),\
+  $(eval $(call char_run,$(corner),$(cell),$(job))))))
+
+# One Liberty a corner from every run of that corner
+define char_library
+build/lib/wc_$(1).lib: $(call char_runs,$(1)) $(addprefix build/lef/,$(addsuffix .lef,$(CHARACTERISED))) \
+                       $(addprefix char/,$(addsuffix .char,$(CHARACTERISED))) $(CHAR_GRID) $(LIMITS) $(WEFT)
+	@mkdir -p build/lib
+	$(WEFT) liberty $(LIMITS) $(1) $(CHAR_GRID) build/extracted build/char/$(1) build/lef $$@ \
+	  $(addprefix char/,$(addsuffix .char,$(CHARACTERISED)))
+endef
+$(foreach corner,$(CHAR_CORNERS),$(eval $(call char_library,$(corner))))
+
+# The kit's counterparts of the characterised cells, for their datasheets: capacitance and leakage alone
+COUNTERPARTS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__mux2_1
+define kit_run
+build/char/$(1)/$(2)/$(3)/run.out: char/kit/$(2).char $(CHAR_GRID) build/extracted/$(2).spice $(LIMITS) $(WEFT)
+	@mkdir -p $$(@D)
+	PDK_ROOT=$(PDK_ROOT) $(WEFT) char-deck char/kit/$(2).char $(CHAR_GRID) $(LIMITS) $(1) $(3) \
+	  $(CURDIR)/build/extracted/$(2).spice $$(@D)/run.sp
+	cd $$(@D) && $(NGSPICE) -b run.sp >run.log 2>&1 || { cat run.log; exit 1; }
+	mv $$(@D)/run.log $$@
+endef
+$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(COUNTERPARTS),$(foreach job,capacitance leakage,\
+  $(eval $(call kit_run,$(corner),$(cell),$(job))))))
+
+# The kit's cells are extracted from its own layouts
+build/extracted/sky130_fd_sc_hd__%.spice:
+	$(SIGNOFF) extract signoff/carry.toml sky130_fd_sc_hd__$*
+
+KIT_RUNS := $(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(COUNTERPARTS),\
+              $(foreach job,capacitance leakage,build/char/$(corner)/$(cell)/$(job)/run.out)))
+
+# Verilog models with specify delays, fits of d = tau (g h + p) and datasheets, each from the
+# committed Liberty, so that they follow lib/ as the blocks follow the committed carry path
+COUNTERPART_OF := wc_inv_2:sky130_fd_sc_hd__inv_2 wc_xnor2_tg:sky130_fd_sc_hd__xnor2_1 \
+                  wc_xor2_tg:sky130_fd_sc_hd__xor2_1 wc_cmux_tg:sky130_fd_sc_hd__mux2_1
+counterpart_of = $(patsubst $(1):%,%,$(filter $(1):%,$(COUNTERPART_OF)))
+TAU_PS = $(shell awk '$$1 == "tau" {print $$3}' le/devices.txt)
+
+build/verilog/%.v: cells/%.v lib/wc_tt.lib $(CHAR_GRID) $(WEFT)
+	@mkdir -p build/verilog
+	$(WEFT) specify lib/wc_tt.lib $(CHAR_GRID) $< $@
+
+# Prerequisites from here on may name the stem's parts, as the fit's corner
+.SECONDEXPANSION:
+build/char/%.fit: lib/wc_$$(word 2,$$(subst ., ,$$*)).lib $(CHAR_GRID) le/devices.txt $(WEFT)
+	@mkdir -p build/char
+	$(WEFT) fit $< $(CHAR_GRID) $(TAU_PS) $(word 1,$(subst ., ,$*)) $@
+
+build/datasheets/%.md: cells/%.cdl char/%.char lef/%.lef datasheets/%.effort le/devices.txt $(CHAR_GRID) \
+                       $(foreach corner,$(CHAR_CORNERS),lib/wc_$(corner).lib build/char/$(corner)/%/leakage/run.out) \
+                       $$(foreach corner,$(CHAR_CORNERS),$$(foreach job,capacitance leakage,\
+                         build/char/$$(corner)/$$(call counterpart_of,$$*)/$$(job)/run.out)) $(WEFT)
+	@mkdir -p build/datasheets
+	PDK_ROOT=$(PDK_ROOT) $(WEFT) datasheet $* $(call counterpart_of,$*) $@
+
+# Drawing of each characterised cell for its datasheet, from the GDS that signoff extract writes
+datasheets/%.png: build/extracted/%.spice scripts/draw_cell.py
+	$(KLAYOUT) -zz -r scripts/draw_cell.py -rd gds=build/extracted/$*.gds -rd png=$@ -rd lyp=$(LAYER_COLOURS) -rd scale=60
+
+characterise: $(foreach corner,$(CHAR_CORNERS),build/lib/wc_$(corner).lib) $(KIT_RUNS) \
+              $(addprefix build/verilog/,$(addsuffix .v,$(CHARACTERISED))) \
+              $(foreach corner,$(CHAR_CORNERS),$(addprefix build/char/,$(addsuffix .$(corner).fit,$(CHARACTERISED)))) \
+              $(addprefix build/datasheets/,$(addsuffix .md,$(CHARACTERISED)))
+
 # The sizing reads the committed device figures, so it is made again after they are copied
 views: cells sizing blocks
 	cp $(addprefix build/mag/,$(addsuffix .mag,$(CELLS) $(STACKED))) mag/
@@ -169,6 +256,12 @@ views: cells sizing blocks
 	$(MAKE) build/le/carry_path.txt $(addprefix build/le/,$(addsuffix .effort,$(PLACED)))
 	cp build/le/carry_path.txt le/
 	cp $(addprefix build/le/,$(addsuffix .effort,$(PLACED))) datasheets/
+	$(MAKE) characterise
+	cp $(foreach corner,$(CHAR_CORNERS),build/lib/wc_$(corner).lib) lib/
+	$(MAKE) $(addprefix build/verilog/,$(addsuffix .v,$(CHARACTERISED))) \
+	  $(addprefix build/datasheets/,$(addsuffix .md,$(CHARACTERISED)))
+	cp $(addprefix build/verilog/,$(addsuffix .v,$(CHARACTERISED))) verilog/
+	cp $(addprefix build/datasheets/,$(addsuffix .md,$(CHARACTERISED))) datasheets/
 
 # Drawing of the cmux case in doc/design.rst, made by this rule and committed
 KLAYOUT ?= klayout
@@ -194,7 +287,7 @@ doc/wc_%.png: build/mag/wc_%.mag blocks scripts/mag2gds.tcl scripts/magic_cell.t
 	$(KLAYOUT) -zz -r scripts/draw_cell.py -rd gds=build/doc/wc_$*.gds -rd png=$@ -rd lyp=$(LAYER_COLOURS) \
 	  -rd wiring=1 -rd scale=$(if $(filter wc_carry8,wc_$*),24,60)
 
-pictures: $(addprefix doc/,$(addsuffix .png,$(PICTURES)))
+pictures: $(addprefix doc/,$(addsuffix .png,$(PICTURES))) $(addprefix datasheets/,$(addsuffix .png,$(CHARACTERISED)))
 
 # Tests: ctest in a plain and a sanitized build, then pytest for the runner, the solvers and the faults
 build/cmake/CMakeCache.txt: CMakeLists.txt

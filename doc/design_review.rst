@@ -31,8 +31,12 @@ First review (R1 to R8)
      - breaks CI
      - One ngspice process a cell, arc and corner looping with alterparam, a 2 x 2 grid for the block, and
        timed CI stages.
-     - .ci/run prints the time of each stage and each issue records a 2-core total. The characteriser that
-       must loop over its grid is not built yet.
+     - .ci/run prints the time of each stage and each issue records a 2-core total. The characteriser
+       (src/char) runs one ngspice process a cell, job and corner. It loads the models once, resets only for a
+       new side state and alters the ramp and the load for each of the 49 grid points. `make -j2 characterise`
+       took 114 s on 2 cores from an empty build/char, with the kit's counterparts, the fits and the
+       datasheets (a run on the work tree of issue 10). .ci/run prints it as the characterise stage. The
+       block's 2 x 2 grid is not built (brief:module:char_block on signoff/pending).
    * - R3
      - Mirror placements of wc_inv_2 tie, so two solvers or machines can draw different layouts, and the
        planted spacing fault can slip through a tie.
@@ -151,8 +155,10 @@ Second review (W1 to W5)
      - Leakage for every input state of wc_carry8 is 2^17 operating points a corner, 1.75 to 36 hours.
      - breaks CI
      - Every state only for leaf cells (at most 16), and wc_carry8 over the all-zero and the 17 one-hot states.
-     - Not covered yet. The characteriser's refusal above a stated input count will cover it, with its CI
-       stage time.
+     - The characteriser refuses every-state leakage above 4 inputs that switch on their own, and takes a
+       short list of ``state`` lines instead (tests/unit/test_char.cpp, leakage_state_limit: 4 inputs give 16
+       states, 5 are refused, two stated states stand in, and the carry select's pair counts once). The
+       block's list of states is not built yet (brief:module:char_block).
    * - W2
      - The widening width bound must prove each too-narrow bound infeasible. z3 took 186 s on a two-input NAND
        and gave no answer in 16 to 22 minutes on larger cells, where CP-SAT took 1 to 2 s.
@@ -185,7 +191,11 @@ Second review (W1 to W5)
      - wrong result
      - Leakage counted over every source, stated so in the datasheet, and compared with the kit at block level
        with the energy bench's drivers.
-     - Not covered yet. The datasheets and the energy bench will cover it.
+     - The Liberty's leakage_power of each state counts every source, the input sources too, and signoff's
+       arcs check compares three states of each cell with ngspice's sum over all sources. Each datasheet
+       gives every state over every source and from the supplies alone, with the kit counterpart's means
+       beside them. wc_cmux_tg at tt leaks 504.6 pW over every source and 2.4 pW from the supplies when CI
+       and A differ (datasheets/wc_cmux_tg.md). The block-level comparison waits for the energy bench.
    * - W5
      - The cmux at 5 sites or fewer cannot be routed, and with eight-device XNOR and XOR cells a slice takes at
        least 20 sites and the block at least 450 um2.

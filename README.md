@@ -14,17 +14,19 @@ below a stated model size, and holds every placed cell's answer to its own model
 
 ## Cells built so far
 
-| cell | function | sites | layout | LEF | Verilog |
-|---|---|---|---|---|---|
-| wc_xnor2_tg | Y = !(A ^ B) | 10 | mag/wc_xnor2_tg.mag | lef/wc_xnor2_tg.lef | verilog/wc_xnor2_tg.v |
-| wc_cmux_tg | Y = P ? CI : A, legal when PB = !P | 6 | mag/wc_cmux_tg.mag | lef/wc_cmux_tg.lef | verilog/wc_cmux_tg.v |
-| wc_xor2_tg | Y = A ^ B | 10 | mag/wc_xor2_tg.mag | lef/wc_xor2_tg.lef | verilog/wc_xor2_tg.v |
-| wc_inv_2 | Y = !A | 3 | mag/wc_inv_2.mag | lef/wc_inv_2.lef | verilog/wc_inv_2.v |
-| wc_tap | n-well and substrate ties | 1 | mag/wc_tap.mag | lef/wc_tap.lef | verilog/wc_tap.v |
+| cell | function | sites | layout | LEF | Verilog | datasheet |
+|---|---|---|---|---|---|---|
+| wc_xnor2_tg | Y = !(A ^ B) | 10 | mag/wc_xnor2_tg.mag | lef/wc_xnor2_tg.lef | verilog/wc_xnor2_tg.v | datasheets/wc_xnor2_tg.md |
+| wc_cmux_tg | Y = P ? CI : A, legal when PB = !P | 6 | mag/wc_cmux_tg.mag | lef/wc_cmux_tg.lef | verilog/wc_cmux_tg.v | datasheets/wc_cmux_tg.md |
+| wc_xor2_tg | Y = A ^ B | 10 | mag/wc_xor2_tg.mag | lef/wc_xor2_tg.lef | verilog/wc_xor2_tg.v | datasheets/wc_xor2_tg.md |
+| wc_inv_2 | Y = !A | 3 | mag/wc_inv_2.mag | lef/wc_inv_2.lef | verilog/wc_inv_2.v | datasheets/wc_inv_2.md |
+| wc_tap | n-well and substrate ties | 1 | mag/wc_tap.mag | lef/wc_tap.lef | verilog/wc_tap.v | |
 
-These are the five central cells of a slice. The Verilog files are functional models without delays; their
-specify blocks come with characterisation. g and p of each input of the placed cells, by the logical-effort
-module, are in datasheets/CELL.effort.
+These are the five central cells of a slice. The four with logic are characterised at the specification's corners
+tt and ss into lib/wc_tt.lib and lib/wc_ss.lib (doc/characterisation.rst). Their Verilog models carry specify
+delays that `build/bin/weft specify` takes from lib/wc_tt.lib and adds to the hand-written functional models
+cells/NAME.v. g and p of each input of the placed cells, by the logical-effort module, are in
+datasheets/CELL.effort, and each datasheet sets them beside the fitted ones.
 
 ## Slices and the block
 
@@ -70,12 +72,16 @@ temperature `build/bin/weft chain-deck` reads from the locked signoff/carry.limi
 bench with the sizing. `build/bin/weft effort le/carry.params CELL.cdl` prints g and p of each input of a cell,
 and `make sizing` writes them for each placed cell to build/le/CELL.effort, which `make views` copies to
 datasheets/.
+`make characterise` extracts the four cells with `signoff extract` and simulates each arc, the input capacitances
+and the leakage of every input state with ngspice at tt and ss (src/char, `build/bin/weft char-deck` and
+`build/bin/weft liberty`). It writes build/lib/wc_tt.lib and build/lib/wc_ss.lib, the Verilog models with delays,
+the fits of d = tau (g h + p) and the datasheets, and `make views` copies them to lib/, verilog/ and datasheets/.
 `make drawings` redraws doc/case_cmux.png, the picture in doc/design.rst, with Magic and KLayout, and `make
-pictures` redraws doc/wc_slice_true.png and doc/wc_carry8.png, the pictures in doc/slices.rst. `make blocks`
-builds the slices, wc_slice_pair and wc_carry8 with their CDL and LEF, and `make views` copies them too.
+pictures` redraws doc/wc_slice_true.png and doc/wc_carry8.png, the pictures in doc/slices.rst, and the drawing of
+each datasheet. `make blocks` builds the slices, wc_slice_pair and wc_carry8 with their CDL and LEF, and `make views` copies them too.
 
 The project needs the machine's `signoff` command, which judges what we build: DRC, abutment, LVS, extraction, LEF,
-originality and the specification's rows. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
+originality, the logic, Liberty and arcs of the characterised cells against ngspice, and the specification's rows. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
 everything that failed is on signoff/pending.
 
 ## Packages
@@ -93,14 +99,17 @@ everything that failed is on signoff/pending.
 | machine | sky130A under PDK_ROOT | |
 
 .ci/run installs the Debian packages and builds the virtual environment, builds from source, runs the chain bench
-and `make test`, builds the cells, the carry path's sizing, the slices and the blocks, runs `signoff run signoff/carry.toml` whole, prints
+and `make test`, builds the cells, the carry path's sizing, the slices and the blocks, characterises the four cells with logic, runs
+`signoff run signoff/carry.toml` whole, prints
 signoff/pending and the time of each stage, and fails when sign-off fails.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| cells/ | hand-written CDL, one cell a file |
+| cells/ | hand-written CDL, one cell a file, and the functional Verilog models that `weft specify` adds delays to |
+| char/ | what the characteriser simulates of each cell and of the kit's counterparts, and its grid |
+| lib/ | the Liberty of each corner, generated by `make characterise` |
 | slices/ | slice descriptions, one slice a file |
 | cdl/ | the CDL of the slices and blocks, generated from slices/ |
 | bench/ | ngspice benches that sign-off runs on extracted netlists |
@@ -111,11 +120,12 @@ signoff/pending and the time of each stage, and fails when sign-off fails.
 | src/slice | the slice and block layout writers, their checks, and the CDL writer apart from them |
 | src/le | the logical-effort module: g and p from CDL widths, path sizing, the tapered buffer and the carry chain's k |
 | src/bench | the chain bench's deck writer and log reader, and the reader of the specification's corners |
+| src/char | the characteriser: cell descriptions, ngspice decks, their log reader, the Liberty writer and reader, the fit, the specify writer and the datasheet writer |
 | le/ | the carry path's inputs (carry.params), the device deck and its figures (devices.spice, devices.txt) and the generated sizing (carry_path.txt) |
-| datasheets/ | what the datasheets will take: g and p of each placed cell by the logical-effort module (CELL.effort, generated), and hand calculations of wc_inv_2 and wc_cmux_tg (CELL.hand) |
+| datasheets/ | each characterised cell's datasheet (CELL.md) and drawing (CELL.png), both generated, g and p of each placed cell by the logical-effort module (CELL.effort, generated), and hand calculations of wc_inv_2 and wc_cmux_tg (CELL.hand) |
 | runner/ | wc_solve.py, the solver runner |
 | scripts/ | place.sh, the widening loop that places a cell, mag2lef.tcl and mag2gds.tcl for Magic with the steps they share in magic_cell.tcl, and draw_cell.py, KLayout's drawing of a cell |
-| verilog/ | functional Verilog models |
+| verilog/ | Verilog models: the characterised cells' with specify delays (generated), the others functional |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the generator's design (design.rst), the slices and the block (slices.rst), the carry path's sizing (logical_effort.rst) and the table of design-review findings (design_review.rst) |
+| doc/ | the generator's design (design.rst), the slices and the block (slices.rst), the carry path's sizing (logical_effort.rst), the characterisation (characterisation.rst) and the table of design-review findings (design_review.rst) |
