@@ -64,6 +64,11 @@ datasheets/NAME.md with the fits, the leakage of every state and the kit counter
 capacitance, which come from the same capacitance and leakage jobs run on the kit cell's extracted netlist
 (char/kit/).
 
+A planted fault, tests/faults/cmux_arc_dropped.patch, drops the arc from P that makes Y fall from
+char/wc_cmux_tg.char. signoff's liberty check then finds two arcs of wc_cmux_tg missing at each corner (a
+one-off run of `signoff run --only liberty` on a patched copy of the work tree of issue 10), and the fault's
+entry in signoff/carry.toml holds that in every sign-off run.
+
 Results
 -------
 

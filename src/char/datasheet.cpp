@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "cdl/cdl.hpp"
+#include "char/grid.hpp"
 
 namespace wc::characterisation {
 
@@ -65,15 +66,7 @@ std::map<std::string, HandEffort> read_effort(const std::string& text, const std
     for (std::string word; words >> word;) w.push_back(word);
     std::map<std::string, double> values;
     for (std::size_t i = 3; i + 1 < w.size(); i += 2) {
-      std::size_t used = 0;
-      double value = 0;
-      try {
-        value = std::stod(w[i + 1], &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used == 0 || used != w[i + 1].size()) throw cdl::Error(file, number, "'" + w[i + 1] + "' is not a number");
-      values[w[i]] = value;
+      values[w[i]] = read_number(w[i + 1], file, number);
     }
     if (w.size() < 3 || !values.count("g") || !values.count("p"))
       throw cdl::Error(file, number, "an input line without g and p");

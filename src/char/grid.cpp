@@ -11,7 +11,15 @@ namespace wc::characterisation {
 
 namespace {
 
-double number_of(const std::string& word, const std::string& file, int line) {
+int index_of(const std::string& word, const std::string& file, int line) {
+  if (word.empty() || word.size() > 2 || word.find_first_not_of("0123456789") != std::string::npos)
+    throw cdl::Error(file, line, "'" + word + "' is not an index");
+  return std::stoi(word);
+}
+
+}  // namespace
+
+double read_number(const std::string& word, const std::string& file, int line) {
   std::size_t used = 0;
   double value = 0;
   try {
@@ -23,14 +31,6 @@ double number_of(const std::string& word, const std::string& file, int line) {
     throw cdl::Error(file, line, "'" + word + "' is not a number");
   return value;
 }
-
-int index_of(const std::string& word, const std::string& file, int line) {
-  if (word.empty() || word.size() > 2 || word.find_first_not_of("0123456789") != std::string::npos)
-    throw cdl::Error(file, line, "'" + word + "' is not an index");
-  return std::stoi(word);
-}
-
-}  // namespace
 
 Grid parse_grid(const std::string& text, const std::string& file) {
   std::map<std::string, std::pair<std::vector<std::string>, int>> keys;
@@ -58,7 +58,7 @@ Grid parse_grid(const std::string& text, const std::string& file) {
     const auto [words, number] = take(key);
     std::vector<double> values;
     for (const std::string& word : words) {
-      const double value = number_of(word, file, number);
+      const double value = read_number(word, file, number);
       if (!(value > 0)) throw cdl::Error(file, number, key + " holds " + word + ", which is not positive");
       if (!values.empty() && !(value > values.back())) throw cdl::Error(file, number, key + " is not increasing");
       values.push_back(value);

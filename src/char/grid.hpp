@@ -22,6 +22,9 @@ struct Grid {
 Grid parse_grid(const std::string& text, const std::string& file);
 Grid read_grid(const std::string& path);
 
+// A finite number that fills the whole word; throws cdl::Error with file and line otherwise
+double read_number(const std::string& word, const std::string& file, int line);
+
 // Slew share of a straight ramp between the slew thresholds (20 % to 80 %)
 constexpr double kSlewShare = 0.6;
 

@@ -37,19 +37,6 @@ std::vector<std::pair<std::vector<std::string>, int>> result_lines(const std::st
   return lines;
 }
 
-double real(const std::string& word, const std::string& file, int line) {
-  std::size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(word, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != word.size() || !std::isfinite(value))
-    throw Error(file, line, "'" + word + "' is not a number");
-  return value;
-}
-
 int whole(const std::string& word, int below, const std::string& what, const std::string& file, int line) {
   if (word.empty() || word.size() > 4 || word.find_first_not_of("0123456789") != std::string::npos ||
       std::stoi(word) >= below)
@@ -98,10 +85,10 @@ ArcResult read_arc_log(const std::string& log, const std::string& file, const De
     const bool rising = edge_of(w[3], file, number);
     const int s = whole(w[4], static_cast<int>(grid.slews.size()), "slew index", file, number);
     const int l = whole(w[5], static_cast<int>(grid.loads.size()), "load index", file, number);
-    const double stop = real(w[6], file, number);
-    const double delay = real(w[7], file, number);
-    const double lower = real(w[8], file, number), upper = real(w[9], file, number);
-    const double final_level = real(w[10], file, number);
+    const double stop = read_number(w[6], file, number);
+    const double delay = read_number(w[7], file, number);
+    const double lower = read_number(w[8], file, number), upper = read_number(w[9], file, number);
+    const double final_level = read_number(w[10], file, number);
     Sweep& sweep = (rising ? result.rise : result.fall)[side];
     if (!std::isnan(sweep.delay[s][l])) throw Error(file, number, "a point given twice");
     const bool output_rises = rising == (arc.sense == Sense::positive);
@@ -111,7 +98,7 @@ ArcResult read_arc_log(const std::string& log, const std::string& file, const De
     // Charge that the supplies gave, less what they leak over the run
     double charge = 0;
     for (int k = 0; k < supplies; ++k)
-      charge -= real(w[11 + 2 * k], file, number) - real(w[12 + 2 * k], file, number) * stop;
+      charge -= read_number(w[11 + 2 * k], file, number) - read_number(w[12 + 2 * k], file, number) * stop;
     double energy = corner.vdd * charge;
     if (output_rises) {
       // The load's C V^2, in the share of its charge that the supplies gave
@@ -150,8 +137,8 @@ std::vector<PinCapacitance> read_capacitance_log(const std::string& log, const s
     if (!expected.count(w[2])) throw Error(file, number, w[2] + " is not an input that was ramped");
     edge_of(w[4], file, number);
     whole(w[3], expected[w[2]] / 2, "side state", file, number);
-    const double stop = real(w[5], file, number);
-    const double charge = real(w[6], file, number) - real(w[7], file, number) * stop;
+    const double stop = read_number(w[5], file, number);
+    const double charge = read_number(w[6], file, number) - read_number(w[7], file, number) * stop;
     if (!seen[w[2]].emplace(w[3] + " " + w[4], std::fabs(charge) / corner.vdd).second)
       throw Error(file, number, "a point given twice");
   }
@@ -181,9 +168,9 @@ std::vector<Leakage> read_leakage_log(const std::string& log, const std::string&
     if (w[3] != when) throw Error(file, number, "state " + w[2] + " is " + w[3] + ", not " + when);
     Leakage& leakage = leakages[i];
     leakage.when = when;
-    leakage.all = real(w[4], file, number);
-    leakage.supplies = real(w[5], file, number);
-    leakage.output = real(w[6], file, number);
+    leakage.all = read_number(w[4], file, number);
+    leakage.supplies = read_number(w[5], file, number);
+    leakage.output = read_number(w[6], file, number);
     const double rail = description.function.value(states[i]) ? corner.vdd : 0;
     if (std::fabs(leakage.output - rail) > kSettledShare * corner.vdd)
       throw Error(file, number, "the output stands at " + w[6] + " V in state " + when + ", away from its rail");
