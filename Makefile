@@ -301,9 +301,9 @@ build/sanitize/CMakeCache.txt: CMakeLists.txt
 # The chain bench's test reads the bench's figures and the fresh sizing
 test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT) bench build/le/carry_path.txt $(PYTHON_READY)
 	cmake --build build/cmake -j2
-	cd build/cmake && ctest --output-on-failure
+	cd build/cmake && PDK_ROOT=$(PDK_ROOT) ctest --output-on-failure
 	cmake --build build/sanitize -j2
-	cd build/sanitize && ctest --output-on-failure
+	cd build/sanitize && PDK_ROOT=$(PDK_ROOT) ctest --output-on-failure
 	$(WEFT) audit
 	$(PYTHON) -m pytest -q tests
 

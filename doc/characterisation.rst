@@ -265,4 +265,5 @@ Run time
 `make -j2 characterise` took 114 s on 2 cores (taskset 0,1) from an empty build/char, build/lib and
 build/extracted, on the work tree of issue 10. That covers the extraction, the 21 runs of each corner (13 arcs, and the capacitance and
 leakage of four cells), the kit's 16 runs, the fits, the Verilog and the datasheets. .ci/run prints it as the
-characterise stage.
+characterise stage, which took 138 s on 2 cores in a whole run of .ci/run on a clean clone of d367683. In the
+same run signoff's arcs check took 167 s and its logic check 436 s.

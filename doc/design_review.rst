@@ -35,8 +35,9 @@ First review (R1 to R8)
        (src/char) runs one ngspice process a cell, job and corner. It loads the models once, resets only for a
        new side state and alters the ramp and the load for each of the 49 grid points. `make -j2 characterise`
        took 114 s on 2 cores from an empty build/char, with the kit's counterparts, the fits and the
-       datasheets (a run on the work tree of issue 10). .ci/run prints it as the characterise stage. The
-       block's 2 x 2 grid is not built (brief:module:char_block on signoff/pending).
+       datasheets (a run on the work tree of issue 10). .ci/run prints it as the characterise stage, which took
+       138 s of a 2777 s run on 2 cores (a clean clone of d367683). The block's 2 x 2 grid is not built
+       (brief:module:char_block on signoff/pending).
    * - R3
      - Mirror placements of wc_inv_2 tie, so two solvers or machines can draw different layouts, and the
        planted spacing fault can slip through a tie.

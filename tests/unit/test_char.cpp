@@ -1,6 +1,7 @@
 // Characteriser tests: the cell descriptions and their states, the grid, the deck
 // writer's jobs, the log reader's refusals and the Liberty writer's refusals
 #include <cmath>
+#include <cstdlib>
 #include <map>
 #include <sstream>
 #include <string>
@@ -167,8 +168,8 @@ void grids() {
 
 void decks() {
   const Description select = parse_description(kSelect, "t_cmux.char", kSelectPorts);
-  const std::string arc = deck(select, grid(), corner(), parse_job("arc0"), "/x/t_cmux.spice", "/opt/pdk");
-  CHECK(arc.find("/opt/pdk/sky130A/libs.tech/combined/corners/tt.spice") != std::string::npos);
+  const std::string arc = deck(select, grid(), corner(), parse_job("arc0"), "/x/t_cmux.spice", "/kit");
+  CHECK(arc.find("/kit/sky130A/libs.tech/combined/corners/tt.spice") != std::string::npos);
   CHECK(arc.find("set num_threads=1") != std::string::npos);
   // Two side states, two edges, nine points: one reset a side state
   std::size_t transients = 0, resets = 0;
@@ -177,11 +178,11 @@ void decks() {
   CHECK(transients == 2 * 2 * 9);
   CHECK(resets == 2);
   // PB ramps against P in P's arcs
-  const std::string select_arc = deck(select, grid(), corner(), parse_job("arc2"), "/x/t_cmux.spice", "/opt/pdk");
+  const std::string select_arc = deck(select, grid(), corner(), parse_job("arc2"), "/x/t_cmux.spice", "/kit");
   CHECK(select_arc.find("alter @vpb[pwl]") != std::string::npos);
-  CHECK(deck(select, grid(), corner(), parse_job("leakage"), "/x/t.spice", "/opt/pdk").find("option gmin=1e-15") !=
+  CHECK(deck(select, grid(), corner(), parse_job("leakage"), "/x/t.spice", "/kit").find("option gmin=1e-15") !=
         std::string::npos);
-  EXPECT_THROWS(deck(select, grid(), corner(), parse_job("arc4"), "/x/t.spice", "/opt/pdk"), "not an arc");
+  EXPECT_THROWS(deck(select, grid(), corner(), parse_job("arc4"), "/x/t.spice", "/kit"), "not an arc");
   EXPECT_THROWS(parse_job("arcs"), "neither arcN");
   EXPECT_THROWS(parse_job("power"), "neither arcN");
 }
@@ -314,7 +315,12 @@ void lef_areas() {
   EXPECT_THROWS(lef_area("tests/cases/char/nowhere.lef"), "cannot open");
   EXPECT_THROWS(lef_area("tests/cases/char/size_garbled.lef"), "does not read as SIZE");
   // A file of many macros: the named one, and none for a name it lacks
-  const std::string kit = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+  const char* root = std::getenv("PDK_ROOT");
+  if (root == nullptr) {
+    FAIL("PDK_ROOT is not set, so the kit's LEF cannot be read");
+    return;
+  }
+  const std::string kit = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
   CHECK(std::fabs(lef_area(kit, "sky130_fd_sc_hd__inv_2") - 1.38 * 2.72) < 1e-9);
   EXPECT_THROWS(lef_area(kit, "sky130_fd_sc_hd__nokit_1"), "no SIZE line of");
 }
