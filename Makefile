@@ -23,7 +23,7 @@ SOURCES := $(wildcard src/*/*.cpp src/*/*/*.cpp)
 # Keep the models and answers that pattern rules make on the way
 .SECONDARY:
 
-all: cells sizing signoff
+all: cells sizing blocks characterise signoff
 
 # Virtual environment, made afresh whenever the pinned list changes
 $(VENV)/ready: requirements.txt
@@ -307,7 +307,7 @@ test: build/cmake/CMakeCache.txt build/sanitize/CMakeCache.txt $(WEFT) bench bui
 	$(WEFT) audit
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells sizing
+signoff: cells sizing blocks characterise
 	signoff run signoff/carry.toml
 
 clean:
