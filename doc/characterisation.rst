@@ -69,6 +69,11 @@ char/wc_cmux_tg.char. signoff's liberty check then finds two arcs of wc_cmux_tg 
 one-off run of `signoff run --only liberty` on a patched copy of the work tree of issue 10), and the fault's
 entry in signoff/carry.toml holds that in every sign-off run.
 
+The Liberty and the Verilog delays of wc_xnor2_tg, wc_xor2_tg and wc_cmux_tg hold for an ideal source on each
+input. A real driver of a data input also charges the load on Y through the transmission gate, which Liberty
+cannot express. So static timing of such a path is optimistic, and more so for a weak driver or a heavy load
+(design review S1). PB has no arc, so the P arc of wc_cmux_tg holds only while PB switches with P.
+
 Results
 -------
 

@@ -112,7 +112,8 @@ holds for the plan.
      - wrong timing
      - Row versions of the TG and mGDI cells with a buffer between each pin and any source or drain, which
        are the ones characterised for row use; the bare cells stay in the slices.
-     - Not built yet. The TG cells and their characterisation will carry it; the case is on signoff/pending.
+     - Not built yet (brief:view:row_tg_cells on signoff/pending). The bare TG cells' Liberty holds for an ideal
+       source on each input, as the README and doc/characterisation.rst state.
    * - S2
      - With the natural vector loop every internal carry equals CI, so a slice whose cmux data pin is wired to
        the carry instead of A passes 512 vectors.

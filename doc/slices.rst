@@ -65,6 +65,9 @@ the carry joins the cmux on met3 rows as well as on met1, and the two segments a
 share a span. Apart from the rails, the n-well and the taps, the carry is the only shape that reaches a
 horizontal edge.
 
+The sum cell takes the carry on its data input A, so each carry node also carries its bit's S load through a
+transmission gate, and the carry slows as that load grows.
+
 The block
 ---------
 

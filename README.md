@@ -23,9 +23,12 @@ below a stated model size, and holds every placed cell's answer to its own model
 | wc_tap | n-well and substrate ties | 1 | mag/wc_tap.mag | lef/wc_tap.lef | verilog/wc_tap.v | |
 
 These are the five central cells of a slice. The four with logic are characterised at the specification's corners
-tt and ss into lib/wc_tt.lib and lib/wc_ss.lib (doc/characterisation.rst). Their Verilog models carry specify
-delays that `build/bin/weft specify` takes from lib/wc_tt.lib and adds to the hand-written functional models
-cells/NAME.v. g and p of each input of the placed cells, by the logical-effort module, are in
+tt and ss into lib/wc_tt.lib and lib/wc_ss.lib (doc/characterisation.rst). The Liberty and the Verilog delays of
+wc_xnor2_tg, wc_xor2_tg and wc_cmux_tg hold for an ideal source on each input. A real driver of a data input also
+charges the load on Y through the transmission gate, which Liberty cannot express. So static timing of such a path
+is optimistic, and more so for a weak driver or a heavy load (design review S1). The four cells' Verilog models
+carry specify delays that `build/bin/weft specify` takes from lib/wc_tt.lib and adds to the hand-written
+functional models cells/NAME.v. g and p of each input of the placed cells, by the logical-effort module, are in
 datasheets/CELL.effort, and each datasheet sets them beside the fitted ones.
 
 ## Slices and the block
